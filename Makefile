@@ -1,0 +1,39 @@
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+TCLSH = tclsh
+SIGNOFF = signoff
+VARIANTS = finger stack
+LOG = build/log
+
+.PHONY: all leaf schematics arrays signoff $(addprefix signoff-,$(VARIANTS)) test clean
+
+all: leaf schematics arrays signoff
+
+# LAYOUT
+# Magic prints every box it paints, so its output goes to a log and only
+# the lines naming finished cells are shown.
+leaf:
+	@mkdir -p $(LOG)
+	@$(MAGIC) layout/leaf.tcl > $(LOG)/leaf.log 2>&1 || { tail -20 $(LOG)/leaf.log; exit 1; }
+	@grep '^leaf ' $(LOG)/leaf.log
+
+arrays: leaf
+	@mkdir -p $(LOG)
+	@$(MAGIC) layout/tile.tcl > $(LOG)/tile.log 2>&1 || { tail -20 $(LOG)/tile.log; exit 1; }
+	@grep '^array ' $(LOG)/tile.log
+
+# SCHEMATICS
+schematics:
+	$(TCLSH) design/arrays/schematic.tcl
+
+# SIGN-OFF
+signoff: $(addprefix signoff-,$(VARIANTS))
+
+$(addprefix signoff-,$(VARIANTS)): signoff-%: arrays schematics
+	$(SIGNOFF) run signoff/sbcs.toml -D variant=$*
+
+# TESTS
+test:
+	@$(TCLSH) tests/all.tcl
+
+clean:
+	rm -rf build

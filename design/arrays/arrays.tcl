@@ -1,0 +1,33 @@
+source [file join [file dirname [info script]] .. .. lib floorplan.tcl]
+
+namespace eval arrays {
+
+    # FIRST ARRAYS
+    variable devices {
+        nmos_stack {stack_array n 1 40 -series 4}
+        pmos_pair  {pair_array p 2 10 -series 2}
+    }
+}
+
+proc arrays::names {} {
+    variable devices
+    return [dict keys $devices]
+}
+
+proc arrays::plan {name} {
+    variable devices
+    set arguments [lassign [dict get $devices $name] builder]
+    return [floorplan::$builder $name [floorplan::device {*}$arguments]]
+}
+
+proc arrays::leaves {} {
+    set leaves {}
+    foreach name [names] {
+        foreach spec [dict get [plan $name] leaves] {
+            if {$spec ni $leaves} {
+                lappend leaves $spec
+            }
+        }
+    }
+    return $leaves
+}

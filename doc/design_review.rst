@@ -1,0 +1,201 @@
+=============
+Design review
+=============
+
+We keep the findings of the design review of the plan in the table below.
+They came from reading the plan and from hand calculation. Every fix has been
+taken into the plan, and no limit was eased to close a finding.
+
+Each row names the test or sign-off run that covers it and says whether that
+test exists yet. So far the project holds the leaf cells, the first tiled
+arrays (an nMOS series stack and a matched pMOS pair), the tcltest tests of
+the tiler's floorplan arithmetic, the ``poly_spacing_cut`` fault caught by
+the kit's DRC and ``signoff run`` of ``signoff/sbcs.toml`` in both variants
+in CI. The ACM engine, characterisation, search, benches, SBCS layout, audit
+and charge pump all come later.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A shorter-L sizing has two stable states, 3.8 nA and 7.6 nA at 3.3 V,
+       and both pass the Iref and power rows. A start-up bench that compares
+       its transient with a plain ``.op`` can agree with either state.
+     - high
+     - The binding row ``unique_state`` limits the Iref spread over three
+       forced starts. The start-up bench takes its final value from an
+       ``.op`` with ``.nodeset`` at the sized on-state and also prints the
+       transient's end value. The search rejects a candidate whose two starts
+       differ, and a fault restores the bistable sizing.
+     - The ``unique`` bench at every corner and its fault against
+       ``spec:unique_state``. Neither exists yet. Both come later with the
+       benches and the start-up circuit.
+   * - R2
+     - The earlier feasibility bounds of 3 to 8 nA and 120 nW accept a point
+       at 7.0 nA and 115 nW at tt that reaches about 155 nW at ff_hot, and one
+       at 3.2 nA that falls to 2.3 nA at ss_cold. Line and TC were only
+       objectives, so a point at 30 %/V counted as feasible.
+     - high
+     - Feasibility is scored at tt, ss_cold and ff_hot with Iref from 2.75 to
+       9 nA and power at most 135 nW, and at tt with TC at most 0.6 %/°C and
+       line at most 9 %/V. A failed or zero-state run is infeasible and
+       logged. The chosen point is rerun at all nine corners before it is
+       committed.
+     - A search test with one candidate just past each bound, and the
+       nine-corner rerun of the chosen point. Neither exists yet. Both come
+       later with the PESA search.
+   * - R3
+     - The power row allows 45.5 nA from 3.3 V, so Iref must stay below
+       8.9 nA at ff_hot. With the corner spread of 0.72 to 1.33 of typical,
+       the typical Iref must lie between 3.5 and 6.7 nA, and at 1 %/°C no
+       typical value keeps both rows.
+     - high
+     - The plan's budget table sets the design centre at 4.8 nA at tt, the
+       TC budget at 0.6 %/°C and the ff_hot bound above.
+     - The nine-corner rows of the ``op`` and ``temp`` benches after
+       extraction. Not there yet. They come later with the SBCS layout and
+       its extraction.
+   * - R4
+     - Equation 5.15 as printed gives S2/S1 with the opposite sign to
+       equation 3.9. Equation 5.17 assumes deep weak inversion, and at
+       if4 = 0.1 it gives VS9 of 53.4 mV for a 50 mV target, which moves Iref
+       by about 24 %.
+     - medium
+     - S2/S1 comes from equation 3.9 and S4/S3 from the full self-cascode
+       relation.
+     - An engine test that sizes M3 and M4 at if4 = 0.005 and 0.1 and checks
+       VS9 in ngspice within 1 mV. Not there yet. It comes later with the ACM
+       engine.
+   * - R5
+     - With M1 and M2 at S = 1/30 in three 10 um units of about 30 um² each,
+       the kit's 7 mV·um gives about 1.3 mV of VT mismatch per device and
+       4.4 % to 8.8 % of Iref from this pair alone. All terms together come to
+       5.8 % against the 5 % stretch row, and the area objective pushes W
+       toward 0.3 um.
+     - medium
+     - The engine estimates sigma/mean from the kit's mismatch constants and
+       the search holds it at 4.5 % or less. M1 and M2 get a gate area near
+       100 um² each, with an even series count so that each splits into two
+       columns.
+     - The tiler already builds its first nMOS stack this way, four units in
+       two columns. The mismatch estimate and its single comparison with the
+       40-sample Monte Carlo do not exist yet and come later with the ACM
+       engine and the extracted SBCS.
+   * - R6
+     - Shorting one of three M1 units moves Iref from 5.5 to 17.6 nA, out of
+       the window. With the eight or so units that R5 asks for, one short
+       moves Iref by only about 1.4 times and can stay inside the window at
+       every corner.
+     - medium
+     - The project row ``iref_target`` holds Iref at tt within 15 % of the
+       sizing's target, and the Iref side of the fault aims at it. The tool
+       predicts the excursion of a short in each stacked device and the fault
+       shorts the unit with the largest. The design is left unchanged.
+     - The two stack-short fault entries, caught by ``lvs`` and by
+       ``spec:iref_target``. The even count in two columns is already how the
+       tiler builds its first nMOS stack, but both entries come later with
+       the SBCS layout.
+   * - R7
+     - A ``spec`` fault added before its row passes catches nothing, so the
+       faults check fails. One LEF and one Verilog-A model cannot stand for
+       two M3 variants that differ in outline and Iref, and a top cell named
+       ``sbcs_stack`` gives no ``sbcs.area_um2``.
+     - medium
+     - Each ``spec`` fault lands in the change in which its row first passes,
+       on ``ROW/schematic`` before layout. LEF and Verilog-A are kept per
+       variant, and the top cell is ``sbcs`` in both.
+     - The faults check already runs in both sign-off runs, so far with the
+       ``poly_spacing_cut`` fault only. The ``spec`` faults come later with
+       the benches, and ``[[rebuilt]]`` per variant with the views.
+   * - R8
+     - In weak inversion n φt gm/ID is 0.976 at if = 0.1 and 0.9988 at
+       if = 0.005, so a 1 % error in n turns 0.1 into 0.058 or 0.144 and
+       0.005 into a negative level. A series stack read unit by unit shows
+       about if/3 at its drain-end unit.
+     - medium
+     - The audit reads composite devices from a replica deck at the same
+       bias, takes n as 1 + gmb/gm at the device's own bias and treats
+       n φt gm/ID of 1 or more as a failed measurement. Beside each
+       weak-inversion device it prints the error in n that moves the level by
+       25 % and ID / (Isq S), and it lists devices it cannot resolve as misses
+       with that reason.
+     - Audit tests with a target of 0.1 and n off by 2 % (flagged), and with a
+       garbled operating point (fails). Not there yet. They come later with
+       the inversion audit.
+   * - R9
+     - Fed from the SBCS, the pump inherits the reference's corner spread,
+       71 to 131 nA at ratio 18, so no fixed ratio gets closer than 30 % to
+       the 20 % row. A standard cascode from a diode stack needs about 0.73 V
+       at ss_cold against the 0.5 V end of the output range.
+     - medium
+     - The mirror ratio is 200 nA / (Imin + Imax). Low-voltage cascodes near
+       if = 1 keep mirror, cascode and switch within 0.4 V at each end. The
+       current_target stretch row is recorded as expected to stay unmet, with
+       this calculation.
+     - The ``pump`` bench over 0.5 to 2.8 V at every corner. Not there yet. It
+       comes later with the charge pump.
+   * - R10
+     - The CI time of three sign-off runs in series on two cores, with every
+       fault on both variants, was put at 10 min each without a measurement.
+       A grid of 32 divisions over three objectives with an archive of 50
+       leaves nearly every box with at most one point, so squeeze factors tie
+       and selection is uniform.
+     - low
+     - CI runs short-form benches (four supplies, five temperatures, 3 ms
+       start-up), and the whole CI is timed under ``taskset -c 0,1`` in each
+       change that adds a run. The archive holds 100 points on 8 divisions
+       per objective, and hypervolume is recorded at 200, 300 and 400
+       evaluations.
+     - The CI wall time per stage is measured and recorded in the CI section of the README. The grid test, with
+       two points in one box fed in both orders, comes later with the PESA
+       search.
+
+Second review
+=============
+
+A second review found three cases that the table above does not hold. None
+of the parts they concern is built yet. Each rule is written into the pending
+row of its part in ``signoff/pending``, which holds it until that part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - ID
+     - Case
+     - Status
+     - Rule
+     - Pending row
+   * - S1
+     - The startup bench ramps VDD with ``uic`` and PG lags VDD on the ramp,
+       so Iref can pass 90 % early, drop back to the zero state and recover
+       late or never. A measure taken at the first crossing would still pass.
+     - not built yet
+     - ``t90_ms`` is the last time Iref is below 90 % of its operating point,
+       and the measurement fails when Iref ends the transient below 90 %.
+     - ``omeris:bench:startup_last_crossing``
+   * - S2
+     - The charge pump is signed off with one SBCS variant. If ``finger``
+       gives 5.5 nA and ``stack`` 4.1 nA at tt, the 26 % drop the thesis saw,
+       a ratio set from ``finger`` of 200 / (5.5 × (0.72 + 1.33)) = 17.7 gives
+       97 nA with ``finger`` but 4.1 × 17.7 = 72.6 nA with ``stack``, below
+       the 80 nA minimum.
+     - not built yet
+     - ``signoff/cp.toml`` runs with each extracted SBCS variant, and the
+       typical-current rows must pass with each. Both variants are centred on
+       the same Iref target so that one ratio serves both.
+     - ``omeris:cp:both_sbcs_variants``
+   * - S3
+     - Start-up and uniqueness are tested only at 3.3 V, although VDD may lie
+       anywhere from 2.7 to 3.6 V. A second state could appear only above
+       3.4 V, or a starter could fail at 2.7 V at ss_cold.
+     - not built yet
+     - The ``unique`` and ``startup`` benches run at 2.7, 3.3 and 3.6 V at
+       every corner and print the worst value of each figure.
+     - ``omeris:bench:supply_range_starts``

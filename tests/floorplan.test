@@ -1,0 +1,186 @@
+package require tcltest 2.5
+namespace import -force ::tcltest::test
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] design arrays arrays.tcl]
+
+proc refusal {script} {
+    if {[catch {uplevel 1 $script} message options]} {
+        return [list [dict get $options -errorcode] $message]
+    }
+    return [list accepted]
+}
+
+# UNIT COUNTS
+
+test device-series-1 {a 40 um device in four series units} -body {
+    set device [floorplan::device n 1 40 -series 4]
+    list [dict get $device units] [dict get $device unit_length]
+} -result {4 10000}
+
+test device-parallel-1 {a 12 um wide device in two parallel units} -body {
+    set device [floorplan::device p 12 2 -parallel 2]
+    list [dict get $device units] [dict get $device unit_width] [dict get $device unit_length]
+} -result {2 6000 2000}
+
+test device-grid-1 {units that fall off the grid are refused} -body {
+    refusal {floorplan::device n 1 10.005 -series 2}
+} -result {{OMERIS FLOORPLAN} {L 10.005 um does not split into 2 units on the 5 nm grid}}
+
+test series-stack-1 {a stack takes an even count of units at most 10 um long} -body {
+    lmap length {20 20.005 25 40 40.005} {floorplan::series $length stack}
+} -result {2 4 4 4 6}
+
+test series-stack-2 {a short stack still splits into two columns} -body {
+    floorplan::series 3 stack
+} -result 2
+
+test series-long-1 {one long device is one unit} -body {
+    floorplan::series 8 long
+} -result 1
+
+test series-scheme-1 {an unknown stacking scheme is refused} -body {
+    refusal {floorplan::series 8 folded}
+} -result {{OMERIS FLOORPLAN} {unknown stacking scheme 'folded', expected long or stack}}
+
+# MODEL RANGE
+
+test range-length-1 {a unit just above 10 um long is refused} -body {
+    refusal {floorplan::device n 1 10.005}
+} -result {{OMERIS FLOORPLAN} {unit L 10.005 um is above the hv model's 10 um, use more series units}}
+
+test range-length-2 {a unit of exactly 10 um is accepted} -body {
+    dict get [floorplan::device n 1 10] unit_length
+} -result 10000
+
+test range-length-3 {a long device as one unit is refused, as two it is accepted} -body {
+    list [lindex [refusal {floorplan::device p 2 12}] 0] \
+        [dict get [floorplan::device p 2 12 -series 2] unit_length]
+} -result {{OMERIS FLOORPLAN} 6000}
+
+test range-width-1 {a unit just below 0.3 um wide is refused} -body {
+    refusal {floorplan::device n 0.295 1}
+} -result {{OMERIS FLOORPLAN} {unit W 0.295 um is below the hv model's 0.3 um}}
+
+test range-width-2 {a unit of exactly 0.3 um is accepted} -body {
+    dict get [floorplan::device n 0.3 1] unit_width
+} -result 300
+
+test range-width-3 {parallel units below 0.3 um are refused} -body {
+    refusal {floorplan::device n 0.5 1 -parallel 2}
+} -result {{OMERIS FLOORPLAN} {unit W 0.25 um is below the hv model's 0.3 um}}
+
+test range-width-4 {a unit just above 10 um wide is refused} -body {
+    refusal {floorplan::device p 10.005 1}
+} -result {{OMERIS FLOORPLAN} {unit W 10.005 um is above the hv model's 10 um, use more parallel units}}
+
+test range-short-1 {the shortest units differ between nMOS and pMOS} -body {
+    list [lindex [refusal {floorplan::device n 1 0.445}] 0] \
+        [dict get [floorplan::device n 1 0.45] unit_length] \
+        [lindex [refusal {floorplan::device p 1 0.395}] 0] \
+        [dict get [floorplan::device p 1 0.4] unit_length]
+} -result {{OMERIS FLOORPLAN} 450 {OMERIS FLOORPLAN} 400}
+
+# GARBLED ARGUMENTS
+
+test garbled-1 {a length with a unit suffix is refused} -body {
+    refusal {floorplan::device n 1u 10}
+} -result {{OMERIS FLOORPLAN} {W '1u' is not a length in um}}
+
+test garbled-2 {lengths that are not plain decimals are refused} -body {
+    lmap value {abc "" -1 1e1 nan inf 0x10 {1 2}} {
+        lindex [refusal [list floorplan::device n 1 $value]] 1
+    }
+} -result [lmap value {abc "" -1 1e1 nan inf 0x10 {1 2}} {string cat "L '$value' is not a length in um"}]
+
+test garbled-3 {a zero length is refused} -body {
+    refusal {floorplan::device n 0 1}
+} -result {{OMERIS FLOORPLAN} {W 0 um is not above zero}}
+
+test garbled-4 {a length off the 5 nm grid is refused} -body {
+    refusal {floorplan::device n 1.0001 1}
+} -result {{OMERIS FLOORPLAN} {W 1.0001 um is not on the 5 nm grid}}
+
+test garbled-5 {a device type other than n or p is refused} -body {
+    refusal {floorplan::device nokit 1 1}
+} -result {{OMERIS FLOORPLAN} {unknown device type 'nokit', expected n or p}}
+
+test garbled-6 {counts that are not positive whole numbers are refused} -body {
+    lmap value {0 -2 two 1.5 ""} {
+        lindex [refusal [list floorplan::device n 1 10 -series $value]] 1
+    }
+} -result [lmap value {0 -2 two 1.5 ""} {string cat "series count '$value' is not a positive whole number"}]
+
+test garbled-7 {an unknown option or a lone option is refused} -body {
+    list [lindex [refusal {floorplan::device n 1 10 -stack 2}] 1] \
+        [lindex [refusal {floorplan::device n 1 10 -series}] 1]
+} -result {{unknown option '-stack', expected -series or -parallel} {options come in pairs, got '-series'}}
+
+# FOOTPRINTS
+
+# Unit by hand: 0.18 end cap + W + 0.47 gate head wide, 2 x 0.34 + L high.
+test footprint-unit-1 {a 1 um by 10 um unit} -body {
+    floorplan::unit_footprint 1000 10000
+} -result {1650 10680}
+
+test footprint-unit-2 {the footprint follows W and L separately} -body {
+    list [floorplan::unit_footprint 2000 10000] [floorplan::unit_footprint 1000 5000]
+} -result {{2650 10680} {1650 5680}}
+
+test gate-centre-1 {an odd number of grid steps keeps the gate contact on the grid} -body {
+    list [floorplan::gate_centre 455] [floorplan::gate_centre 460]
+} -result {565 570}
+
+# Stack by hand: two 1 um columns 0.64 apart, rows of 10.68 um with 0.4 um
+# straps, 0.88 um over the top link, 0.6 um to the ring, a 0.3 um ring and
+# 0.28 um of thick oxide around it.
+test footprint-stack-1 {the four-unit nMOS stack} -body {
+    set plan [floorplan::stack_array nmos_stack [floorplan::device n 1 40 -series 4]]
+    list [dict get $plan bbox] [dict get $plan footprint] [floorplan::area_um2 $plan]
+} -result {{-1080 -11980 3720 34220} {-1360 -12260 4000 34500} 250.6336}
+
+test footprint-stack-2 {the stack grows by one row pitch per two units} -body {
+    set four [floorplan::stack_array a [floorplan::device n 1 40 -series 4]]
+    set six [floorplan::stack_array b [floorplan::device n 1 60 -series 6]]
+    expr {[lindex [dict get $six bbox] 3] - [lindex [dict get $four bbox] 3]}
+} -result 11080
+
+test footprint-pair-1 {the interdigitated pMOS pair} -body {
+    set plan [floorplan::pair_array pmos_pair [floorplan::device p 2 10 -series 2]]
+    list [dict get $plan bbox] [floorplan::area_um2 $plan]
+} -result {{-2390 -1920 18030 8800} 218.9024}
+
+# ARRAY CONTENTS
+
+proc cells_of {plan prefix} {
+    llength [lsearch -all -glob [lmap instance [dict get $plan instances] {lindex $instance 0}] $prefix*]
+}
+
+test stack-contents-1 {units, straps, dummies and ring segments of the stack} -body {
+    set plan [floorplan::stack_array nmos_stack [floorplan::device n 1 40 -series 4]]
+    list [cells_of $plan hvn_unit] [cells_of $plan stack_strap] [cells_of $plan dummy_end] \
+        [cells_of $plan guard_segment_p] [dict get $plan ports]
+} -result {4 2 4 4 {D G S VSS}}
+
+test stack-contents-2 {units alternate between the columns in series order} -body {
+    dict get [floorplan::stack_array nmos_stack [floorplan::device n 1 60 -series 6]] units
+} -result {{0 0} {0 11080} {0 22160} {1640 22160} {1640 11080} {1640 0}}
+
+test pair-contents-1 {units, dummies and ring segments of the pair} -body {
+    set plan [floorplan::pair_array pmos_pair [floorplan::device p 2 10 -series 2]]
+    list [cells_of $plan hvp_unit] [cells_of $plan dummy_end] [cells_of $plan guard_segment_n] \
+        [dict get $plan ports]
+} -result {4 2 4 {DA DB G VDD}}
+
+test stack-refusal-1 {a stack refuses an odd series count and a pMOS} -body {
+    list [lindex [refusal {floorplan::stack_array a [floorplan::device n 1 30 -series 3]}] 0] \
+        [lindex [refusal {floorplan::stack_array a [floorplan::device p 1 20 -series 2]}] 0]
+} -result {{OMERIS FLOORPLAN} {OMERIS FLOORPLAN}}
+
+test pair-refusal-1 {a pair refuses other than two series units} -body {
+    lindex [refusal {floorplan::pair_array a [floorplan::device p 1 20 -series 4]}] 1
+} -result {a pair array takes one pMOS of two series units per side, got p, 4 in series, 1 in parallel}
+
+test leaf-names-1 {leaf cells are named by type and size} -body {
+    list [floorplan::unit_name n 1000 10000] [floorplan::dummy_name p 2000 5000 1150] \
+        [floorplan::strap_name 300] [floorplan::guard_name p 4800 300]
+} -result {hvn_unit_w1p000_l10p000 dummy_end_p_w2p000_l5p000_r1p150 stack_strap_w0p300 guard_segment_p_4p800x0p300}

@@ -1,0 +1,68 @@
+# Omeris
+
+Omeris sizes and lays out nanoampere bias circuits on IHP SG13G2 with the ACM inversion-level method. It is a Tcl 8.6 tool for the hv devices `sg13_hv_nmos` and `sg13_hv_pmos` at 3.3 V, and its first blocks are a self-biased current source (SBCS) and the charge pump of a PLL fed from it.
+
+So far the project holds the leaf cells and the first arrays tiled from them. Characterisation, the ACM engine, the Pareto search, the SBCS itself and the charge pump come later, and `signoff/pending` lists every item that is still open.
+
+## Layout
+
+We draw our own leaf cells in Magic Tcl, rectangle by rectangle, and tile every array from them.
+
+| leaf cell | what it holds |
+|---|---|
+| `hvn_unit`, `hvp_unit` | one hv transistor of a given W and L, with thick gate oxide, contact rows on source and drain and a gate contact head |
+| `stack_strap` | the Metal1 strap from the drain of one unit to the source of the next in a series stack |
+| `dummy_end` | a unit whose source, drain and gate are tied by a Metal1 plate to the rail of its ring |
+| `guard_segment` | one side of a ring, hv ptap for nMOS arrays or hv ntap in NWell for pMOS arrays |
+
+`layout/leaf.tcl` writes them to `layout/leaf/*.mag`, one file per size, named after the size (`hvn_unit_w1p000_l10p000` is 1 um by 10 um). The files are generated and committed, and a rebuild from the same sources gives the same files.
+
+`layout/tile.tcl` places the leaf cells into the arrays defined in `design/arrays/arrays.tcl`, using the positions from `lib/floorplan.tcl`. It checks that the drawn outline equals the floorplan's and writes GDS into `build/gds/`. `design/arrays/schematic.tcl` writes the SPICE schematic of each array from the same definitions, apart from the layout.
+
+| array | device | ports | footprint |
+|---|---|---|---|
+| `nmos_stack` | one nMOS of W 1 um and L 40 um, four 10 um units in series in two columns, four dummy ends, closed ptap ring | D, G, S, VSS | 5.36 um x 46.76 um |
+| `pmos_pair` | two matched pMOS of W 2 um and L 10 um, each two 5 um units in series, interdigitated A B B A in one row between two dummy ends, closed ntap ring in NWell | DA, DB, G, VDD | 20.42 um x 10.72 um |
+
+Every port is a labelled pin on Metal1 in the top cell. The footprint includes the thick-oxide and NWell margins that Magic adds when it writes GDS, so it is the box that the sign-off area figure measures.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| Tcl 8.6 with tcltest | the floorplan arithmetic, generators and tests |
+| Magic 8.3 | drawing the leaf cells and tiling the arrays |
+| netgen, KLayout, ngspice | called by `signoff` for LVS, DRC and extraction |
+| `signoff` | sign-off of every configuration in `signoff/` |
+| the IHP SG13G2 kit under `PDK_ROOT` | rules, device models and Magic technology |
+
+`signoff run` prints one verdict on its last line. Only `SIGNOFF PASS` means the design is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list `signoff/pending`, and `SIGNOFF FAIL` or `SIGNOFF ERROR` stops CI.
+
+## Set-up on a fresh machine
+
+On a machine with the tools above and `PDK_ROOT` set, two commands from the project's root do the work.
+
+| command | what it does |
+|---|---|
+| `make` | builds the leaf cells, schematics and arrays, and runs `signoff run signoff/sbcs.toml` for the variants `finger` and `stack` |
+| `make test` | runs the tcltest tests and ends on the line `N passed, N failed` |
+
+`make leaf`, `make schematics` and `make arrays` run the build steps one at a time. Magic's output goes to `build/log/`.
+
+## Sign-off
+
+`signoff/sbcs.toml` includes the locked specification `signoff/sbcs.limits.toml` and names its runs `sbcs-finger` and `sbcs-stack`. It lists the two arrays as cells and the top cell `sbcs`, which has no layout yet. Both runs end in `SIGNOFF OPEN` because the SBCS rows wait for their benches and layout. DRC, LVS and extraction pass on both arrays.
+
+| fault | planted by | caught by |
+|---|---|---|
+| `poly_spacing_cut` | `tests/faults/poly_spacing_cut.patch`, a loose poly bar 0.10 um from the gate end cap of `hvn_unit` | `drc`, the kit's Gat.b poly spacing |
+
+## Tests
+
+The tests in `tests/` cover the floorplan arithmetic: unit counts from W, L and the stacking scheme, unit and array footprints against hand calculations, the limits of the hv model's range (W from 0.3 um to 10 um, L from 0.45 um for nMOS or 0.40 um for pMOS to 10 um), and refusal of garbled arguments. A test that is known to fail and is kept as a miss goes in `tests/misses`, and is printed as such without failing the run.
+
+## CI
+
+`.ci/run` installs the Debian packages it uses, checks that magic, netgen, klayout, ngspice and signoff are on the path and that the kit is under `PDK_ROOT`, builds everything from source, runs `make test` and both sign-off runs, and prints `signoff/pending`. It fails when any step fails.
+
+CI_TIMES
