@@ -6,14 +6,8 @@ namespace upvar ::geometry \
     strip_height strip_height pad_width pad_width pad_height pad_height \
     strap_gap strap_gap ring_contact_end ring_contact_end nwell_margin nwell_margin
 
-# Give every edge in nm. Magic rescales its internal grid when it reads a
-# cell written at another scale, so internal units are never used here.
 proc rect {layer x0 y0 x1 y1} {
-    foreach value [list $x0 $y0 $x1 $y1] {
-        if {$value % 5 != 0} {
-            error "$layer edge at $value nm is off the 5 nm grid"
-        }
-    }
+    floorplan::on_grid $layer [list $x0 $y0 $x1 $y1]
     box ${x0}nm ${y0}nm ${x1}nm ${y1}nm
     paint $layer
 }

@@ -2,6 +2,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root design arrays arrays.tcl]
 
 proc rect {layer x0 y0 x1 y1} {
+    floorplan::on_grid $layer [list $x0 $y0 $x1 $y1]
     box ${x0}nm ${y0}nm ${x1}nm ${y1}nm
     paint $layer
 }
@@ -43,16 +44,10 @@ proc tile {plan folder} {
         label $text c $layer
         port make [incr index]
     }
-    set ports [lmap pin [dict get $plan labels] {lindex $pin 0}]
-    if {$ports ne [dict get $plan ports]} {
-        error "$name: pins $ports differ from ports [dict get $plan ports]"
-    }
+    floorplan::check_pins $name [lmap pin [dict get $plan labels] {lindex $pin 0}] [dict get $plan ports]
 
-    # FOOTPRINT CHECK
-    set drawn [drawn_bbox]
-    if {$drawn ne [dict get $plan bbox]} {
-        error "$name: drawn box $drawn differs from the floorplan's [dict get $plan bbox]"
-    }
+    # OUTLINE CHECK
+    floorplan::check_outline $name [drawn_bbox] [dict get $plan bbox]
 
     # Write the GDS first, since saving under a path renames the cell
     gds write [file join $folder gds $name.gds]

@@ -210,7 +210,6 @@ proc floorplan::gate_centre {unit_l} {
 }
 
 proc floorplan::pad_span {unit_l y} {
-    variable source_drain
     variable pad_height
     set centre [expr {$y + [gate_centre $unit_l]}]
     set half [expr {$pad_height / 2}]
@@ -223,7 +222,6 @@ proc floorplan::stack_array {name device} {
     variable strip_inset
     variable strip_height
     variable endcap
-    variable head
     variable head_offset
     variable pad_width
     variable contact
@@ -428,4 +426,41 @@ proc floorplan::pair_array {name device} {
 proc floorplan::area_um2 {plan} {
     lassign [dict get $plan footprint] x0 y0 x1 y1
     return [expr {($x1 - $x0) * ($y1 - $y0) / 1.0e6}]
+}
+
+# CHECKS
+
+proc floorplan::on_grid {layer values} {
+    variable grid
+    foreach value $values {
+        if {![string is entier -strict $value]} {
+            fail "$layer edge '$value' is not a whole number of nm"
+        }
+        if {$value % $grid != 0} {
+            fail "$layer edge at $value nm is off the $grid nm grid"
+        }
+    }
+    return $values
+}
+
+proc floorplan::check_outline {name drawn planned} {
+    if {[llength $drawn] != 4 || ![string is list $drawn]} {
+        fail "$name: drawn box '$drawn' is not four edges"
+    }
+    foreach value $drawn {
+        if {![string is entier -strict $value]} {
+            fail "$name: drawn box '$drawn' is not four edges"
+        }
+    }
+    foreach edge {left bottom right top} a $drawn b $planned {
+        if {$a != $b} {
+            fail "$name: drawn $edge edge at $a nm, the floorplan has $b nm"
+        }
+    }
+}
+
+proc floorplan::check_pins {name pins ports} {
+    if {$pins ne $ports} {
+        fail "$name: pins '$pins' differ from ports '$ports'"
+    }
 }

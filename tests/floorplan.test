@@ -184,3 +184,43 @@ test leaf-names-1 {leaf cells are named by type and size} -body {
     list [floorplan::unit_name n 1000 10000] [floorplan::dummy_name p 2000 5000 1150] \
         [floorplan::strap_name 300] [floorplan::guard_name p 4800 300]
 } -result {hvn_unit_w1p000_l10p000 dummy_end_p_w2p000_l5p000_r1p150 stack_strap_w0p300 guard_segment_p_4p800x0p300}
+
+# OWN CHECKS
+
+test grid-1 {edges on the 5 nm grid pass and an edge 1 nm off fails} -body {
+    list [floorplan::on_grid m1 {0 -5 1000 2345}] \
+        [lindex [refusal {floorplan::on_grid m1 {0 0 1001 500}}] 1] \
+        [lindex [refusal {floorplan::on_grid m1 {0 -1 1000 500}}] 1]
+} -result {{0 -5 1000 2345} {m1 edge at 1001 nm is off the 5 nm grid} {m1 edge at -1 nm is off the 5 nm grid}}
+
+test grid-2 {an edge that is not a whole number fails} -body {
+    lmap value {1.5 abc {} 1e3} {lindex [refusal [list floorplan::on_grid poly [list 0 $value]]] 1}
+} -result {{poly edge '1.5' is not a whole number of nm} {poly edge 'abc' is not a whole number of nm} {poly edge '' is not a whole number of nm} {poly edge '1e3' is not a whole number of nm}}
+
+test outline-1 {a drawn box equal to the floorplan passes} -body {
+    floorplan::check_outline a {-1080 -11980 3720 34220} {-1080 -11980 3720 34220}
+} -result {}
+
+test outline-2 {each edge 5 nm off either way fails} -body {
+    set planned {-1080 -11980 3720 34220}
+    set messages {}
+    foreach index {0 1 2 3} {
+        foreach step {-5 5} {
+            set drawn [lreplace $planned $index $index [expr {[lindex $planned $index] + $step}]]
+            lappend messages [lindex [refusal [list floorplan::check_outline a $drawn $planned]] 1]
+        }
+    }
+    set messages
+} -result {{a: drawn left edge at -1085 nm, the floorplan has -1080 nm} {a: drawn left edge at -1075 nm, the floorplan has -1080 nm} {a: drawn bottom edge at -11985 nm, the floorplan has -11980 nm} {a: drawn bottom edge at -11975 nm, the floorplan has -11980 nm} {a: drawn right edge at 3715 nm, the floorplan has 3720 nm} {a: drawn right edge at 3725 nm, the floorplan has 3720 nm} {a: drawn top edge at 34215 nm, the floorplan has 34220 nm} {a: drawn top edge at 34225 nm, the floorplan has 34220 nm}}
+
+test outline-3 {a missing or garbled drawn box fails} -body {
+    lmap drawn {{} {0 0 10} {0 0 10 x} {0 0 10 10 10}} {
+        lindex [refusal [list floorplan::check_outline a $drawn {0 0 10 10}]] 1
+    }
+} -result {{a: drawn box '' is not four edges} {a: drawn box '0 0 10' is not four edges} {a: drawn box '0 0 10 x' is not four edges} {a: drawn box '0 0 10 10 10' is not four edges}}
+
+test pins-1 {pins in port order pass, swapped or missing pins fail} -body {
+    list [floorplan::check_pins a {D G S VSS} {D G S VSS}] \
+        [lindex [refusal {floorplan::check_pins a {G D S VSS} {D G S VSS}}] 1] \
+        [lindex [refusal {floorplan::check_pins a {D G S} {D G S VSS}}] 1]
+} -result {{} {a: pins 'G D S VSS' differ from ports 'D G S VSS'} {a: pins 'D G S' differ from ports 'D G S VSS'}}
