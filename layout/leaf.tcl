@@ -25,8 +25,9 @@ proc unit_cell {type w l} {
     rect poly -$endcap $source_drain [expr {$w + $head}] [expr {$source_drain + $l}]
 
     # source and drain rows
+    lassign [floorplan::strip_span $w] strip_left strip_right
     foreach y0 [list $strip_inset [expr {$h - $strip_inset - $strip_height}]] {
-        rect m1 $strip_inset $y0 [expr {$w - $strip_inset}] [expr {$y0 + $strip_height}]
+        rect m1 $strip_left $y0 $strip_right [expr {$y0 + $strip_height}]
     }
     foreach y0 [list $contact_margin [expr {$h - $contact_margin - $contact}]] {
         rect $diffusion_contact $contact_margin $y0 [expr {$w - $contact_margin}] [expr {$y0 + $contact}]

@@ -8,7 +8,8 @@ namespace eval floorplan {
         head_offset head_offset strip_inset strip_inset contact contact \
         strip_height strip_height pad_width pad_width pad_height pad_height \
         column_gap column_gap strap_gap strap_gap link_low link_low \
-        link_high link_high dummy_gap dummy_gap \
+        link_high link_high dummy_gap_low dummy_gap_low \
+        dummy_gap_high dummy_gap_high strip_length_min strip_length_min \
         row_pitch_gap row_pitch_gap row_dummy_gap row_dummy_gap \
         track_low track_low track_high track_high \
         track_two_low track_two_low track_two_high track_two_high \
@@ -132,6 +133,20 @@ proc floorplan::unit_height {unit_l} {
     return [expr {2 * $source_drain + $unit_l}]
 }
 
+# Source and drain strips run from edge to edge of the active area, less
+# the inset, and narrow units get strips that reach out on both sides.
+proc floorplan::strip_span {unit_w} {
+    variable strip_inset
+    variable strip_length_min
+    variable grid
+    set short [expr {$strip_length_min - ($unit_w - 2 * $strip_inset)}]
+    if {$short <= 0} {
+        return [list $strip_inset [expr {$unit_w - $strip_inset}]]
+    }
+    set left [expr {(($short + 2 * $grid - 1) / (2 * $grid)) * $grid}]
+    return [list [expr {$strip_inset - $left}] [expr {$unit_w - $strip_inset + $short - $left}]]
+}
+
 proc floorplan::unit_footprint {unit_w unit_l} {
     variable endcap
     variable head
@@ -229,7 +244,8 @@ proc floorplan::stack_array {name device} {
     variable strap_gap
     variable link_low
     variable link_high
-    variable dummy_gap
+    variable dummy_gap_low
+    variable dummy_gap_high
     variable ring_width
     variable ring_gap_n
     variable thick_oxide_margin
@@ -296,8 +312,8 @@ proc floorplan::stack_array {name device} {
     dict lappend plan paint [list m1 $bus_left $bus_low $bus_right $bus_high]
 
     # dummy ends
-    set low_dummy [expr {-$strap_gap - $h}]
-    set high_dummy [expr {$top + $dummy_gap}]
+    set low_dummy [expr {-$dummy_gap_low - $h}]
+    set high_dummy [expr {$top + $dummy_gap_high}]
     place plan $dummy 0 0 $low_dummy $w $h
     place plan $dummy h $column_two $low_dummy $w $h
     place plan $dummy v 0 $high_dummy $w $h

@@ -18,15 +18,21 @@ namespace eval geometry {
     variable head           470
     variable strip_inset    20
     variable strip_height   260
+
+    # A lone 0.26 um strip must be 0.35 um long to keep the 0.09 um2 of M1.d
+    variable strip_length_min 350
     variable pad_width      200
     variable pad_height     450
 
     # ARRAYS
+    # Dummy plates are wide Metal1, so they keep the 0.6 um of M1.f from
+    # other nets.
     variable column_gap     640
     variable strap_gap      400
     variable link_low       200
     variable link_high      500
-    variable dummy_gap      880
+    variable dummy_gap_low  600
+    variable dummy_gap_high 1100
     variable row_pitch_gap  640
     variable row_dummy_gap  860
     variable track_low      200

@@ -126,17 +126,28 @@ test footprint-unit-2 {the footprint follows W and L separately} -body {
     list [floorplan::unit_footprint 2000 10000] [floorplan::unit_footprint 1000 5000]
 } -result {{2650 10680} {1650 5680}}
 
+test strip-span-1 {strips of 0.35 um or more keep the inset} -body {
+    list [floorplan::strip_span 390] [floorplan::strip_span 1000]
+} -result {{20 370} {20 980}}
+
+test strip-span-2 {shorter strips reach out to 0.35 um on both sides} -body {
+    lmap w {385 300 305} {
+        lassign [floorplan::strip_span $w] left right
+        list $left $right [expr {$right - $left}]
+    }
+} -result {{15 365 350} {-25 325 350} {-25 325 350}}
+
 test gate-centre-1 {an odd number of grid steps keeps the gate contact on the grid} -body {
     list [floorplan::gate_centre 455] [floorplan::gate_centre 460]
 } -result {565 570}
 
-# Stack by hand: two 1 um columns 0.64 apart, rows of 10.68 um with 0.4 um
-# straps, 0.88 um over the top link, 0.6 um to the ring, a 0.3 um ring and
-# 0.28 um of thick oxide around it.
+# Stack by hand: two 1 um columns 0.64 apart and rows of 10.68 um with
+# 0.4 um straps. Dummy rows sit 0.6 um below and 1.1 um above, then come
+# 0.6 um to the ring, a 0.3 um ring and 0.28 um of thick oxide around it.
 test footprint-stack-1 {the four-unit nMOS stack} -body {
     set plan [floorplan::stack_array nmos_stack [floorplan::device n 1 40 -series 4]]
     list [dict get $plan bbox] [dict get $plan footprint] [floorplan::area_um2 $plan]
-} -result {{-1080 -11980 3720 34220} {-1360 -12260 4000 34500} 250.6336}
+} -result {{-1080 -12180 3720 34440} {-1360 -12460 4000 34720} 252.8848}
 
 test footprint-stack-2 {the stack grows by one row pitch per two units} -body {
     set four [floorplan::stack_array a [floorplan::device n 1 40 -series 4]]

@@ -1,0 +1,13 @@
+magic
+tech ihp-sg13g2
+timestamp 0
+<< checkpaint >>
+rect -1018 -1000 2047 2068
+rect -998 -1115 2042 -1000
+<< metal1 >>
+rect 2 -115 1042 1066
+use hvp_unit_w10p000_l10p000  hvp_unit_w10p000_l10p000_0
+timestamp 0
+transform 1 0 0 0 1 0
+box -18 0 1047 1068
+<< end >>

@@ -1,0 +1,8 @@
+magic
+tech ihp-sg13g2
+timestamp 0
+<< checkpaint >>
+rect -998 -1028 1998 1068
+<< metal1 >>
+rect 2 -28 998 68
+<< end >>

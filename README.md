@@ -21,10 +21,19 @@ We draw our own leaf cells in Magic Tcl, rectangle by rectangle, and tile every 
 
 | array | device | ports | footprint |
 |---|---|---|---|
-| `nmos_stack` | one nMOS of W 1 um and L 40 um, four 10 um units in series in two columns, four dummy ends, closed ptap ring | D, G, S, VSS | 5.36 um x 46.76 um |
+| `nmos_stack` | one nMOS of W 1 um and L 40 um, four 10 um units in series in two columns, four dummy ends, closed ptap ring | D, G, S, VSS | 5.36 um x 47.18 um |
 | `pmos_pair` | two matched pMOS of W 2 um and L 10 um, each two 5 um units in series, interdigitated A B B A in one row between two dummy ends, closed ntap ring in NWell | DA, DB, G, VDD | 20.42 um x 10.72 um |
 
-Every port is a labelled pin on Metal1 in the top cell. The footprint includes the thick-oxide and NWell margins that Magic adds when it writes GDS, so it is the box that the sign-off area figure measures.
+Four more arrays hold the same leaf cells at the ends of the hv model's range, so that DRC and LVS see the narrowest, shortest, widest and longest units.
+
+| array | unit W | unit L | footprint |
+|---|---|---|---|
+| `nmos_stack_min` | 0.3 um | 0.45 um | 3.96 um x 8.98 um |
+| `pmos_pair_min` | 0.3 um | 0.40 um | 10.22 um x 6.12 um |
+| `nmos_stack_max` | 10 um | 10 um | 23.36 um x 47.18 um |
+| `pmos_pair_max` | 10 um | 10 um | 68.42 um x 15.72 um |
+
+Every port is a labelled pin on Metal1 in the top cell. The footprint includes the thick-oxide and NWell margins that Magic adds when it writes GDS, so it is the box that the sign-off area figure measures. The footprints above come from the floorplan arithmetic, and `signoff run` reported the same six areas to its printed precision.
 
 ## Tools
 
@@ -51,7 +60,7 @@ On a machine with the tools above and `PDK_ROOT` set, two commands from the proj
 
 ## Sign-off
 
-`signoff/sbcs.toml` includes the locked specification `signoff/sbcs.limits.toml` and names its runs `sbcs-finger` and `sbcs-stack`. It lists the two arrays as cells and the top cell `sbcs`, which has no layout yet. Both runs end in `SIGNOFF OPEN` because the SBCS rows wait for their benches and layout. DRC, LVS and extraction pass on both arrays.
+`signoff/sbcs.toml` includes the locked specification `signoff/sbcs.limits.toml` and names its runs `sbcs-finger` and `sbcs-stack`. It lists the six arrays as cells and the top cell `sbcs`, which has no layout yet. Both runs end in `SIGNOFF OPEN` because the SBCS rows wait for their benches and layout. DRC, LVS and extraction pass on all six arrays.
 
 | fault | planted by | caught by |
 |---|---|---|
@@ -65,4 +74,14 @@ The tests in `tests/` cover the floorplan arithmetic: unit counts from W, L and 
 
 `.ci/run` installs the Debian packages it uses, checks that magic, netgen, klayout, ngspice and signoff are on the path and that the kit is under `PDK_ROOT`, builds everything from source, runs `make test` and both sign-off runs, and prints `signoff/pending`. It fails when any step fails.
 
-CI_TIMES
+We timed `.ci/run` on two cores with `taskset -c 0,1`, on a clean clone of commit `60f62f2` with an empty HOME. The two sign-off runs ran one after the other.
+
+| stage | wall time |
+|---|---|
+| packages and tool checks | under 1 s |
+| build of leaf cells, schematics and arrays | 1 s |
+| `make test` | under 1 s |
+| `signoff run`, `finger` and `stack` | 34 s |
+| whole run | 35 s |
+
+In each sign-off run the kit's DRC took 8 s and the `poly_spacing_cut` fault 8 to 9 s.
