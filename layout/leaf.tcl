@@ -135,6 +135,7 @@ proc write_leaves {folder} {
         set name [leaf_name $spec]
         load $name
         leaf_draw $spec
+        property generator layout/leaf.tcl
         save [file join $folder $name]
         clear_timestamp [file join $folder $name.mag]
         puts "leaf $name"

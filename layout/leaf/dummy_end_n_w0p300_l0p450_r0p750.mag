@@ -10,4 +10,6 @@ use hvn_unit_w0p300_l0p450  hvn_unit_w0p300_l0p450_0
 timestamp 0
 transform 1 0 0 0 1 0
 box -18 0 77 113
+<< properties >>
+string generator layout/leaf.tcl
 << end >>

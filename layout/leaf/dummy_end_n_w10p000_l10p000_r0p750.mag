@@ -10,4 +10,6 @@ use hvn_unit_w10p000_l10p000  hvn_unit_w10p000_l10p000_0
 timestamp 0
 transform 1 0 0 0 1 0
 box -18 0 1047 1068
+<< properties >>
+string generator layout/leaf.tcl
 << end >>

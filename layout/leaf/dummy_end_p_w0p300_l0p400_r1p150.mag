@@ -10,4 +10,6 @@ use hvp_unit_w0p300_l0p400  hvp_unit_w0p300_l0p400_0
 timestamp 0
 transform 1 0 0 0 1 0
 box -18 0 77 108
+<< properties >>
+string generator layout/leaf.tcl
 << end >>

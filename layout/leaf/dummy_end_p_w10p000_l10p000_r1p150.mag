@@ -10,4 +10,6 @@ use hvp_unit_w10p000_l10p000  hvp_unit_w10p000_l10p000_0
 timestamp 0
 transform 1 0 0 0 1 0
 box -18 0 1047 1068
+<< properties >>
+string generator layout/leaf.tcl
 << end >>

@@ -10,4 +10,6 @@ use hvp_unit_w2p000_l5p000  hvp_unit_w2p000_l5p000_0
 timestamp 0
 transform 1 0 0 0 1 0
 box -18 0 247 568
+<< properties >>
+string generator layout/leaf.tcl
 << end >>

@@ -17,4 +17,6 @@ rect 0 1374 30 1388
 rect 0 14 7 1374
 rect 23 14 30 1374
 rect 0 0 30 14
+<< properties >>
+string generator layout/leaf.tcl
 << end >>

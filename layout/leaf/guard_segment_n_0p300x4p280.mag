@@ -17,4 +17,6 @@ rect 0 414 30 428
 rect 0 14 7 414
 rect 23 14 30 414
 rect 0 0 30 14
+<< properties >>
+string generator layout/leaf.tcl
 << end >>

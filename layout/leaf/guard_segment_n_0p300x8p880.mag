@@ -17,4 +17,6 @@ rect 0 874 30 888
 rect 0 14 7 874
 rect 23 14 30 874
 rect 0 0 30 14
+<< properties >>
+string generator layout/leaf.tcl
 << end >>

@@ -17,4 +17,6 @@ rect 0 23 1918 30
 rect 0 7 14 23
 rect 1904 7 1918 23
 rect 0 0 1918 7
+<< properties >>
+string generator layout/leaf.tcl
 << end >>

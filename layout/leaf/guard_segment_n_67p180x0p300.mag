@@ -17,4 +17,6 @@ rect 0 23 6718 30
 rect 0 7 14 23
 rect 6704 7 6718 23
 rect 0 0 6718 7
+<< properties >>
+string generator layout/leaf.tcl
 << end >>

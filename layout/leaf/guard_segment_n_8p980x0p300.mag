@@ -17,4 +17,6 @@ rect 0 23 898 30
 rect 0 7 14 23
 rect 884 7 898 23
 rect 0 0 898 7
+<< properties >>
+string generator layout/leaf.tcl
 << end >>

@@ -15,4 +15,6 @@ rect 0 4588 30 4602
 rect 0 14 7 4588
 rect 23 14 30 4588
 rect 0 0 30 14
+<< properties >>
+string generator layout/leaf.tcl
 << end >>

@@ -15,4 +15,6 @@ rect 0 768 30 782
 rect 0 14 7 768
 rect 23 14 30 768
 rect 0 0 30 14
+<< properties >>
+string generator layout/leaf.tcl
 << end >>

@@ -15,4 +15,6 @@ rect 0 23 2280 30
 rect 0 7 14 23
 rect 2266 7 2280 23
 rect 0 0 2280 7
+<< properties >>
+string generator layout/leaf.tcl
 << end >>

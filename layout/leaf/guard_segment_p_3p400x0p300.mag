@@ -15,4 +15,6 @@ rect 0 23 340 30
 rect 0 7 14 23
 rect 326 7 340 23
 rect 0 0 340 7
+<< properties >>
+string generator layout/leaf.tcl
 << end >>

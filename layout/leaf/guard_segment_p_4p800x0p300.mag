@@ -15,4 +15,6 @@ rect 0 23 480 30
 rect 0 7 14 23
 rect 466 7 480 23
 rect 0 0 480 7
+<< properties >>
+string generator layout/leaf.tcl
 << end >>

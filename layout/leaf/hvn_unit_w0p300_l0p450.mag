@@ -43,4 +43,6 @@ rect -5 46 65 56
 rect -5 14 14 46
 rect 46 14 65 46
 rect -5 4 65 14
+<< properties >>
+string generator layout/leaf.tcl
 << end >>

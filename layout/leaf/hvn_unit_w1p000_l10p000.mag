@@ -41,4 +41,6 @@ rect 4 46 196 56
 rect 4 14 14 46
 rect 186 14 196 46
 rect 4 4 196 14
+<< properties >>
+string generator layout/leaf.tcl
 << end >>

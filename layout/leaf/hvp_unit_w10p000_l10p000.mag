@@ -41,4 +41,6 @@ rect 4 46 1996 56
 rect 4 14 14 46
 rect 1986 14 1996 46
 rect 4 4 1996 14
+<< properties >>
+string generator layout/leaf.tcl
 << end >>

@@ -41,4 +41,6 @@ rect 4 46 396 56
 rect 4 14 14 46
 rect 386 14 396 46
 rect 4 4 396 14
+<< properties >>
+string generator layout/leaf.tcl
 << end >>

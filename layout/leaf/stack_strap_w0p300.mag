@@ -5,4 +5,6 @@ timestamp 0
 rect -998 -1028 1028 1068
 << metal1 >>
 rect 2 -28 28 68
+<< properties >>
+string generator layout/leaf.tcl
 << end >>
