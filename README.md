@@ -74,14 +74,14 @@ The tests in `tests/` cover the floorplan arithmetic: unit counts from W, L and 
 
 `.ci/run` installs the Debian packages it uses, checks that magic, netgen, klayout, ngspice and signoff are on the path and that the kit is under `PDK_ROOT`, builds everything from source, runs `make test` and both sign-off runs, and prints `signoff/pending`. It fails when any step fails.
 
-We timed `.ci/run` on two cores with `taskset -c 0,1`, on a clean clone of commit `a91d277` with an empty HOME. The two sign-off runs ran one after the other.
+We timed `.ci/run` on two cores with `taskset -c 0,1`, on a clean clone of commit `e8e4a12` with an empty HOME. The two sign-off runs ran one after the other.
 
 | stage | wall time |
 |---|---|
-| packages and tool checks | under 1 s |
-| build of leaf cells, schematics and arrays | 1 s |
+| packages and tool checks | 1 s |
+| build of leaf cells, schematics and arrays | under 1 s |
 | `make test` | under 1 s |
-| `signoff run`, `finger` and `stack` | 39 s |
-| whole run | 40 s |
+| `signoff run`, `finger` and `stack` | 30 s |
+| whole run | 31 s |
 
-In each sign-off run the kit's DRC took about 10 s on the six arrays and the `poly_spacing_cut` fault 8 to 10 s.
+In each sign-off run the kit's DRC took 8 s on the six arrays, LVS and extraction 3 to 4 s each, and the `poly_spacing_cut` fault 7 s.
