@@ -58,7 +58,6 @@ proc tile {plan folder} {
 set build [file join $root build]
 file mkdir [file join $build mag] [file join $build gds]
 addpath [file join $root layout leaf]
-gds library false
 
 if {[catch {
     foreach name [arrays::names] {
