@@ -1,16 +1,11 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root design arrays arrays.tcl]
+source [file join $root layout draw.tcl]
 namespace upvar ::geometry \
     source_drain source_drain endcap endcap head head head_offset head_offset \
     contact contact contact_margin contact_margin strip_inset strip_inset \
     strip_height strip_height pad_width pad_width pad_height pad_height \
     strap_gap strap_gap ring_contact_end ring_contact_end nwell_margin nwell_margin
-
-proc rect {layer x0 y0 x1 y1} {
-    floorplan::on_grid $layer [list $x0 $y0 $x1 $y1]
-    box ${x0}nm ${y0}nm ${x1}nm ${y1}nm
-    paint $layer
-}
 
 # LEAF CELLS
 

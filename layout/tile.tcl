@@ -1,11 +1,6 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root design arrays arrays.tcl]
-
-proc rect {layer x0 y0 x1 y1} {
-    floorplan::on_grid $layer [list $x0 $y0 $x1 $y1]
-    box ${x0}nm ${y0}nm ${x1}nm ${y1}nm
-    paint $layer
-}
+source [file join $root layout draw.tcl]
 
 # Magic's internal unit changes with the scale of the cells it has read,
 # so measure it against a drawn micron before reading a box back.

@@ -460,7 +460,7 @@ proc floorplan::on_grid {layer values} {
 }
 
 proc floorplan::check_outline {name drawn planned} {
-    if {[llength $drawn] != 4 || ![string is list $drawn]} {
+    if {![string is list $drawn] || [llength $drawn] != 4} {
         fail "$name: drawn box '$drawn' is not four edges"
     }
     foreach value $drawn {

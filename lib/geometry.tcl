@@ -25,12 +25,13 @@ namespace eval geometry {
     variable pad_height     450
 
     # ARRAYS
-    # Dummy plates are wide Metal1, so they keep the 0.6 um of M1.f from
-    # other nets.
     variable column_gap     640
     variable strap_gap      400
     variable link_low       200
     variable link_high      500
+
+    # Dummy plates are wide Metal1, so they keep the 0.6 um of M1.f from
+    # other nets.
     variable dummy_gap_low  600
     variable dummy_gap_high 1100
     variable row_pitch_gap  640

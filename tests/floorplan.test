@@ -224,11 +224,13 @@ test outline-2 {each edge 5 nm off either way fails} -body {
     set messages
 } -result {{a: drawn left edge at -1085 nm, the floorplan has -1080 nm} {a: drawn left edge at -1075 nm, the floorplan has -1080 nm} {a: drawn bottom edge at -11985 nm, the floorplan has -11980 nm} {a: drawn bottom edge at -11975 nm, the floorplan has -11980 nm} {a: drawn right edge at 3715 nm, the floorplan has 3720 nm} {a: drawn right edge at 3725 nm, the floorplan has 3720 nm} {a: drawn top edge at 34215 nm, the floorplan has 34220 nm} {a: drawn top edge at 34225 nm, the floorplan has 34220 nm}}
 
+set garbled_boxes [list {} {0 0 10} {0 0 10 x} {0 0 10 10 10} "0 0 \{10 10"]
+
 test outline-3 {a missing or garbled drawn box fails} -body {
-    lmap drawn {{} {0 0 10} {0 0 10 x} {0 0 10 10 10}} {
+    lmap drawn $garbled_boxes {
         lindex [refusal [list floorplan::check_outline a $drawn {0 0 10 10}]] 1
     }
-} -result {{a: drawn box '' is not four edges} {a: drawn box '0 0 10' is not four edges} {a: drawn box '0 0 10 x' is not four edges} {a: drawn box '0 0 10 10 10' is not four edges}}
+} -result [lmap drawn $garbled_boxes {string cat "a: drawn box '$drawn' is not four edges"}]
 
 test pins-1 {pins in port order pass, swapped or missing pins fail} -body {
     list [floorplan::check_pins a {D G S VSS} {D G S VSS}] \
