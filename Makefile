@@ -4,7 +4,7 @@ SIGNOFF = signoff
 VARIANTS = finger stack
 LOG = build/log
 
-.PHONY: all leaf schematics arrays signoff $(addprefix signoff-,$(VARIANTS)) test clean
+.PHONY: all leaf schematics arrays char char-check signoff $(addprefix signoff-,$(VARIANTS)) test clean
 
 all: leaf schematics arrays signoff
 
@@ -24,6 +24,19 @@ arrays: leaf
 # SCHEMATICS
 schematics:
 	$(TCLSH) design/arrays/schematic.tcl
+
+# CHARACTERISATION
+# The tables in tests/cases are committed. The check writes them afresh into
+# build/ and fails on any difference, so a changed kit or simulator shows.
+char:
+	bin/omeris char
+
+char-check:
+	bin/omeris char -out build/char/tables
+	@for process in tt ss ff; do \
+	    cmp -s tests/cases/char_$$process.tcl build/char/tables/char_$$process.tcl || \
+	    { echo "tests/cases/char_$$process.tcl differs from a fresh omeris char"; exit 1; }; \
+	done
 
 # SIGN-OFF
 signoff: $(addprefix signoff-,$(VARIANTS))

@@ -10,9 +10,10 @@ Each row names the test or sign-off run that covers it and says whether that
 test exists yet. So far the project holds the leaf cells, the first tiled
 arrays (an nMOS series stack and a matched pMOS pair), the tcltest tests of
 the tiler's floorplan arithmetic, the ``poly_spacing_cut`` fault caught by
-the kit's DRC and ``signoff run`` of ``signoff/sbcs.toml`` in both variants
-in CI. The ACM engine, characterisation, search, benches, SBCS layout, audit
-and charge pump all come later.
+the kit's DRC, ``signoff run`` of ``signoff/sbcs.toml`` in both variants in
+CI, and the characterisation tables of Isq, n and VT0 at the nine corners.
+The ACM engine, search, benches, SBCS layout, audit and charge pump all come
+later.
 
 .. list-table::
    :header-rows: 1

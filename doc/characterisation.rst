@@ -1,0 +1,315 @@
+==================================
+Characterisation of the hv devices
+==================================
+
+The ACM engine, the search and the audit read three numbers per device and
+corner: the slope factor n, the specific current per square Isq and the
+threshold VT0. We take them from the kit's models of ``sg13_hv_nmos`` and
+``sg13_hv_pmos`` with ``bin/omeris char``, which writes one table per process
+to ``tests/cases/char_tt.tcl``, ``char_ss.tcl`` and ``char_ff.tcl``.
+
+Sweep
+=====
+
+For each process (tt, ss, ff) and temperature (−20, 27 and 85 °C) one ngspice
+deck loads the hv section of the kit's MOS corner library and sweeps both
+devices. The nine corners carry the names of the locked corner list, from
+``tt_cold`` to ``ff_hot``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - value
+   * - device
+     - W 10 um, L 10 um, one finger
+   * - bias
+     - \|VDS\| 1.65 V, source and bulk at 0 V
+   * - gate
+     - \|VGS\| from 0 to 3.3 V in 1 mV steps
+   * - current
+     - read in the source lead, so the drain junction's leakage stays out
+   * - output
+     - ID and gm/ID (ngspice's ``deriv`` of ln ID) against VGS
+
+The decks run in parallel, one ngspice process of one thread per worker, each
+worker in its own folder under ``build/char/``. The worker count defaults to
+the number of cores that ``nproc`` reports. The tables do not depend on it, and
+a run with one worker and one with eight gave byte-identical files.
+
+We tightened ngspice's tolerances to ``abstol=1e-16`` and ``reltol=1e-5``,
+because the sweep starts near 10 fA. In a trial deck at tt and 27 °C the
+default abstol of 1 pA moved Isq by 2 % and the default reltol by 0.01 %.
+Going further, to abstol 1e-18 and reltol 1e-6, sent every point through gmin
+and source stepping and took seventeen times as long for the same n and Isq.
+
+Extraction
+==========
+
+We read the three numbers from gm/ID, as the ACM model defines them.
+
+- n is 1 / (φt · max gm/ID), the weak-inversion plateau, with φt = kT/q at
+  the sweep's own temperature.
+- IS is ID / 3 at the point where gm/ID has fallen to two thirds of its
+  maximum, which is if = 3. Isq is IS · L / W.
+- VT0 is VGS at the same point, since VP equals VS at if = 3.
+- The swing is the VGS step over one decade of ID at the middle of the
+  plateau. It is read apart from n, so n φt ln 10 must come out close to it.
+
+The extraction refuses a sweep rather than write a doubtful row.
+
+- n must lie between 1.05 and 2.0. A bulk MOS device has n above 1, and a
+  value near 1 or above 2 comes from a sign or sweep fault rather than from
+  the device.
+- gm/ID must stay within 2 % of its peak over at least one decade of ID,
+  otherwise the sweep has no weak-inversion plateau to read n from.
+- The sweep must reach if = 3.
+- A sweep file that is missing, cut short, garbled or of the wrong sign, whose
+  current does not rise with \|VGS\|, or whose gm/ID is more than 0.1 % off
+  the slope of ln ID stops the command, and no table is written.
+
+Second method
+=============
+
+As a check on the gm/ID reading we fit the whole ID–VGS curve to the UICM by
+least squares on ln ID, with ln IS, n and VT0 free and ir dropped, since
+\|VDS\| = 1.65 V holds the device deep in saturation. The fit uses the points
+with 0.01 ≤ if ≤ 100, where if is taken with the fit's own IS. Below that
+range n rises as the surface potential falls, and above it the mobility falls
+off, and neither is in the UICM with constant n. A point at the window's edge
+can flip in and out from one fit to the next, and when a window comes back the
+last fit uses the points that both windows share. A grid of 27 seeds around
+the gm/ID values found two windows one point apart that both reproduce
+themselves for the nMOS at tt_cold and at tt_hot, with Isq 0.06 % and 0.01 %
+apart. The fit starts from the gm/ID values, so it picks the same one on
+every run.
+
+Results at tt and 27 °C
+=======================
+
+These come from ``bin/omeris char`` as committed, and ``make char-check`` in
+CI reruns it and compares the tables byte for byte.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - n
+     - Isq (nA)
+     - VT0 (V)
+     - swing (mV/dec)
+     - n, fit
+     - Isq, fit (nA)
+     - VT0, fit (V)
+   * - sg13_hv_nmos
+     - 1.3747
+     - 55.279
+     - 0.5744
+     - 82.14
+     - 1.3770
+     - 59.676
+     - 0.5784
+   * - sg13_hv_pmos
+     - 1.5396
+     - 26.871
+     - 0.6860
+     - 91.98
+     - 1.5131
+     - 24.607
+     - 0.6809
+
+At tt and 27 °C the two methods agree within 0.2 % (nMOS) and 1.7 % (pMOS) on
+n and within 8.0 % and 8.4 % on Isq, inside the 10 % that this corner must meet.
+For the nMOS, n φt ln 10 is 81.87 mV per decade against a swing of 82.14 mV.
+
+Both methods side by side
+=========================
+
+The command prints the comparison below for every row. The difference is
+that of the fit from the gm/ID reading.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - device
+     - n
+     - n, fit
+     - diff
+     - Isq (nA)
+     - Isq, fit (nA)
+     - diff
+   * - tt_cold
+     - nmos
+     - 1.3507
+     - 1.3575
+     - 0.5 %
+     - 40.293
+     - 44.392
+     - 10.2 %
+   * - tt_cold
+     - pmos
+     - 1.5106
+     - 1.4892
+     - 1.4 %
+     - 21.825
+     - 20.312
+     - 6.9 %
+   * - tt
+     - nmos
+     - 1.3747
+     - 1.3770
+     - 0.2 %
+     - 55.279
+     - 59.676
+     - 8.0 %
+   * - tt
+     - pmos
+     - 1.5396
+     - 1.5131
+     - 1.7 %
+     - 26.871
+     - 24.607
+     - 8.4 %
+   * - tt_hot
+     - nmos
+     - 1.4123
+     - 1.4061
+     - 0.4 %
+     - 73.920
+     - 76.784
+     - 3.9 %
+   * - tt_hot
+     - pmos
+     - 1.5840
+     - 1.5503
+     - 2.1 %
+     - 33.258
+     - 29.816
+     - 10.3 %
+   * - ss_cold
+     - nmos
+     - 1.3594
+     - 1.3653
+     - 0.4 %
+     - 38.742
+     - 42.417
+     - 9.5 %
+   * - ss_cold
+     - pmos
+     - 1.5251
+     - 1.5035
+     - 1.4 %
+     - 21.155
+     - 19.691
+     - 6.9 %
+   * - ss
+     - nmos
+     - 1.3833
+     - 1.3846
+     - 0.1 %
+     - 53.099
+     - 56.969
+     - 7.3 %
+   * - ss
+     - pmos
+     - 1.5543
+     - 1.5275
+     - 1.7 %
+     - 26.054
+     - 23.865
+     - 8.4 %
+   * - ss_hot
+     - nmos
+     - 1.4206
+     - 1.4137
+     - 0.5 %
+     - 70.911
+     - 73.276
+     - 3.3 %
+   * - ss_hot
+     - pmos
+     - 1.5988
+     - 1.5649
+     - 2.1 %
+     - 32.247
+     - 28.931
+     - 10.3 %
+   * - ff_cold
+     - nmos
+     - 1.3424
+     - 1.3503
+     - 0.6 %
+     - 42.009
+     - 46.637
+     - 11.0 %
+   * - ff_cold
+     - pmos
+     - 1.4962
+     - 1.4748
+     - 1.4 %
+     - 22.448
+     - 20.872
+     - 7.0 %
+   * - ff
+     - nmos
+     - 1.3665
+     - 1.3697
+     - 0.2 %
+     - 57.703
+     - 62.700
+     - 8.7 %
+   * - ff
+     - pmos
+     - 1.5250
+     - 1.4985
+     - 1.7 %
+     - 27.645
+     - 25.290
+     - 8.5 %
+   * - ff_hot
+     - nmos
+     - 1.4046
+     - 1.3993
+     - 0.4 %
+     - 77.298
+     - 80.761
+     - 4.5 %
+   * - ff_hot
+     - pmos
+     - 1.5692
+     - 1.5356
+     - 2.1 %
+     - 34.231
+     - 30.656
+     - 10.4 %
+
+The largest difference is 11.0 %, on Isq of the nMOS at ff_cold. The n values
+agree within 2.1 % everywhere.
+
+Misses
+======
+
+Five rows differ on Isq by more than 10 %, and we list them as misses rather
+than move the fit window until they pass. The test ``agreement-2`` fails on
+them and is kept in ``tests/misses``.
+
+- nMOS at tt_cold (10.2 %) and ff_cold (11.0 %)
+- pMOS at tt_hot (10.3 %), ss_hot (10.3 %) and ff_hot (10.4 %)
+
+The fit gives the nMOS a larger Isq and the pMOS a smaller one at every
+corner, and the gap grows toward the cold end for the nMOS and the hot end
+for the pMOS. The gm/ID reading takes n at a single point, the plateau's
+peak, while the fit spreads the curve's bend over four decades of if with
+one n. We have not found out which of the two lies nearer to the current that the
+SBCS will draw, and the engine reads the gm/ID columns. The SBCS benches
+settle it, because the iref_target row holds Iref at tt within 15 % of the
+sizing's target.
+
+Limits of the tables
+====================
+
+- Every figure belongs to a 10 um by 10 um device. Isq of a shorter or
+  narrower unit differs, which the engine's sizing must allow for.
+- The tables hold tt, ss and ff only. The kit's sf and fs sections and its
+  mismatch sections are not swept.

@@ -1,0 +1,739 @@
+source [file join [file dirname [info script]] acm.tcl]
+
+namespace eval char {
+    variable kit ihp-sg13g2
+    variable processes {tt ss ff}
+    variable temperatures {-20 27 85}
+    variable suffixes {-20 _cold 27 {} 85 _hot}
+    variable models {nmos sg13_hv_nmos pmos sg13_hv_pmos}
+    variable signs {nmos 1 pmos -1}
+
+    # DEVICE AND SWEEP
+    variable width 10
+    variable length 10
+    variable drain 1.65
+    variable stop 3.3
+    variable step 0.001
+
+    # The default abstol of 1 pA lies above the sweep's first currents and
+    # moved Isq at tt by 2 % in a trial run, the default reltol by 0.01 %.
+    variable options "abstol=1e-16 reltol=1e-5"
+
+    # SANITY BOUNDS
+    # n outside 1.05 to 2 is no slope factor of a bulk MOS device but a sign
+    # or sweep fault, and a plateau narrower than a decade of ID is no plateau.
+    variable n_low 1.05
+    variable n_high 2.0
+    variable plateau_depth 0.02
+    variable plateau_decades 1.0
+    variable slope_tolerance 1e-3
+
+    # SECOND METHOD
+    variable fit_window {0.01 100}
+    variable fit_points 20
+    variable fit_steps 100
+    variable agreement 0.10
+
+    variable columns {device temperature n isq_na vt0_v swing_mv_dec n_fit isq_fit_na vt0_fit_v}
+}
+
+proc char::fail {message} {
+    return -level 2 -code error -errorcode {OMERIS CHAR} $message
+}
+
+proc char::corner {process celsius} {
+    variable suffixes
+    return $process[dict get $suffixes $celsius]
+}
+
+proc char::corners {} {
+    variable processes
+    variable temperatures
+    set list {}
+    foreach process $processes {
+        foreach celsius $temperatures {
+            lappend list [list [corner $process $celsius] $process $celsius]
+        }
+    }
+    return $list
+}
+
+# DECK
+
+proc char::deck {process celsius} {
+    variable models
+    variable signs
+    variable width
+    variable length
+    variable drain
+    variable stop
+    variable step
+    variable options
+
+    set name [corner $process $celsius]
+    set lines [list "hv device characterisation at $name" \
+        ".lib cornerMOShv.lib mos_$process" \
+        ".temp $celsius" \
+        ".options $options"]
+    dict for {device model} $models {
+        set sign [expr {[dict get $signs $device] > 0 ? "" : "-"}]
+        lappend lines "" "* [string toupper $device]" \
+            "Vd$device d$device 0 $sign$drain" \
+            "Vg$device g$device 0 0" \
+            "Vs$device s$device 0 0" \
+            "X$device d$device g$device s$device 0 $model w=${width}u l=${length}u ng=1"
+    }
+    lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        "option numdgt=12"
+    dict for {device model} $models {
+        set sign [expr {[dict get $signs $device] > 0 ? "" : "-"}]
+        lappend lines "dc Vg$device 0 $sign$stop $sign$step" \
+            "let id = ${sign}i(Vs$device)" \
+            "let gmid = ${sign}deriv(ln(id))" \
+            "wrdata ${name}_$device.txt id gmid"
+    }
+    lappend lines "quit" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# SWEEP FILES
+
+proc char::points {} {
+    variable stop
+    variable step
+    return [expr {round($stop / $step) + 1}]
+}
+
+# wrdata writes every number as d.dddde+dd, so a number cut short by a
+# truncated file no longer matches.
+proc char::read_sweep {path sign} {
+    variable step
+    if {![file exists $path]} {
+        fail "sweep file $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![string match *\n $text]} {
+        fail "sweep file $path does not end with a full line"
+    }
+    set lines [split [string trimright $text \n] \n]
+    if {[regexp -all -inline {\S+} [lindex $lines 0]] ne {v-sweep id gmid}} {
+        fail "sweep file $path has no 'v-sweep id gmid' header"
+    }
+    set number {^-?[0-9]\.[0-9]+e[-+][0-9][0-9]$}
+    set vgs {}
+    set id {}
+    set gmid {}
+    set index 0
+    foreach line [lrange $lines 1 end] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 3} {
+            fail "sweep file $path, point $index: '$line' is not three numbers"
+        }
+        foreach field $fields {
+            if {![regexp $number $field]} {
+                fail "sweep file $path, point $index: '$field' is not a number"
+            }
+        }
+        lassign $fields gate current ratio
+        if {abs($gate - $sign * $index * $step) > 1e-9} {
+            fail "sweep file $path, point $index: VGS $gate V is off the sweep"
+        }
+        if {$current <= 0 || $ratio <= 0} {
+            fail "sweep file $path, point $index: ID $current A or gm/ID $ratio 1/V is not above zero"
+        }
+        if {$index > 0 && $current <= [lindex $id end]} {
+            fail "sweep file $path, point $index: ID does not rise with |VGS|"
+        }
+        lappend vgs [expr {abs($gate)}]
+        lappend id $current
+        lappend gmid $ratio
+        incr index
+    }
+    if {$index != [points]} {
+        fail "sweep file $path holds $index points, expected [points]"
+    }
+    check_slope $path $vgs $id $gmid
+    return [dict create vgs $vgs id $id gmid $gmid]
+}
+
+# gm/ID must be the slope of ln ID at every inner point
+proc char::check_slope {path vgs id gmid} {
+    variable slope_tolerance
+    for {set k 1} {$k < [llength $id] - 1} {incr k} {
+        set before [expr {$k - 1}]
+        set after [expr {$k + 1}]
+        set slope [expr {log([lindex $id $after] / [lindex $id $before]) / ([lindex $vgs $after] - [lindex $vgs $before])}]
+        if {abs([lindex $gmid $k] / $slope - 1.0) > $slope_tolerance} {
+            fail [format "sweep file %s, point %d: gm/ID %.4g 1/V is not the slope of ln ID, %.4g 1/V" $path $k [lindex $gmid $k] $slope]
+        }
+    }
+}
+
+# FIRST METHOD
+
+proc char::extract {sweep celsius width length} {
+    variable n_low
+    variable n_high
+    variable plateau_depth
+    variable plateau_decades
+
+    set phit [acm::thermal_voltage $celsius]
+    set vgs [dict get $sweep vgs]
+    set id [dict get $sweep id]
+    set gmid [dict get $sweep gmid]
+    set last [expr {[llength $gmid] - 1}]
+
+    # Weak-inversion plateau
+    set peak 0
+    for {set k 1} {$k <= $last} {incr k} {
+        if {[lindex $gmid $k] > [lindex $gmid $peak]} {
+            set peak $k
+        }
+    }
+    set top [lindex $gmid $peak]
+    set n [expr {1.0 / ($phit * $top)}]
+    if {$n < $n_low || $n > $n_high} {
+        fail "n [format %.4f $n] is outside the sanity range $n_low to $n_high"
+    }
+    set floor [expr {(1.0 - $plateau_depth) * $top}]
+    set low $peak
+    while {$low > 0 && [lindex $gmid [expr {$low - 1}]] >= $floor} {
+        incr low -1
+    }
+    set high $peak
+    while {$high < $last && [lindex $gmid [expr {$high + 1}]] >= $floor} {
+        incr high
+    }
+    set decades [expr {log10([lindex $id $high] / [lindex $id $low])}]
+    if {$decades < $plateau_decades} {
+        fail "gm/ID stays within [expr {round($plateau_depth * 100)}] % of its peak over [format %.2f $decades] decades of ID, no weak-inversion plateau"
+    }
+
+    # if = 3, where gm/ID is two thirds of the plateau
+    set target [expr {2.0 * $top / 3.0}]
+    set cross [lsearch -exact -integer -start $peak [lmap value $gmid {expr {$value < $target}}] 1]
+    if {$cross < 0} {
+        fail "the sweep ends before gm/ID falls to 2/3 of its peak (if = 3)"
+    }
+    set before [expr {$cross - 1}]
+    set fraction [expr {([lindex $gmid $before] - $target) / ([lindex $gmid $before] - [lindex $gmid $cross])}]
+    set vt0 [interpolate [lindex $vgs $before] [lindex $vgs $cross] $fraction]
+    set current [expr {exp([interpolate [expr {log([lindex $id $before])}] [expr {log([lindex $id $cross])}] $fraction])}]
+    set specific [expr {$current / 3.0}]
+
+    # Swing over one decade of ID at the middle of the plateau
+    set centre [expr {sqrt([lindex $id $low] * [lindex $id $high])}]
+    set swing [expr {1000.0 * ([gate_at $sweep [expr {$centre * sqrt(10.0)}]] - [gate_at $sweep [expr {$centre / sqrt(10.0)}]])}]
+
+    return [dict create n $n is_na [expr {$specific * 1e9}] \
+        isq_na [expr {$specific * 1e9 * $length / $width}] vt0_v $vt0 \
+        swing_mv_dec $swing plateau_decades $decades]
+}
+
+proc char::interpolate {from to fraction} {
+    return [expr {$from + $fraction * ($to - $from)}]
+}
+
+proc char::gate_at {sweep current} {
+    set vgs [dict get $sweep vgs]
+    set id [dict get $sweep id]
+    if {$current < [lindex $id 0] || $current > [lindex $id end]} {
+        fail "ID [format %.3e $current] A lies outside the sweep"
+    }
+    set k [lsearch -bisect -real $id $current]
+    if {$k == [llength $id] - 1} {
+        return [lindex $vgs end]
+    }
+    set next [expr {$k + 1}]
+    set fraction [expr {log($current / [lindex $id $k]) / log([lindex $id $next] / [lindex $id $k])}]
+    return [interpolate [lindex $vgs $k] [lindex $vgs $next] $fraction]
+}
+
+# SECOND METHOD
+# Gauss-Newton on ln ID in the parameters ln IS, n and VT0, over the points
+# whose level lies in the window. With q = sqrt(1 + if) - 1 the model gives
+# d ln ID / dx = 2 / (q + 2) for x = (VGS - VT0) / (n phit). Saturation at
+# |VDS| = 1.65 V leaves ir below 1e-20 of if, so ir is dropped.
+#
+# The window follows the fitted IS, and a point at its edge can flip in and
+# out from one fit to the next. When a window comes back, the last fit runs
+# on the points that the two windows share, which ends the cycle.
+
+proc char::fit {sweep celsius width length seed} {
+    variable fit_steps
+    variable fit_points
+    set phit [acm::thermal_voltage $celsius]
+    set parameters [list [expr {log([dict get $seed is_na] * 1e-9)}] [dict get $seed n] [dict get $seed vt0_v]]
+    set seen {}
+    set window [fit_window $sweep [lindex $parameters 0]]
+    for {set round 1} {$round <= $fit_steps} {incr round} {
+        lappend seen $window
+        set parameters [fit_fixed $sweep $window $parameters $phit]
+        set next [fit_window $sweep [lindex $parameters 0]]
+        if {$next eq $window} {
+            break
+        }
+        if {$next in $seen} {
+            set window [lmap k $next {expr {$k in $window ? $k : [continue]}}]
+            if {[llength $window] < $fit_points} {
+                fail "only [llength $window] points lie in both windows of a cycle"
+            }
+            set parameters [fit_fixed $sweep $window $parameters $phit]
+            break
+        }
+        set window $next
+    }
+    if {$round > $fit_steps} {
+        fail "the UICM fit's window did not settle in $fit_steps rounds"
+    }
+    lassign $parameters log_is n vt0
+    set error [squares [dict get $sweep vgs] [dict get $sweep id] $window $log_is $n $vt0 $phit]
+    set specific [expr {exp($log_is) * 1e9}]
+    return [dict create n $n is_na $specific isq_na [expr {$specific * $length / $width}] \
+        vt0_v $vt0 rms_pct [expr {100.0 * sqrt($error / [llength $window])}] \
+        points [llength $window] rounds $round]
+}
+
+proc char::fit_window {sweep log_is} {
+    variable fit_window
+    variable fit_points
+    lassign $fit_window lowest highest
+    set specific [expr {exp($log_is)}]
+    set window {}
+    set k 0
+    foreach current [dict get $sweep id] {
+        set level [expr {$current / $specific}]
+        if {$level >= $lowest && $level <= $highest} {
+            lappend window $k
+        }
+        incr k
+    }
+    if {[llength $window] < $fit_points} {
+        fail "only [llength $window] points lie between if = $lowest and $highest"
+    }
+    return $window
+}
+
+proc char::fit_fixed {sweep window parameters phit} {
+    variable fit_steps
+    set vgs [dict get $sweep vgs]
+    set id [dict get $sweep id]
+    lassign $parameters log_is n vt0
+    for {set step 1} {$step <= $fit_steps} {incr step} {
+
+        # Normal equations
+        set normal [lrepeat 3 [lrepeat 3 0.0]]
+        set gradient [lrepeat 3 0.0]
+        foreach k $window {
+            set x [expr {([lindex $vgs $k] - $vt0) / ($n * $phit)}]
+            set level [acm::level $x]
+            set q [expr {sqrt(1.0 + $level) - 1.0}]
+            set slope [expr {2.0 / ($q + 2.0)}]
+            set row [list 1.0 [expr {-$slope * $x / $n}] [expr {-$slope / ($n * $phit)}]]
+            set residual [expr {$log_is + log($level) - log([lindex $id $k])}]
+            for {set i 0} {$i < 3} {incr i} {
+                lset gradient $i [expr {[lindex $gradient $i] + [lindex $row $i] * $residual}]
+                for {set j 0} {$j < 3} {incr j} {
+                    lset normal $i $j [expr {[lindex $normal $i $j] + [lindex $row $i] * [lindex $row $j]}]
+                }
+            }
+        }
+        set change [solve $normal [lmap value $gradient {expr {-$value}}]]
+        # Rounding in the squares sets a floor near 1e-10 on the steps
+        if {[tcl::mathfunc::max {*}[lmap value $change {expr {abs($value)}}]] < 1e-8} {
+            return [list $log_is $n $vt0]
+        }
+
+        # Halve the step until the squares no longer grow
+        set error [squares $vgs $id $window $log_is $n $vt0 $phit]
+        set scale 1.0
+        for {set halving 0} {$halving < 30} {incr halving} {
+            lassign [lmap value $change {expr {$scale * $value}}] d_log_is d_n d_vt0
+            set trial [squares $vgs $id $window [expr {$log_is + $d_log_is}] [expr {$n + $d_n}] [expr {$vt0 + $d_vt0}] $phit]
+            if {$trial <= $error} {
+                break
+            }
+            set scale [expr {$scale / 2.0}]
+        }
+        if {$trial > $error} {
+            fail "the UICM fit found no step that lowers its squares"
+        }
+        set log_is [expr {$log_is + $d_log_is}]
+        set n [expr {$n + $d_n}]
+        set vt0 [expr {$vt0 + $d_vt0}]
+    }
+    fail "the UICM fit did not converge in $fit_steps steps"
+}
+
+# A trial step that leaves the model's range counts as infinitely worse
+proc char::squares {vgs id window log_is n vt0 phit} {
+    if {$n <= 0} {
+        return Inf
+    }
+    set sum 0.0
+    foreach k $window {
+        set x [expr {([lindex $vgs $k] - $vt0) / ($n * $phit)}]
+        if {$x < -700} {
+            return Inf
+        }
+        set level [acm::level $x]
+        set sum [expr {$sum + ($log_is + log($level) - log([lindex $id $k])) ** 2}]
+    }
+    return $sum
+}
+
+# Gaussian elimination with partial pivoting
+proc char::solve {matrix vector} {
+    set size [llength $vector]
+    for {set i 0} {$i < $size} {incr i} {
+        lset matrix $i [concat [lindex $matrix $i] [lindex $vector $i]]
+    }
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {abs([lindex $matrix $pivot $column]) < 1e-300} {
+            fail "the fit's normal equations are singular"
+        }
+        set swap [lindex $matrix $pivot]
+        lset matrix $pivot [lindex $matrix $column]
+        lset matrix $column $swap
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
+            for {set k $column} {$k <= $size} {incr k} {
+                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $column $k]}]
+            }
+        }
+    }
+    set solution [lrepeat $size 0.0]
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $matrix $row $size]
+        for {set k [expr {$row + 1}]} {$k < $size} {incr k} {
+            set sum [expr {$sum - [lindex $matrix $row $k] * [lindex $solution $k]}]
+        }
+        lset solution $row [expr {$sum / [lindex $matrix $row $row]}]
+    }
+    return $solution
+}
+
+# TABLES
+
+proc char::row {device celsius first second} {
+    return [list $device $celsius \
+        [format %.4f [dict get $first n]] [format %.3f [dict get $first isq_na]] \
+        [format %.4f [dict get $first vt0_v]] [format %.2f [dict get $first swing_mv_dec]] \
+        [format %.4f [dict get $second n]] [format %.3f [dict get $second isq_na]] \
+        [format %.4f [dict get $second vt0_v]]]
+}
+
+proc char::table_text {process rows} {
+    variable kit
+    variable width
+    variable length
+    variable drain
+    variable stop
+    variable step
+    variable columns
+    variable fit_window
+    set lines [list \
+        "# Generated by omeris char (lib/char.tcl) from the $kit hv models, process $process." \
+        "# Rerun it rather than edit. Each device is W $width um by L $length um, |VDS| $drain V," \
+        "# source and bulk at 0 V, |VGS| from 0 to $stop V in [expr {round($step * 1000)}] mV steps." \
+        "# n, isq_na and vt0_v come from gm/ID, the _fit columns from a least-squares" \
+        "# UICM fit of ID over if = [join $fit_window { to }]. Isq is in nA, VT0 in V." \
+        "set process $process" \
+        "set columns [list $columns]" \
+        "set rows \{"]
+    foreach row $rows {
+        lappend lines "    [list $row]"
+    }
+    lappend lines "\}"
+    return [join $lines \n]\n
+}
+
+proc char::load_table {path} {
+    variable columns
+    variable models
+    variable temperatures
+    variable processes
+    if {![file exists $path]} {
+        fail "characterisation table $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set reader [interp create -safe]
+    set failed [catch {
+        $reader eval $text
+        list [$reader eval {set process}] [$reader eval {set columns}] [$reader eval {set rows}]
+    } result]
+    interp delete $reader
+    if {$failed} {
+        fail "characterisation table $path does not read: $result"
+    }
+    lassign $result process names rows
+    if {$process ni $processes} {
+        fail "characterisation table $path is for process '$process', expected one of [join $processes {, }]"
+    }
+    if {[regexp {^char_(.*)\.tcl$} [file tail $path] -> named] && $named ne $process} {
+        fail "characterisation table $path holds process '$process'"
+    }
+    if {$names ne $columns} {
+        fail "characterisation table $path has columns '$names', expected '$columns'"
+    }
+    set table [dict create]
+    foreach row $rows {
+        if {[llength $row] != [llength $columns]} {
+            fail "characterisation table $path: row '$row' does not have [llength $columns] fields"
+        }
+        lassign $row device celsius
+        if {![dict exists $models $device] || $celsius ni $temperatures} {
+            fail "characterisation table $path: row '$row' names no known device and temperature"
+        }
+        if {[dict exists $table $device $celsius]} {
+            fail "characterisation table $path has two rows for $device at $celsius C"
+        }
+        foreach name [lrange $columns 2 end] value [lrange $row 2 end] {
+            if {![string is double -strict $value] || $value <= 0} {
+                fail "characterisation table $path: $name '$value' of $device at $celsius C is not above zero"
+            }
+            dict set table $device $celsius $name $value
+        }
+    }
+    foreach device [dict keys $models] {
+        foreach celsius $temperatures {
+            if {![dict exists $table $device $celsius]} {
+                fail "characterisation table $path has no row for $device at $celsius C"
+            }
+        }
+    }
+    return [dict create process $process devices $table]
+}
+
+# Every file is written in full before any of them replaces its old copy
+proc char::write_file {args} {
+    foreach {path text} $args {
+        set channel [open $path.partial w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    foreach {path text} $args {
+        file rename -force $path.partial $path
+    }
+}
+
+# COMPARISON
+
+proc char::difference {first second} {
+    return [expr {abs($second / $first - 1.0)}]
+}
+
+proc char::compare {rows} {
+    variable agreement
+    set lines [list [format "%-8s %-5s %7s %7s %6s %9s %9s %6s %7s %7s" \
+        corner device n n_fit diff isq_na fit_na diff vt0_v fit_v]]
+    set misses {}
+    set largest {0.0 {}}
+    foreach entry $rows {
+        lassign $entry name row
+        lassign $row device celsius n isq vt0 swing n_fit isq_fit vt0_fit
+        set n_diff [difference $n $n_fit]
+        set isq_diff [difference $isq $isq_fit]
+        lappend lines [format "%-8s %-5s %7.4f %7.4f %5.1f%% %9.3f %9.3f %5.1f%% %7.4f %7.4f" \
+            $name $device $n $n_fit [expr {100 * $n_diff}] $isq $isq_fit [expr {100 * $isq_diff}] $vt0 $vt0_fit]
+        foreach {what value} [list n $n_diff Isq $isq_diff] {
+            if {$value > [lindex $largest 0]} {
+                set largest [list $value "$what of $device at $name"]
+            }
+            if {$value > $agreement} {
+                lappend misses "miss: $what of $device at $name differs by [format %.1f [expr {100 * $value}]] % between the methods"
+            }
+        }
+    }
+    lappend lines "largest difference: [format %.1f [expr {100 * [lindex $largest 0]}]] %, [lindex $largest 1]"
+    return [concat $lines $misses]
+}
+
+# RUN
+
+proc char::run {root args} {
+    variable kit
+    variable models
+    variable signs
+    variable width
+    variable length
+    variable processes
+    variable temperatures
+
+    if {[llength $args] % 2 != 0} {
+        fail "options come in pairs, got '$args'"
+    }
+    set options [dict create -kit $kit -workers {} -ngspice ngspice \
+        -out [file join $root tests cases] -rundir [file join $root build char]]
+    foreach {key value} $args {
+        if {![dict exists $options $key]} {
+            fail "unknown option '$key', expected one of [join [dict keys $options] {, }]"
+        }
+        dict set options $key $value
+    }
+    dict with options {}
+
+    # Kit and simulator
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        fail "PDK_ROOT is not set"
+    }
+    set kit_root [file join $::env(PDK_ROOT) ${-kit}]
+    if {![file isdirectory $kit_root]} {
+        fail "kit '${-kit}' is not installed under PDK_ROOT ($::env(PDK_ROOT))"
+    }
+    set spiceinit [file join $kit_root libs.tech ngspice .spiceinit]
+    set library [file join $kit_root libs.tech ngspice models cornerMOShv.lib]
+    foreach needed [list $spiceinit $library] {
+        if {![file exists $needed]} {
+            fail "kit '${-kit}' has no [file tail $needed] ($needed)"
+        }
+    }
+    set simulator [auto_execok ${-ngspice}]
+    if {$simulator eq ""} {
+        fail "ngspice '${-ngspice}' is not on PATH"
+    }
+    if {${-workers} eq ""} {
+        set -workers [exec nproc]
+    }
+    if {![regexp {^[1-9][0-9]*$} ${-workers}]} {
+        fail "worker count '${-workers}' is not a positive whole number"
+    }
+
+    # One folder per worker
+    set jobs [corners]
+    set workers [expr {min(${-workers}, [llength $jobs])}]
+    file mkdir ${-rundir}
+    for {set worker 1} {$worker <= $workers} {incr worker} {
+        set folder [file join ${-rundir} worker$worker]
+        file delete -force $folder
+        file mkdir $folder
+        file copy $spiceinit $folder
+    }
+
+    set started [clock milliseconds]
+    set outcome [schedule $jobs $workers ${-rundir} $simulator ${-kit}]
+    set simulated [clock milliseconds]
+
+    # Extraction per corner and device
+    set problems {}
+    set table {}
+    foreach job $jobs {
+        lassign $job name process celsius
+        lassign [dict get $outcome $name] folder status
+        if {$status ne ""} {
+            lappend problems "$name: $status (log in [file join $folder $name.log])"
+            continue
+        }
+        foreach device [dict keys $models] {
+            set path [file join $folder ${name}_$device.txt]
+            if {[catch {
+                set sweep [read_sweep $path [dict get $signs $device]]
+                set first [extract $sweep $celsius $width $length]
+                set second [fit $sweep $celsius $width $length $first]
+                dict lappend table $process [list $name [row $device $celsius $first $second]]
+            } message]} {
+                lappend problems "$name $device: $message"
+            }
+        }
+    }
+    if {[llength $problems] > 0} {
+        fail "characterisation failed, no table written:\n[join $problems \n]"
+    }
+
+    file mkdir ${-out}
+    set files {}
+    foreach process $processes {
+        set rows [lsort -index 0 [lsort -index 1 -integer [lmap entry [dict get $table $process] {lindex $entry 1}]]]
+        lappend files [file join ${-out} char_$process.tcl] [table_text $process $rows]
+    }
+    write_file {*}$files
+    set report [compare [concat {*}[lmap process $processes {dict get $table $process}]]]
+    set seconds [list [expr {($simulated - $started) / 1000.0}] [expr {([clock milliseconds] - $simulated) / 1000.0}]]
+    lappend report [format "%d runs on %d %s, %.1f s of simulation and %.1f s of extraction" \
+        [llength $jobs] $workers [expr {$workers == 1 ? "worker" : "workers"}] {*}$seconds]
+    return [join $report \n]
+}
+
+# Decks run as pipelines, at most one per worker, each in its worker's
+# folder. A job's status is empty on success, else the reason it failed.
+proc char::schedule {jobs workers rundir simulator kitname} {
+    variable pending $jobs
+    variable outcome [dict create]
+    variable output [dict create]
+    variable active 0
+    for {set worker 1} {$worker <= $workers} {incr worker} {
+        launch $worker $rundir $simulator $kitname
+    }
+    while {$active > 0} {
+        vwait [namespace current]::active
+    }
+    return $outcome
+}
+
+proc char::launch {worker rundir simulator kitname} {
+    variable pending
+    variable outcome
+    variable output
+    variable active
+    variable models
+    while {[llength $pending] > 0} {
+        set pending [lassign $pending job]
+        lassign $job name process celsius
+        set folder [file join $rundir worker$worker]
+        if {[catch {
+            foreach device [dict keys $models] {
+                file delete [file join $folder ${name}_$device.txt]
+            }
+            write_file [file join $folder $name.spice] [deck $process $celsius]
+        } message]} {
+            dict set outcome $name [list $folder "the deck could not be written: $message"]
+            continue
+        }
+        set command [list env -C $folder PDK=$kitname OMP_NUM_THREADS=1 {*}$simulator -b $name.spice 2>@1]
+        if {[catch {open |$command r} channel]} {
+            dict set outcome $name [list $folder "ngspice did not start: $channel"]
+            continue
+        }
+        fconfigure $channel -blocking 0
+        dict set output $name ""
+        incr active
+        fileevent $channel readable [list [namespace current]::collect $channel $worker $rundir $simulator $kitname $name $folder]
+        return
+    }
+}
+
+proc char::collect {channel worker rundir simulator kitname name folder} {
+    variable outcome
+    variable output
+    variable active
+    dict append output $name [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status ""
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            set status "ngspice exited with status [lindex $code 2]"
+        } else {
+            set status "ngspice failed: $message"
+        }
+    }
+    if {[catch {write_file [file join $folder $name.log] [dict get $output $name]} message] && $status eq ""} {
+        set status "the log could not be written: $message"
+    }
+    dict set outcome $name [list $folder $status]
+    incr active -1
+    launch $worker $rundir $simulator $kitname
+}

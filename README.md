@@ -2,7 +2,21 @@
 
 Omeris sizes and lays out nanoampere bias circuits on IHP SG13G2 with the ACM inversion-level method. It is a Tcl 8.6 tool for the hv devices `sg13_hv_nmos` and `sg13_hv_pmos` at 3.3 V, and its first blocks are a self-biased current source (SBCS) and the charge pump of a PLL fed from it.
 
-So far the project holds the leaf cells and the first arrays tiled from them. Characterisation, the ACM engine, the Pareto search, the SBCS itself and the charge pump come later, and `signoff/pending` lists every item that is still open.
+So far the project holds the characterisation of both hv devices at the nine corners, the leaf cells and the first arrays tiled from them. The ACM engine, the Pareto search, the SBCS itself and the charge pump come later, and `signoff/pending` lists every item that is still open.
+
+## Characterisation
+
+`bin/omeris char` sweeps `sg13_hv_nmos` and `sg13_hv_pmos` with ngspice at tt, ss and ff and at −20, 27 and 85 °C, and writes the slope factor n, the specific current per square Isq and the threshold VT0 of each device and temperature to `tests/cases/char_tt.tcl`, `char_ss.tcl` and `char_ff.tcl`. A least-squares fit of the ID–VGS curve to the UICM runs on the same sweeps as a second method. The command prints both side by side and lists as a miss every row where they differ by more than 10 %. `doc/characterisation.rst` describes the method and gives the values at tt and 27 °C and the comparison at every corner.
+
+| option | default | what it sets |
+|---|---|---|
+| `-workers N` | the cores that `nproc` reports | parallel ngspice runs, each of one thread in its own folder |
+| `-kit NAME` | `ihp-sg13g2` | the kit under `PDK_ROOT` |
+| `-ngspice COMMAND` | `ngspice` | the simulator |
+| `-out FOLDER` | `tests/cases` | where the tables go |
+| `-rundir FOLDER` | `build/char` | worker folders with decks, sweeps and logs |
+
+A missing ngspice or kit, a kit name that is not installed, a failed run or a garbled sweep stops the command with a message and exit status 1, and then no table is written. The tables are generated files and are committed. `make char` rewrites them, and `make char-check` writes them afresh into `build/char/tables` and fails on any difference.
 
 ## Layout
 
@@ -39,9 +53,10 @@ Every port is a labelled pin on Metal1 in the top cell. The footprint includes t
 
 | tool | used for |
 |---|---|
-| Tcl 8.6 with tcltest | the floorplan arithmetic, generators and tests |
+| Tcl 8.6 with tcltest | `bin/omeris`, the floorplan arithmetic, generators and tests |
 | Magic 8.3 | drawing the leaf cells and tiling the arrays |
-| netgen, KLayout, ngspice | called by `signoff` for LVS, DRC and extraction |
+| ngspice 45 | the characterisation sweeps, and the benches that `signoff` simulates |
+| netgen, KLayout | called by `signoff` for LVS, DRC and extraction |
 | `signoff` | sign-off of every configuration in `signoff/` |
 | the IHP SG13G2 kit under `PDK_ROOT` | rules, device models and Magic technology |
 
@@ -68,11 +83,16 @@ On a machine with the tools above and `PDK_ROOT` set, two commands from the proj
 
 ## Tests
 
-The tests in `tests/` cover the floorplan arithmetic: unit counts from W, L and the stacking scheme, unit and array footprints against hand calculations, the limits of the hv model's range (W from 0.3 um to 10 um, L from 0.45 um for nMOS or 0.40 um for pMOS to 10 um), and refusal of garbled arguments. A test that is known to fail and is kept as a miss goes in `tests/misses`, and is printed as such without failing the run.
+The tests in `tests/` cover two parts.
+
+- The floorplan arithmetic: unit counts from W, L and the stacking scheme, unit and array footprints against hand calculations, the limits of the hv model's range (W from 0.3 um to 10 um, L from 0.45 um for nMOS or 0.40 um for pMOS to 10 um), and refusal of garbled arguments.
+- The characterisation: the UICM expressions, the extraction and the fit on sweeps made from the ACM expressions with known n and Isq, a case just past each sanity bound, hand calculations of Isq from IS, W and L and of the swing from n, missing, garbled and truncated sweep files and tables, and the command's refusals (the kit `nokit`, a missing ngspice, a failing run).
+
+A test that is known to fail and is kept as a miss goes in `tests/misses`, and is printed as such without failing the run. One is listed now, `agreement-2`, because the two characterisation methods differ on Isq by more than 10 % in five of the eighteen rows.
 
 ## CI
 
-`.ci/run` installs the Debian packages it uses, checks that magic, netgen, klayout, ngspice and signoff are on the path and that the kit is under `PDK_ROOT`, builds everything from source, runs `make test` and both sign-off runs, and prints `signoff/pending`. It fails when any step fails.
+`.ci/run` installs the Debian packages it uses, checks that magic, netgen, klayout, ngspice and signoff are on the path and that the kit is under `PDK_ROOT`, builds everything from source, runs `make test`, `make char-check` and both sign-off runs, and prints `signoff/pending`. It fails when any step fails.
 
 We timed `.ci/run` on two cores with `taskset -c 0,1`, on a clean clone of commit `e8e4a12` with an empty HOME. The two sign-off runs ran one after the other.
 
