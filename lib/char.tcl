@@ -108,12 +108,7 @@ proc char::points {} {
 # truncated file no longer matches.
 proc char::read_sweep {path sign} {
     variable step
-    if {![file exists $path]} {
-        fail "sweep file $path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path "sweep file"]
     if {![string match *\n $text]} {
         fail "sweep file $path does not end with a full line"
     }
@@ -461,12 +456,7 @@ proc char::load_table {path} {
     variable models
     variable temperatures
     variable processes
-    if {![file exists $path]} {
-        fail "characterisation table $path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path "characterisation table"]
     set reader [interp create -safe]
     set failed [catch {
         $reader eval $text
@@ -513,6 +503,16 @@ proc char::load_table {path} {
         }
     }
     return [dict create process $process devices $table]
+}
+
+proc char::read_text {path what} {
+    if {![file exists $path]} {
+        fail "$what $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
 }
 
 # Every file is written in full before any of them replaces its old copy
