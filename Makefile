@@ -4,9 +4,9 @@ SIGNOFF = signoff
 VARIANTS = finger stack
 LOG = build/log
 
-.PHONY: all leaf schematics arrays char char-check signoff $(addprefix signoff-,$(VARIANTS)) test clean
+.PHONY: all leaf schematics arrays char char-check size netlist signoff $(addprefix signoff-,$(VARIANTS)) test clean
 
-all: leaf schematics arrays signoff
+all: leaf schematics arrays netlist signoff
 
 # LAYOUT
 # Magic prints every box it paints, so its output goes to a log and only
@@ -38,10 +38,19 @@ char-check:
 	    { echo "tests/cases/char_$$process.tcl differs from a fresh omeris char"; exit 1; }; \
 	done
 
+# SIZING
+# The sizing is committed, and make size rewrites it from the design
+# centre. The netlists are built from it.
+size:
+	bin/omeris size
+
+netlist:
+	bin/omeris netlist
+
 # SIGN-OFF
 signoff: $(addprefix signoff-,$(VARIANTS))
 
-$(addprefix signoff-,$(VARIANTS)): signoff-%: arrays schematics
+$(addprefix signoff-,$(VARIANTS)): signoff-%: arrays schematics netlist
 	$(SIGNOFF) run signoff/sbcs.toml -D variant=$*
 
 # TESTS

@@ -11,9 +11,9 @@ test exists yet. So far the project holds the leaf cells, the first tiled
 arrays (an nMOS series stack and a matched pMOS pair), the tcltest tests of
 the tiler's floorplan arithmetic, the ``poly_spacing_cut`` fault caught by
 the kit's DRC, ``signoff run`` of ``signoff/sbcs.toml`` in both variants in
-CI, and the characterisation tables of Isq, n and VT0 at the nine corners.
-The ACM engine, search, benches, SBCS layout, audit and charge pump all come
-later.
+CI, the characterisation tables of Isq, n and VT0 at the nine corners, and
+the ACM engine with its sizing of the SBCS and netlist writer. The search,
+benches, SBCS layout, audit and charge pump all come later.
 
 .. list-table::
    :header-rows: 1
@@ -70,9 +70,10 @@ later.
      - medium
      - S2/S1 comes from equation 3.9 and S4/S3 from the full self-cascode
        relation.
-     - An engine test that sizes M3 and M4 at if4 = 0.005 and 0.1 and checks
-       VS9 in ngspice within 1 mV. Not there yet. It comes later with the ACM
-       engine.
+     - Test ``vs9-1`` sizes M3 and M4 at if4 = 0.005 and 0.1 and checks VS9
+       in ngspice within 1 mV, for both M3 variants, and test ``vs9-2`` shows
+       equation 5.17 missing by more than 2 mV at if4 = 0.1. Test ``solve-3``
+       checks the sign of S2/S1. All three pass (``doc/acm_engine.rst``).
    * - R5
      - With M1 and M2 at S = 1/30 in three 10 um units of about 30 um² each,
        the kit's 7 mV·um gives about 1.3 mV of VT mismatch per device and
@@ -85,9 +86,11 @@ later.
        100 um² each, with an even series count so that each splits into two
        columns.
      - The tiler already builds its first nMOS stack this way, four units in
-       two columns. The mismatch estimate and its single comparison with the
-       40-sample Monte Carlo do not exist yet and come later with the ACM
-       engine and the extracted SBCS.
+       two columns, and the engine gives M1 and M2 an even count (test
+       ``solve-2``). The engine's estimate exists and puts the committed
+       sizing at 3.61 % (``finger``) and 3.38 % (``stack``), with gate areas
+       of 562 um² for M1 and 311 um² for M2. Its single comparison with the
+       40-sample Monte Carlo comes later with the extracted SBCS.
    * - R6
      - Shorting one of three M1 units moves Iref from 5.5 to 17.6 nA, out of
        the window. With the eight or so units that R5 asks for, one short
@@ -99,9 +102,11 @@ later.
        predicts the excursion of a short in each stacked device and the fault
        shorts the unit with the largest. The design is left unchanged.
      - The two stack-short fault entries, caught by ``lvs`` and by
-       ``spec:iref_target``. The even count in two columns is already how the
-       tiler builds its first nMOS stack, but both entries come later with
-       the SBCS layout.
+       ``spec:iref_target``. The engine's prediction of each stacked device's
+       short exists (tests ``shorts-1`` to ``shorts-3``), and for the
+       committed sizing the largest is M1 at +11.3 % (``finger``) and M3 at
+       −12.1 % (``stack``). Both fault entries come later with the SBCS
+       layout.
    * - R7
      - A ``spec`` fault added before its row passes catches nothing, so the
        faults check fails. One LEF and one Verilog-A model cannot stand for

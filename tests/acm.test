@@ -54,3 +54,36 @@ test level-2 {a level that is not above zero, or a garbled voltage, fails} -body
 test level-3 {a level below the smallest double fails rather than read as zero} -body {
     lindex [refusal {acm::level -800}] 1
 } -result {inversion level for x = -800 is below the smallest double}
+
+# SYMPY DERIVATION
+
+set python [expr {[info exists env(PYTHON)] ? $env(PYTHON) : "python3"}]
+set derivation [file join [file dirname [file normalize [info script]]] acm_sympy.py]
+
+# Runs the derivation and returns its exit status and last line. An
+# interpreter that cannot start returns its error code, so the test fails.
+proc derivation {args} {
+    if {![catch {exec $::python $::derivation {*}$args 2>@1} output options]} {
+        return [list 0 [lindex [split [string trim $output] \n] end]]
+    }
+    set code [dict get $options -errorcode]
+    if {[lindex $code 0] ne "CHILDSTATUS"} {
+        return [list $code $output]
+    }
+    regsub {\nchild process exited abnormally$} $output {} output
+    list [lindex $code 2] [lindex [split [string trim $output] \n] end]
+}
+
+test sympy-1 {gm/ID from sympy's implicit derivative of the UICM matches acm::gm_over_id} -body {
+    derivation
+} -result {0 {sympy and acm::gm_over_id agree at 25 levels from 0.01 to 100}}
+
+test sympy-2 {Tcl values scaled by 2 are reported as a disagreement} -body {
+    lassign [derivation --scale 2] status line
+    list $status [string match {acm_sympy: sympy and acm::gm_over_id disagree at 25 of 25 levels *} $line]
+} -result {1 1}
+
+test sympy-3 {a Tcl library that cannot be read fails the derivation} -body {
+    lassign [derivation --library nofile.tcl] status line
+    list $status $line
+} -result {1 {acm_sympy: tclsh exited with status 1 on acm::gm_over_id from nofile.tcl}}

@@ -1,0 +1,342 @@
+==========
+ACM engine
+==========
+
+The engine sizes the symmetric self-biased current source of the thesis
+*Design of an ultra-low-power self-biased current source, independent of
+supply voltage and temperature, for analog integrated circuits* (translated
+title, section 5.1). From Iref, the inversion level if2 of M2 and the PTAT
+voltage VS it finds every aspect ratio and inversion level, and with a unit
+width per device group and a stacking scheme it turns each aspect ratio into
+units that the hv models accept. ``omeris size`` writes the result to
+``design/sbcs/sizing.tcl``, and ``omeris netlist`` writes the schematic that
+every later step simulates.
+
+Circuit and equations
+=====================
+
+N = 1 and J = K = 1, so every mirror is unity gain and M1 and M3 each carry
+two branch currents. The devices keep the thesis's names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - group
+     - current
+     - aspect ratio
+   * - M2
+     - m12
+     - Iref
+     - S2 = Iref / (Isq if2)
+   * - M1
+     - m12
+     - 2 Iref
+     - S1 = 2 Iref / (Isq (if1 − if2))
+   * - M4
+     - m34
+     - Iref
+     - S4 = Iref / (Isq if4)
+   * - M3
+     - m34
+     - 2 Iref
+     - S3 = 2 Iref / (Isq (if3 − if4))
+   * - M8, M9
+     - mx
+     - Iref
+     - SX = Iref / (Isq ifX)
+   * - M5, M6, M7, M10, M11
+     - mp
+     - Iref
+     - SP = Iref / (Isq,p ifP)
+
+if1 comes from the self-cascode equations of section 3.2.2. M1's reverse
+level equals if2, so VS / φt = F(if1) − F(if2), where F is the unified
+current-control model (VP − VS) / φt = sqrt(1 + if) − 2 + ln(sqrt(1 + if) − 1).
+This gives S2/S1 = (if1 − if2) / (if2 (1 + 1/N)), which is equation 3.9 solved
+for the ratio. Equation 5.15 prints the numerator the other way round and
+would give a negative ratio.
+
+M3 and M4 are solved from the same full relation, VS / φt = F(if3) − F(if4),
+rather than from equation 5.17, which holds only in deep weak inversion. The
+loop pair M8 and M9 copies VS9 to VX, so one VS sets both self-cascodes.
+
+Isq, n and VT0 come from the characterisation table at tt and 27 °C
+(``tests/cases/char_tt.tcl``), and φt is kT/q at 27 °C.
+
+Geometry
+========
+
+Each device is built of units of the unit width of its group. A unit is as
+long as the hv models allow, up to 10 um, because line sensitivity needs long
+nMOS.
+
+- M1 and M2 are always series stacks with an even unit count, one column
+  each side, so that each splits into two equal columns in layout.
+- M4, M8, M9 and the pMOS mirrors follow the stacking scheme. With ``long``
+  each is one device of L at most 10 um with fingers in parallel, and a
+  device that needs more than 10 um is refused. With ``stack`` each is a
+  series stack of at least two units, with columns in parallel where the
+  aspect ratio is large.
+- M3 is built both ways, which gives the two sign-off variants. ``finger``
+  has M3 as one long device with parallel fingers, and ``stack`` has M3 as
+  series units.
+
+Lengths are rounded to the 5 nm grid after the range check, so a device just
+past 10 um is refused rather than rounded into range. The sizing records the
+aspect ratio as built.
+
+Using the commands
+==================
+
+``omeris size`` takes the design inputs below and writes the sizing, with the
+command that made it. Every input has the design centre as its default.
+
+.. list-table::
+   :header-rows: 1
+
+   * - option
+     - default
+     - meaning
+   * - ``-iref``
+     - 4.8
+     - reference current in nA
+   * - ``-if2``
+     - 3
+     - inversion level of M2
+   * - ``-vs``
+     - 75
+     - PTAT voltage VX = VS9 in mV
+   * - ``-ifp``, ``-ifx``, ``-if4``
+     - 0.1, 0.01, 0.005
+     - levels of the pMOS mirrors, of M8 and M9, and of M4
+   * - ``-scheme``
+     - ``long``
+     - ``long`` or ``stack`` for M4, M8, M9 and the mirrors
+   * - ``-width``
+     - ``{m12 3 m34 5 mx 10 mp 5}``
+     - unit W in um, one value or one per group
+   * - ``-table``, ``-kit``, ``-out``
+     - ``tests/cases/char_tt.tcl``, ``ihp-sg13g2``, ``design/sbcs/sizing.tcl``
+     - characterisation table, kit for the mismatch constants, output file
+
+An input that is not above zero, a unit W outside 0.3 to 10 um, a device
+outside the model's range, a garbled table or a missing kit stops the command
+with exit status 1 and writes nothing. ``make size`` reruns the design
+centre.
+
+``omeris netlist`` reads the sizing and writes ``build/netlist/sbcs_finger.spice``
+and ``sbcs_stack.spice``, each a subcircuit ``sbcs`` with ports VDD, VSS and
+IREF. Series and parallel units are repeated instances, never ``m=``. Beside
+each netlist it writes a ``.nodeset`` line at the sized on-state for an
+instance named ``xsbcs`` at 3.3 V. The on-state comes from the engine's
+forward solution of the sizing as read, so a patched sizing gets its own
+on-state. The start-up circuit is not part of the netlist yet.
+
+The sized SBCS at 4.8 nA
+========================
+
+The committed sizing is the design centre. The Pareto search will replace it
+with its chosen point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - S
+     - if
+     - unit W × L (um)
+     - parallel × series
+   * - M1
+     - 0.01603
+     - 13.84
+     - 3 × 9.36
+     - 1 × 20
+   * - M2
+     - 0.02895
+     - 3
+     - 3 × 8.635
+     - 1 × 12
+   * - M3 ``finger``
+     - 2.068
+     - 0.0890
+     - 5 × 9.67
+     - 4 × 1
+   * - M3 ``stack``
+     - 2.068
+     - 0.0890
+     - 5 × 9.67
+     - 8 × 2
+   * - M4
+     - 17.36
+     - 0.005
+     - 5 × 9.79
+     - 34 × 1
+   * - M8, M9
+     - 8.682
+     - 0.01
+     - 10 × 9.215
+     - 8 × 1
+   * - M5, M6, M7, M10, M11
+     - 1.787
+     - 0.1
+     - 5 × 8.395
+     - 3 × 1
+
+The engine's forward solution of the built sizes gives 4.797 nA with
+VX = VS9 = 74.99 mV in both variants. The 0.06 % from 4.8 nA is the grid
+rounding.
+
+We simulated the whole schematic from ``omeris netlist`` in ngspice at tt,
+27 °C and 3.3 V, from the ``.nodeset`` at the sized on-state, with IREF
+feeding a 10 um by 10 um hv nMOS diode. These are the figures of test
+``iref-1`` in ``make test`` on the commit that adds this note.
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - Iref (nA)
+     - against 4.8 nA
+     - supply current (nA)
+     - VX (mV)
+     - VS9 (mV)
+   * - ``finger``
+     - 4.481
+     - −6.7 %
+     - 22.38
+     - 75.51
+     - 74.84
+   * - ``stack``
+     - 4.470
+     - −6.9 %
+     - 22.33
+     - 75.45
+     - 74.79
+
+Both lie inside the 15 % that the test allows. Most of the error is the
+width of the M1 and M2 units. The engine takes Isq from 10 um wide devices,
+and test ``width-1`` shows that the 3 um by 8.635 um unit of M2 carries 0.922
+of that current per square at the characterisation's bias. Iref is Isq S2 if2
+with if2 set by VX and S2/S1, so it follows that factor directly. VX sits
+0.66 mV above VS9 because M8 and M9 see different drain voltages, which
+raises Iref by about 3 % and offsets part of the loss.
+
+M3 and M4 in ngspice
+====================
+
+Test ``vs9-1`` sizes the engine for VS = 50 mV at if4 = 0.005 and at
+if4 = 0.1, feeds M3 and M4 with their two currents of 4.8 nA and reads VS9.
+Test ``vs9-2`` sizes the same pair at if4 = 0.1 with S4/S3 from equation 5.17.
+The figures are from ``make test`` on the commit that adds this note.
+
+.. list-table::
+   :header-rows: 1
+
+   * - if4
+     - S4/S3 from
+     - M3
+     - VS9 (mV)
+   * - 0.005
+     - full relation
+     - ``finger``
+     - 50.06
+   * - 0.005
+     - full relation
+     - ``stack``
+     - 49.92
+   * - 0.1
+     - full relation
+     - ``finger``
+     - 50.44
+   * - 0.1
+     - full relation
+     - ``stack``
+     - 50.43
+   * - 0.1
+     - equation 5.17
+     - ``stack``
+     - 57.60
+
+The full relation lands within 1 mV of the target at both levels, and
+equation 5.17 misses by 7.6 mV at if4 = 0.1.
+
+Mismatch and shorted units
+==========================
+
+The engine estimates Iref sigma/mean from the kit's Pelgrom constants, read
+from the hv mismatch library (7 mV·um and 0.5 %·um for the nMOS threshold and
+current factor, 4.5 mV·um and 0.4 %·um for the pMOS). Each composite device
+counts with its whole gate area. The weight of each device comes from the
+forward solution, by a threshold and a current-factor step of 1e-4 either
+side. Test ``solve-4`` checks the weight of VX from the forward solution
+against equation 5.4 of the thesis for the committed sizing, within 1 %.
+
+For every stacked device the engine also predicts the Iref change when one
+unit of one column is shorted, from the forward solution with that column one
+unit shorter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - sigma/mean
+     - largest devices
+     - largest short
+   * - ``finger``
+     - 3.61 %
+     - M7 2.12 %, M6 1.61 %, M3 1.47 %
+     - M1, +11.3 %
+   * - ``stack``
+     - 3.38 %
+     - M7 2.12 %, M6 1.61 %, M11 0.98 %
+     - M3, −12.1 %
+
+A short in M2 gives −9.0 % in both variants. The estimate has not been
+compared with a Monte Carlo run yet. That comparison comes with the stretch
+row on the extracted layout.
+
+Thesis cases
+============
+
+``omeris thesis`` re-solves the three cases of section 5.4 with if2 = 3 and
+φt = 25.9 mV as in equation 5.12. Its output is below, as printed.
+
+::
+
+    Thesis cases, if2 = 3, N = J = K = 1, phit = 25.9 mV (equation 5.12 at 300 K)
+
+    VS mV    if1 ours   if1 thesis  difference
+    25       5.432      5.42        +0.012 (+0.2 %)
+    50       8.987      10.15       -1.163 (-11.5 %)
+    75       13.814     13.75       +0.064 (+0.5 %)
+
+The 25 mV and 75 mV cases agree within 0.5 %. The 50 mV case does not. In
+the same equation, if1 = 10.15 belongs to VS = 56.7 mV. The command also
+prints the aspect ratios of M1 to M4, MP and MX at the thesis's Iref of
+250 pA and Isq of 58.929 nA (nMOS) and 17.756 nA (pMOS) beside Table 5.2.
+They agree within 5 % except at 50 mV, where M1 is 20 % and M3 32 % apart. The thesis's text gives S2/S1 = 1.7916 for its 50 mV example, which is
+(13.75 − 3) / 6 and so belongs to the 75 mV case.
+
+Checks
+======
+
+The tests in ``tests/sbcs.test`` cover the engine.
+
+- A device just past each range limit (one long device at L of 10.001 um, a
+  unit W of 0.295 um or 10.005 um) and if2, VS or Iref at or below zero are
+  refused, as are a garbled table, the kit ``nokit`` and a garbled or
+  incomplete mismatch library.
+- The hand calculation of S1 and S2 for the 75 mV thesis case, written out in
+  the test.
+- The forward solution returns the target Iref within the grid rounding for
+  three sets of inputs, and M1 and M2 always get an even count.
+- A garbled, incomplete or inconsistent sizing file is refused, and the
+  committed sizing is exactly what its recorded command writes.
+- The netlist holds every unit once, has no ``m=``, and chains each series
+  stack from source to drain.
+- The ngspice checks above (``vs9-1``, ``vs9-2``, ``iref-1``, ``width-1``).
+
+``tests/acm_sympy.py`` derives gm/ID in saturation from the unified
+current-control model with sympy, by implicit differentiation, and compares
+it with ``acm::gm_over_id`` at 25 levels from 0.01 to 100.

@@ -1,0 +1,822 @@
+source [file join [file dirname [info script]] acm.tcl]
+source [file join [file dirname [info script]] char.tcl]
+source [file join [file dirname [info script]] floorplan.tcl]
+
+namespace eval sbcs {
+    variable kit ihp-sg13g2
+    variable temperature 27
+    variable supply 3.3
+
+    # DESIGN CENTRE
+    variable defaults {
+        -iref 4.8 -if2 3 -vs 75 -ifp 0.1 -ifx 0.01 -if4 0.005
+        -scheme long -width {m12 3 m34 5 mx 10 mp 5}
+    }
+
+    # CIRCUIT
+    # Drain, gate, source and bulk of each device, in the thesis's names.
+    variable devices {
+        M1  {n m12 VX   G12 VSS VSS}
+        M2  {n m12 G12  G12 VX  VSS}
+        M3  {n m34 VS9  G34 VSS VSS}
+        M4  {n m34 G34  G34 VS9 VSS}
+        M8  {n mx  PG   NG  VX  VSS}
+        M9  {n mx  NG   NG  VS9 VSS}
+        M7  {p mp  PG   PG  VDD VDD}
+        M5  {p mp  G12  PG  VDD VDD}
+        M6  {p mp  NG   PG  VDD VDD}
+        M10 {p mp  G34  PG  VDD VDD}
+        M11 {p mp  IREF PG  VDD VDD}
+    }
+    variable groups {m12 m34 mx mp}
+    variable schemes {long stack}
+    variable variants {finger stack}
+    variable ports {VDD VSS IREF}
+    variable columns {device variant type s if w_um l_um series parallel unit_w_um unit_l_um}
+
+    # THESIS CASES
+    variable thesis_phit 0.0259
+    variable thesis_if2 3
+    variable thesis_iref 0.25
+    variable thesis_isq {n 58.929 p 17.756}
+    variable thesis_levels {ifp 0.1 ifx 0.01 if4 0.005}
+    variable thesis_if1 {25 5.42 50 10.15 75 13.75}
+    variable thesis_ratios {
+        25 {M1 3.50e-3 M2 1.40e-3 M3 1.00 M4 8.48e-1 MP 1.40e-1 MX 4.24e-1}
+        50 {M1 1.18e-3 M2 1.41e-3 M3 2.20e-1 M4 8.40e-1 MP 1.40e-1 MX 4.24e-1}
+        75 {M1 7.89e-4 M2 1.41e-3 M3 1.00e-1 M4 8.48e-1 MP 1.40e-1 MX 4.24e-1}
+    }
+
+    # SOLVER
+    variable solve_steps 200
+    variable solve_tolerance 1e-12
+    variable mismatch_step 1e-4
+}
+
+proc sbcs::fail {message} {
+    return -level 2 -code error -errorcode {OMERIS SBCS} $message
+}
+
+proc sbcs::positive {value what} {
+    if {![string is double -strict $value] || $value <= 0} {
+        fail "$what '$value' is not above zero"
+    }
+    return [expr {double($value)}]
+}
+
+proc sbcs::device_names {} {
+    variable devices
+    return [dict keys $devices]
+}
+
+proc sbcs::type_of {device} {
+    variable devices
+    return [lindex [dict get $devices $device] 0]
+}
+
+proc sbcs::group_of {device} {
+    variable devices
+    return [lindex [dict get $devices $device] 1]
+}
+
+# GEOMETRY
+
+# Every unit is as long as the model allows, up to 10 um, because line
+# sensitivity needs long nMOS. A form is long (one device, fingers in
+# parallel), stack (two or more series units) or pair (an even number of
+# series units in one column each side, for M1 and M2).
+proc sbcs::geometry {type ratio unit_width form} {
+    set length_max [expr {$floorplan::length_max / 1000.0}]
+    set grid $floorplan::grid
+    set w [floorplan::nm $unit_width "unit W"]
+    if {$w < $floorplan::width_min} {
+        fail "unit W $unit_width um is below the hv model's [floorplan::um $floorplan::width_min] um"
+    }
+    if {$w > $floorplan::width_max} {
+        fail "unit W $unit_width um is above the hv model's [floorplan::um $floorplan::width_max] um"
+    }
+    set width [expr {$w / 1000.0}]
+    set ratio [positive $ratio "aspect ratio"]
+
+    # Exact lengths are compared before rounding, so that a device just
+    # past 10 um is refused rather than rounded into range.
+    set single [expr {$width / $ratio}]
+    switch -- $form {
+        long {
+            if {$single > $length_max * (1.0 + 1e-12)} {
+                fail "S = [format %.5g $ratio] at unit W $unit_width um needs L [format %.4f $single] um, above the hv model's 10 um for one long device"
+            }
+            set series 1
+        }
+        stack {
+            set series [expr {max(2, int(ceil($single / $length_max - 1e-12)))}]
+        }
+        pair {
+            set series [expr {2 * max(1, int(ceil($single / (2 * $length_max) - 1e-12)))}]
+        }
+        default {
+            fail "unknown device form '$form', expected long, stack or pair"
+        }
+    }
+    set parallel [expr {max(1, int(floor($length_max * $series * $ratio / $width + 1e-12)))}]
+    if {$form eq "pair" && $parallel > 1} {
+        fail "S = [format %.5g $ratio] at unit W $unit_width um needs $parallel columns, and M1 and M2 take one column each side"
+    }
+    set exact [expr {$parallel * $width / ($series * $ratio)}]
+    set unit_length [expr {$grid * round($exact * 1000.0 / $grid)}]
+
+    set device [floorplan::device $type [floorplan::um [expr {$parallel * $w}]] \
+        [floorplan::um [expr {$series * $unit_length}]] -series $series -parallel $parallel]
+    set built [expr {double($parallel * $w) / ($series * $unit_length)}]
+    return [dict create s $built w_um [floorplan::um [dict get $device width]] \
+        l_um [floorplan::um [dict get $device length]] series $series parallel $parallel \
+        unit_w_um [floorplan::um $w] unit_l_um [floorplan::um $unit_length]]
+}
+
+# MODEL
+
+proc sbcs::model {table celsius} {
+    foreach {key device column} {
+        isq_n_na nmos isq_na isq_p_na pmos isq_na n_n nmos n n_p pmos n
+        vt0_n_v nmos vt0_v vt0_p_v pmos vt0_v
+    } {
+        if {![dict exists $table devices $device $celsius $column]} {
+            fail "characterisation table has no $column for $device at $celsius C"
+        }
+        dict set model $key [dict get $table devices $device $celsius $column]
+    }
+    dict set model process [dict get $table process]
+    dict set model temperature $celsius
+    dict set model phit_v [acm::thermal_voltage $celsius]
+    return $model
+}
+
+# Pelgrom constants of the kit, in V um and um
+proc sbcs::mismatch_constants {kit_root} {
+    set path [file join $kit_root libs.tech ngspice models sg13g2_moshv_mismatch.lib]
+    set text [char::read_text $path "mismatch library"]
+    set constants [dict create]
+    foreach {type device} {n nmos p pmos} {
+        foreach {key parameter} {vt delvto_mm beta factuo_mm} {
+            set name sg13g2_hv_${device}_$parameter
+            if {![regexp -line "^\\.param\\s+$name\\s*=\\s*(\\S+)\\s*$" $text -> value]
+                    || ![string is double -strict $value] || $value <= 0} {
+                fail "mismatch library $path has no readable $name"
+            }
+            dict set constants $type $key $value
+        }
+    }
+    return $constants
+}
+
+# SIZING
+
+proc sbcs::options {arguments} {
+    variable defaults
+    if {[llength $arguments] % 2 != 0} {
+        fail "options come in pairs, got '$arguments'"
+    }
+    set options [dict merge $defaults {-kit {} -table {} -out {}}]
+    foreach {key value} $arguments {
+        if {![dict exists $options $key]} {
+            fail "unknown option '$key', expected one of [join [dict keys $options] {, }]"
+        }
+        dict set options $key $value
+    }
+    return $options
+}
+
+proc sbcs::widths {value} {
+    variable groups
+    if {[string is double -strict $value]} {
+        set widths [dict create]
+        foreach group $groups {
+            dict set widths $group $value
+        }
+        return $widths
+    }
+    if {![string is list $value] || [llength $value] % 2 != 0} {
+        fail "unit W '$value' is neither one width nor pairs of group and width"
+    }
+    foreach group $groups {
+        if {![dict exists $value $group]} {
+            fail "unit W '$value' has no width for group $group"
+        }
+    }
+    foreach group [dict keys $value] {
+        if {$group ni $groups} {
+            fail "unit W names group '$group', expected [join $groups {, }]"
+        }
+    }
+    return $value
+}
+
+# The engine proper. Currents are in nA, voltages in V.
+proc sbcs::size {model constants args} {
+    variable schemes
+    variable variants
+    set options [options $args]
+    set iref [positive [dict get $options -iref] "Iref"]
+    set if2 [positive [dict get $options -if2] "if2"]
+    set vs [expr {[positive [dict get $options -vs] "VS"] / 1000.0}]
+    set ifp [positive [dict get $options -ifp] "ifP"]
+    set ifx [positive [dict get $options -ifx] "ifX"]
+    set if4 [positive [dict get $options -if4] "if4"]
+    set scheme [dict get $options -scheme]
+    if {$scheme ni $schemes} {
+        fail "unknown stacking scheme '$scheme', expected long or stack"
+    }
+    set widths [widths [dict get $options -width]]
+    set phit [dict get $model phit_v]
+    set isq_n [dict get $model isq_n_na]
+    set isq_p [dict get $model isq_p_na]
+
+    # Self-cascode M1/M2, thesis equations 3.9 to 3.11
+    set if1 [acm::level [expr {[acm::pinch_off $if2] + $vs / $phit}]]
+    set ratio21 [expr {($if1 - $if2) / (2.0 * $if2)}]
+    set s2 [expr {$iref / ($isq_n * $if2)}]
+    set s1 [expr {$s2 / $ratio21}]
+
+    # Self-cascode M3/M4 from the full relation, not equation 5.17
+    set if3 [acm::level [expr {[acm::pinch_off $if4] + $vs / $phit}]]
+    set ratio43 [expr {($if3 - $if4) / (2.0 * $if4)}]
+    set s4 [expr {$iref / ($isq_n * $if4)}]
+    set s3 [expr {$s4 / $ratio43}]
+
+    # Mirrors and loop pair
+    set sp [expr {$iref / ($isq_p * $ifp)}]
+    set sx [expr {$iref / ($isq_n * $ifx)}]
+
+    set targets [dict create M1 [list $s1 $if1] M2 [list $s2 $if2] \
+        M3 [list $s3 $if3] M4 [list $s4 $if4] M8 [list $sx $ifx] M9 [list $sx $ifx]]
+    foreach device {M7 M5 M6 M10 M11} {
+        dict set targets $device [list $sp $ifp]
+    }
+
+    set rows {}
+    foreach device [device_names] {
+        lassign [dict get $targets $device] ratio level
+        set forms [list both $scheme]
+        switch -- $device {
+            M1 - M2 { set forms {both pair} }
+            M3 { set forms {finger long stack stack} }
+        }
+        foreach {variant form} $forms {
+            set shape [geometry [type_of $device] $ratio [dict get $widths [group_of $device]] $form]
+            lappend rows [dict merge [dict create device $device variant $variant \
+                type [type_of $device] target $ratio if $level] $shape]
+        }
+    }
+
+    set sizing [dict create inputs [dict create iref_na $iref if2 $if2 \
+        vs_mv [expr {$vs * 1000.0}] ifp $ifp ifx $ifx if4 $if4 scheme $scheme widths $widths] \
+        model $model rows $rows]
+    foreach variant $variants {
+        set sizes [sizes $sizing $variant]
+        set state [solve $model $sizes]
+        dict set sizing predicted $variant [dict create iref_na [dict get $state iref] \
+            vx_mv [expr {1000.0 * [dict get $state vx]}] vs9_mv [expr {1000.0 * [dict get $state vs9]}]]
+        dict set sizing mismatch $variant [mismatch $model $sizes $constants]
+        dict set sizing shorts $variant [shorts $model $sizes]
+    }
+    return $sizing
+}
+
+# Aspect ratio, area and unit counts of each device of one variant
+proc sbcs::sizes {sizing variant} {
+    set sizes [dict create]
+    foreach row [dict get $sizing rows] {
+        if {[dict get $row variant] in [list both $variant]} {
+            dict set sizes [dict get $row device] [device_size $row]
+        }
+    }
+    return $sizes
+}
+
+proc sbcs::device_size {row} {
+    set w [dict get $row w_um]
+    set l [dict get $row l_um]
+    return [dict create s [expr {double($w) / $l}] area [expr {double($w) * $l}] \
+        series [dict get $row series] parallel [dict get $row parallel]]
+}
+
+# FORWARD SOLUTION
+
+# Operating point of the SBCS in the ACM with ideal output resistance.
+# Offsets are threshold shifts in V and current-factor errors as fractions,
+# per device. The loop current I8 is found by bisection in ln I8, where the
+# ratio of M1's current to what the mirrors feed it falls monotonically.
+proc sbcs::solve {model sizes {offsets {}}} {
+    variable solve_steps
+    variable solve_tolerance
+    set phit [dict get $model phit_v]
+    set n [dict get $model n_n]
+    set np [dict get $model n_p]
+    foreach device [device_names] {
+        set isq [dict get $model [expr {[type_of $device] eq "n" ? "isq_n_na" : "isq_p_na"}]]
+        set vt($device) 0.0
+        set beta 0.0
+        if {[dict exists $offsets $device]} {
+            lassign [dict get $offsets $device] vt($device) beta
+        }
+        set is($device) [expr {$isq * [dict get $sizes $device s] * (1.0 + $beta)}]
+        if {!($is($device) > 0)} {
+            fail "$device has no positive specific current"
+        }
+    }
+
+    set low [expr {log(1e-6)}]
+    set high [expr {log(1e6)}]
+    set residual_low [residual $low $phit $n $np is vt]
+    set residual_high [residual $high $phit $n $np is vt]
+    if {$residual_low <= 0 || $residual_high >= 0} {
+        fail "the SBCS equations have no operating point between 1 fA and 1 mA"
+    }
+    for {set step 0} {$step < $solve_steps} {incr step} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[residual $middle $phit $n $np is vt] > 0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+        if {$high - $low < $solve_tolerance} {
+            return [state [expr {0.5 * ($low + $high)}] $phit $n $np is vt $model]
+        }
+    }
+    fail "the SBCS equations did not converge in $solve_steps steps"
+}
+
+proc sbcs::branch {log_current phit n np isName vtName} {
+    upvar 1 $isName is $vtName vt
+    set i8 [expr {exp($log_current)}]
+
+    # pMOS mirrors from the diode M7
+    set vpp [expr {$phit * [acm::pinch_off [expr {$i8 / $is(M7)}]] + $vt(M7) / $np}]
+    foreach device {M5 M6 M10 M11} {
+        set current($device) [expr {$is($device) * [acm::level [expr {($vpp - $vt($device) / $np) / $phit}]]}]
+    }
+
+    # M3/M4 give VS9
+    set i10 $current(M10)
+    set i6 $current(M6)
+    set saturated [expr {$phit * [acm::pinch_off [expr {$i10 / $is(M4)}]] + ($vt(M4) - $vt(M3)) / $n}]
+    set forward [expr {($i6 + $i10) / $is(M3) + [acm::level [expr {$saturated / $phit}]]}]
+    set vp3 [expr {$phit * [acm::pinch_off $forward]}]
+    set vs9 [expr {$vp3 - $saturated}]
+
+    # M9 and M8 give VX
+    set vpx [expr {$vs9 + $phit * [acm::pinch_off [expr {$i6 / $is(M9)}]] + $vt(M9) / $n}]
+    set vx [expr {$vpx - $vt(M8) / $n - $phit * [acm::pinch_off [expr {$i8 / $is(M8)}]]}]
+
+    # M2 sets the common pinch-off voltage, M1 must carry both branches
+    set i5 $current(M5)
+    set vp12 [expr {$vx + $phit * [acm::pinch_off [expr {$i5 / $is(M2)}]] + $vt(M2) / $n}]
+    set vp1 [expr {$vp12 - $vt(M1) / $n}]
+    set i1 [expr {$is(M1) * ([acm::level [expr {$vp1 / $phit}]] - [acm::level [expr {($vp1 - $vx) / $phit}]])}]
+
+    return [dict create i8 $i8 i5 $i5 i6 $i6 i10 $i10 iref $current(M11) i1 $i1 \
+        vx $vx vs9 $vs9 vpp $vpp vp12 $vp12 vp34 [expr {$vp3 + $vt(M3) / $n}] vpx $vpx]
+}
+
+proc sbcs::residual {log_current phit n np isName vtName} {
+    upvar 1 $isName is $vtName vt
+    if {[catch {branch $log_current $phit $n $np is vt} point]} {
+        fail "the SBCS equations fail at I8 = [format %.3g [expr {exp($log_current)}]] nA: $point"
+    }
+    return [expr {log([dict get $point i1] / ([dict get $point i5] + [dict get $point i8]))}]
+}
+
+proc sbcs::state {log_current phit n np isName vtName model} {
+    upvar 1 $isName is $vtName vt
+    set point [branch $log_current $phit $n $np is vt]
+    set vt0n [dict get $model vt0_n_v]
+    set vt0p [dict get $model vt0_p_v]
+    dict set point nodes [dict create \
+        VX [dict get $point vx] VS9 [dict get $point vs9] \
+        G12 [expr {$vt0n + $n * [dict get $point vp12]}] \
+        G34 [expr {$vt0n + $n * [dict get $point vp34]}] \
+        NG [expr {$vt0n + $n * [dict get $point vpx]}] \
+        PG_DROP [expr {$vt0p + $np * [dict get $point vpp]}]]
+    return $point
+}
+
+# MISMATCH
+
+# Sigma over mean of Iref from the kit's Pelgrom constants. Each composite
+# device counts with its whole gate area, which is what averaging over its
+# units gives, and the sensitivities come from the forward solution.
+proc sbcs::mismatch {model sizes constants} {
+    variable mismatch_step
+    set total 0.0
+    set parts [dict create]
+    foreach device [device_names] {
+        set area [dict get $sizes $device area]
+        set type [type_of $device]
+        set sigma_vt [expr {[dict get $constants $type vt] / sqrt($area)}]
+        set sigma_beta [expr {[dict get $constants $type beta] / sqrt($area)}]
+        set sum 0.0
+        foreach {index sigma} [list 0 $sigma_vt 1 $sigma_beta] {
+            set change [list 0.0 0.0]
+            lset change $index $mismatch_step
+            set up [dict get [solve $model $sizes [dict create $device $change]] iref]
+            lset change $index -$mismatch_step
+            set down [dict get [solve $model $sizes [dict create $device $change]] iref]
+            set slope [expr {log($up / $down) / (2.0 * $mismatch_step)}]
+            set sum [expr {$sum + pow($slope * $sigma, 2)}]
+        }
+        dict set parts $device [expr {100.0 * sqrt($sum)}]
+        set total [expr {$total + $sum}]
+    }
+    return [dict create sigma_mean_pct [expr {100.0 * sqrt($total)}] devices $parts]
+}
+
+# SHORTED UNITS
+
+# Predicted Iref change when one unit of one column of a stacked device is
+# shorted, so that the column keeps series - 1 units
+proc sbcs::shorts {model sizes} {
+    set nominal [dict get [solve $model $sizes] iref]
+    set result [dict create]
+    foreach device [device_names] {
+        set series [dict get $sizes $device series]
+        set parallel [dict get $sizes $device parallel]
+        if {$series < 2} {
+            continue
+        }
+        set scale [expr {($parallel - 1 + double($series) / ($series - 1)) / $parallel}]
+        set shorted [dict replace $sizes $device [dict replace [dict get $sizes $device] \
+            s [expr {[dict get $sizes $device s] * $scale}]]]
+        if {[catch {dict get [solve $model $shorted] iref} current]} {
+            dict set result $device none
+        } else {
+            dict set result $device [expr {100.0 * ($current / $nominal - 1.0)}]
+        }
+    }
+    return $result
+}
+
+proc sbcs::largest_short {shorts} {
+    set best {}
+    set size -1.0
+    dict for {device change} $shorts {
+        set magnitude [expr {$change eq "none" ? Inf : abs($change)}]
+        if {$magnitude > $size} {
+            set best $device
+            set size $magnitude
+        }
+    }
+    return $best
+}
+
+# SIZING FILE
+
+proc sbcs::number {value} {
+    if {![string is double -strict $value]} {
+        return $value
+    }
+    return [format %.6g $value]
+}
+
+proc sbcs::sizing_text {sizing source command} {
+    variable columns
+    variable variants
+    set lines [list \
+        "# Generated by omeris size (lib/sbcs.tcl) from $source." \
+        "# Rerun it rather than edit. Aspect ratios are those built on the 5 nm grid," \
+        "# levels are the engine's targets, lengths are in um." \
+        "set command [list $command]" \
+        "set inputs [list [dict get $sizing inputs]]" \
+        "set model [list [dict map {key value} [dict get $sizing model] {number $value}]]" \
+        "set columns [list $columns]" \
+        "set devices \{"]
+    foreach row [dict get $sizing rows] {
+        set fields {}
+        foreach column $columns {
+            set value [dict get $row $column]
+            lappend fields [expr {$column in {s if} ? [number $value] : $value}]
+        }
+        lappend lines "    [list $fields]"
+    }
+    lappend lines "\}" "set predicted \{"
+    foreach variant $variants {
+        set predicted [dict get $sizing predicted $variant]
+        dict set predicted sigma_mean_pct [dict get $sizing mismatch $variant sigma_mean_pct]
+        dict set predicted shorts_pct [dict map {device change} [dict get $sizing shorts $variant] {
+            expr {$change eq "none" ? $change : [format %.1f $change]}
+        }]
+        set predicted [dict map {key value} $predicted {
+            expr {$key eq "shorts_pct" ? $value : [number $value]}
+        }]
+        lappend lines "    $variant [list $predicted]"
+    }
+    lappend lines "\}"
+    return [join $lines \n]\n
+}
+
+proc sbcs::load_sizing {path} {
+    variable columns
+    variable variants
+    set text [char::read_text $path "sizing"]
+    set reader [interp create -safe]
+    set failed [catch {
+        $reader eval $text
+        list [$reader eval {set model}] [$reader eval {set columns}] [$reader eval {set devices}]
+    } result]
+    interp delete $reader
+    if {$failed} {
+        fail "sizing $path does not read: $result"
+    }
+    lassign $result model names rows
+    if {$names ne $columns} {
+        fail "sizing $path has columns '$names', expected '$columns'"
+    }
+    foreach key {phit_v isq_n_na isq_p_na n_n n_p vt0_n_v vt0_p_v} {
+        if {![dict exists $model $key]} {
+            fail "sizing $path has no model value $key"
+        }
+        positive [dict get $model $key] "sizing model value $key"
+    }
+
+    set table [dict create]
+    foreach fields $rows {
+        if {[llength $fields] != [llength $columns]} {
+            fail "sizing $path: row '$fields' does not have [llength $columns] fields"
+        }
+        set row [dict create]
+        foreach column $columns value $fields {
+            dict set row $column $value
+        }
+        dict with row {}
+        if {$device ni [device_names] || $variant ni [list both {*}$variants]} {
+            fail "sizing $path: row '$fields' names no known device and variant"
+        }
+        if {$type ne [type_of $device]} {
+            fail "sizing $path: $device is type '$type', the circuit has [type_of $device]"
+        }
+        foreach name {s if w_um l_um unit_w_um unit_l_um} {
+            positive [dict get $row $name] "sizing $path: $device $name"
+        }
+        if {[catch {floorplan::device $type $w_um $l_um -series $series -parallel $parallel} shape]} {
+            fail "sizing $path: $device: $shape"
+        }
+        if {[floorplan::nm $unit_w_um "unit W"] != [dict get $shape unit_width]
+                || [floorplan::nm $unit_l_um "unit L"] != [dict get $shape unit_length]} {
+            fail "sizing $path: $device units $unit_w_um by $unit_l_um um do not make $w_um by $l_um um in $series by $parallel"
+        }
+        if {abs($s * $l_um / $w_um - 1.0) > 1e-5} {
+            fail "sizing $path: $device aspect ratio $s is not W / L = $w_um / $l_um"
+        }
+        foreach name [expr {$variant eq "both" ? $variants : [list $variant]}] {
+            if {[dict exists $table $name $device]} {
+                fail "sizing $path has two rows for $device in variant $name"
+            }
+            dict set table $name $device $row
+        }
+    }
+    foreach variant $variants {
+        foreach device [device_names] {
+            if {![dict exists $table $variant $device]} {
+                fail "sizing $path has no row for $device in variant $variant"
+            }
+        }
+    }
+    return [dict create model $model devices $table]
+}
+
+proc sbcs::built_sizes {loaded variant} {
+    return [dict map {device row} [dict get $loaded devices $variant] {device_size $row}]
+}
+
+# NETLIST
+
+proc sbcs::device_lines {loaded variant device} {
+    variable devices
+    set row [dict get $loaded devices $variant $device]
+    lassign [dict get $devices $device] type group drain gate source bulk
+    set model [dict get {n sg13_hv_nmos p sg13_hv_pmos} $type]
+    set series [dict get $row series]
+    set parallel [dict get $row parallel]
+    set size "w=[dict get $row unit_w_um]u l=[dict get $row unit_l_um]u ng=1"
+    set lines [list "* $device, S [dict get $row s], $parallel in parallel by $series in series"]
+    for {set column 1} {$column <= $parallel} {incr column} {
+        set node $source
+        for {set unit 1} {$unit <= $series} {incr unit} {
+            set name [expr {$series * $parallel == 1 ? "X$device" : "X${device}_${column}_$unit"}]
+            set next [expr {$unit == $series ? $drain : "${device}_${column}_$unit"}]
+            lappend lines "$name $next $gate $node $bulk $model $size"
+            set node $next
+        }
+    }
+    return $lines
+}
+
+proc sbcs::netlist_text {loaded variant source} {
+    variable ports
+    set lines [list "* sbcs, variant $variant, written by omeris netlist from $source" \
+        ".subckt sbcs [join $ports]"]
+    foreach device [device_names] {
+        lappend lines {*}[device_lines $loaded $variant $device]
+    }
+    lappend lines ".ends sbcs"
+    return [join $lines \n]\n
+}
+
+# On-state from the forward solution, for a bench whose instance is xsbcs
+proc sbcs::nodeset_text {loaded variant supply} {
+    set state [solve [dict get $loaded model] [built_sizes $loaded $variant]]
+    set nodes [dict get $state nodes]
+    set values [dict create]
+    foreach node {VX VS9 G12 G34 NG} {
+        dict set values $node [dict get $nodes $node]
+    }
+    dict set values PG [expr {$supply - [dict get $nodes PG_DROP]}]
+    set settings {}
+    dict for {node value} $values {
+        lappend settings "v(xsbcs.[string tolower $node])=[format %.5f $value]"
+    }
+    return "* on-state of sbcs $variant at VDD = $supply V, Iref [format %.4g [dict get $state iref]] nA in the ACM\n.nodeset [join $settings]\n"
+}
+
+# COMMANDS
+
+proc sbcs::kit_root {kit} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        fail "PDK_ROOT is not set"
+    }
+    set path [file join $::env(PDK_ROOT) $kit]
+    if {![file isdirectory $path]} {
+        fail "kit '$kit' is not installed under PDK_ROOT ($::env(PDK_ROOT))"
+    }
+    return $path
+}
+
+proc sbcs::shown {root path} {
+    set root [file normalize $root]
+    set path [file normalize $path]
+    if {[string first $root/ $path] == 0} {
+        return [string range $path [string length $root/] end]
+    }
+    return $path
+}
+
+proc sbcs::run_size {root args} {
+    variable kit
+    variable temperature
+    variable defaults
+    set options [options $args]
+    foreach {key value} [list -kit $kit -table [file join $root tests cases char_tt.tcl] \
+            -out [file join $root design sbcs sizing.tcl]] {
+        if {[dict get $options $key] eq ""} {
+            dict set options $key $value
+        }
+    }
+    set table [char::load_table [dict get $options -table]]
+    set model [model $table $temperature]
+    set constants [mismatch_constants [kit_root [dict get $options -kit]]]
+    set sizing [size $model $constants {*}[dict filter $options key {*}[dict keys $defaults]]]
+
+    set out [dict get $options -out]
+    set source [shown $root [dict get $options -table]]
+    set command [list omeris size]
+    foreach key [dict keys $defaults] {
+        lappend command $key [dict get $options $key]
+    }
+    file mkdir [file dirname $out]
+    char::write_file $out [sizing_text $sizing "$source at $temperature C" $command]
+    return [size_report $sizing [shown $root $out]]
+}
+
+proc sbcs::size_report {sizing out} {
+    variable variants
+    set model [dict get $sizing model]
+    set inputs [dict get $sizing inputs]
+    set lines [list [format "Sizing for Iref %s nA at %s and %s C (Isq %s nA nMOS, %s nA pMOS), written to %s" \
+        [dict get $inputs iref_na] [dict get $model process] [dict get $model temperature] \
+        [dict get $model isq_n_na] [dict get $model isq_p_na] $out] ""]
+    lappend lines [format "%-6s %-7s %-11s %-9s %-8s %-8s %-8s %-6s %s" \
+        device variant S if "W um" "L um" parallel series "unit W x L um"]
+    foreach row [dict get $sizing rows] {
+        dict with row {}
+        lappend lines [format "%-6s %-7s %-11s %-9s %-8s %-8s %-8s %-6s %s x %s" \
+            $device $variant [number $s] [format %.4g $if] $w_um $l_um $parallel $series $unit_w_um $unit_l_um]
+    }
+    lappend lines "" [format "%-8s %-14s %-8s %-8s %-14s %s" variant "Iref nA (ACM)" "VX mV" "VS9 mV" "sigma/mean %" "largest short"]
+    foreach variant $variants {
+        set predicted [dict get $sizing predicted $variant]
+        set shorts [dict get $sizing shorts $variant]
+        set largest [largest_short $shorts]
+        set change [expr {$largest eq "" ? "none" : [format "%s %+.1f %%" $largest [dict get $shorts $largest]]}]
+        lappend lines [format "%-8s %-14.4f %-8.2f %-8.2f %-14.2f %s" $variant \
+            [dict get $predicted iref_na] [dict get $predicted vx_mv] [dict get $predicted vs9_mv] \
+            [dict get $sizing mismatch $variant sigma_mean_pct] $change]
+    }
+    lappend lines "" [format "%-6s %-22s %-22s" device "sigma/mean % (finger stack)" "short Iref % (finger stack)"]
+    foreach device [device_names] {
+        set cells {}
+        foreach what {mismatch shorts} {
+            set pair {}
+            foreach variant $variants {
+                if {$what eq "mismatch"} {
+                    lappend pair [format %.2f [dict get $sizing mismatch $variant devices $device]]
+                } elseif {![dict exists $sizing shorts $variant $device]} {
+                    lappend pair -
+                } elseif {[set change [dict get $sizing shorts $variant $device]] eq "none"} {
+                    lappend pair none
+                } else {
+                    lappend pair [format %+.1f $change]
+                }
+            }
+            lappend cells [join $pair " "]
+        }
+        lappend lines [format "%-6s %-27s %s" $device {*}$cells]
+    }
+    return [join $lines \n]
+}
+
+# The three cases of the thesis's section 5.4, with its Isq of the
+# 0.5 um process and its Iref of 250 pA
+proc sbcs::run_thesis {} {
+    variable thesis_phit
+    variable thesis_if2
+    variable thesis_iref
+    variable thesis_isq
+    variable thesis_if1
+    variable thesis_ratios
+    set lines [list [format "Thesis cases, if2 = %s, N = J = K = 1, phit = %.1f mV (equation 5.12 at 300 K)" \
+        $thesis_if2 [expr {$thesis_phit * 1000}]] ""]
+    lappend lines [format "%-8s %-10s %-11s %s" "VS mV" "if1 ours" "if1 thesis" difference]
+    set ratios {}
+    foreach {vs printed} $thesis_if1 {
+        set case [thesis_case $vs]
+        set if1 [dict get $case if1]
+        lappend lines [format "%-8s %-10.3f %-11s %+.3f (%+.1f %%)" $vs $if1 $printed \
+            [expr {$if1 - $printed}] [expr {100.0 * ($if1 / $printed - 1.0)}]]
+        dict set ratios $vs [dict get $case ratios]
+    }
+    lappend lines "" [format "Aspect ratios at Iref %g pA, Isq %s nA nMOS and %s nA pMOS, beside Table 5.2" \
+        [expr {$thesis_iref * 1000}] [dict get $thesis_isq n] [dict get $thesis_isq p]]
+    lappend lines [format "%-8s %-7s %-11s %-11s %s" "VS mV" device "S ours" "S thesis" difference]
+    foreach {vs printed} $thesis_ratios {
+        foreach {device value} $printed {
+            set ours [dict get $ratios $vs $device]
+            lappend lines [format "%-8s %-7s %-11.4g %-11s %+.1f %%" $vs $device $ours $value \
+                [expr {100.0 * ($ours / $value - 1.0)}]]
+        }
+    }
+    return [join $lines \n]
+}
+
+proc sbcs::thesis_case {vs} {
+    variable thesis_phit
+    variable thesis_if2
+    variable thesis_iref
+    variable thesis_isq
+    variable thesis_levels
+    set x [expr {$vs / 1000.0 / $thesis_phit}]
+    set if2 $thesis_if2
+    set if4 [dict get $thesis_levels if4]
+    set if1 [acm::level [expr {[acm::pinch_off $if2] + $x}]]
+    set if3 [acm::level [expr {[acm::pinch_off $if4] + $x}]]
+    set isq [dict get $thesis_isq n]
+    set s2 [expr {$thesis_iref / ($isq * $if2)}]
+    set s1 [expr {2.0 * $thesis_iref / ($isq * ($if1 - $if2))}]
+    set s4 [expr {$thesis_iref / ($isq * $if4)}]
+    set s3 [expr {2.0 * $thesis_iref / ($isq * ($if3 - $if4))}]
+    set sp [expr {$thesis_iref / ([dict get $thesis_isq p] * [dict get $thesis_levels ifp])}]
+    set sx [expr {$thesis_iref / ($isq * [dict get $thesis_levels ifx])}]
+    return [dict create if1 $if1 if3 $if3 \
+        ratios [dict create M1 $s1 M2 $s2 M3 $s3 M4 $s4 MP $sp MX $sx]]
+}
+
+proc sbcs::run_netlist {root args} {
+    variable variants
+    variable supply
+    if {[llength $args] % 2 != 0} {
+        fail "options come in pairs, got '$args'"
+    }
+    set options [dict create -sizing [file join $root design sbcs sizing.tcl] \
+        -out [file join $root build netlist] -supply $supply]
+    foreach {key value} $args {
+        if {![dict exists $options $key]} {
+            fail "unknown option '$key', expected one of [join [dict keys $options] {, }]"
+        }
+        dict set options $key $value
+    }
+    set vdd [positive [dict get $options -supply] "supply"]
+    set loaded [load_sizing [dict get $options -sizing]]
+    set source [shown $root [dict get $options -sizing]]
+    set out [dict get $options -out]
+    file mkdir $out
+    set files {}
+    set lines {}
+    foreach variant $variants {
+        set netlist [file join $out sbcs_$variant.spice]
+        set nodeset [file join $out sbcs_$variant.nodeset]
+        set text [netlist_text $loaded $variant $source]
+        lappend files $netlist $text $nodeset [nodeset_text $loaded $variant $vdd]
+        set count [llength [regexp -all -inline -line {^X} $text]]
+        lappend lines "netlist [shown $root $netlist], $count transistors, on-state in [file tail $nodeset]"
+    }
+    char::write_file {*}$files
+    return [join $lines \n]
+}

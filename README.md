@@ -2,7 +2,7 @@
 
 Omeris sizes and lays out nanoampere bias circuits on IHP SG13G2 with the ACM inversion-level method. It is a Tcl 8.6 tool for the hv devices `sg13_hv_nmos` and `sg13_hv_pmos` at 3.3 V, and its first blocks are a self-biased current source (SBCS) and the charge pump of a PLL fed from it.
 
-So far the project holds the characterisation of both hv devices at the nine corners, the leaf cells and the first arrays tiled from them. The ACM engine, the Pareto search, the SBCS itself and the charge pump come later, and `signoff/pending` lists every item that is still open.
+So far the project holds the characterisation of both hv devices at the nine corners, the ACM engine that sizes the SBCS and writes its schematic, the leaf cells and the first arrays tiled from them. The Pareto search, the start-up circuit, the benches, the SBCS layout and the charge pump come later, and `signoff/pending` lists every item that is still open.
 
 ## Characterisation
 
@@ -17,6 +17,20 @@ So far the project holds the characterisation of both hv devices at the nine cor
 | `-rundir FOLDER` | `build/char` | worker folders with decks, sweeps and logs |
 
 A missing ngspice or kit, a kit name that is not installed, a failed run or a garbled sweep stops the command with a message and exit status 1, and then no table is written. The tables are generated files and are committed. `make char` rewrites them, and `make char-check` writes them afresh into `build/char/tables` and fails on any difference.
+
+## Sizing
+
+`bin/omeris size` sizes the symmetric SBCS from Iref, the inversion levels if2, ifP, ifX and if4, the PTAT voltage VS, a unit W per device group and a stacking scheme, with Isq from the characterisation table at tt and 27 °C. It writes `design/sbcs/sizing.tcl` with S, if, W, L and the series and parallel unit counts of M1 to M11, and prints them with the engine's predicted Iref, its estimate of Iref sigma/mean from the kit's mismatch constants, and the predicted Iref change when one unit of each stacked device is shorted. M3 is sized twice, as one long device with fingers for the variant `finger` and as series units for `stack`. `make size` rewrites the committed sizing from the design centre of 4.8 nA.
+
+`bin/omeris netlist` writes `build/netlist/sbcs_finger.spice` and `sbcs_stack.spice` from the sizing, each a subcircuit `sbcs` with ports VDD, VSS and IREF and every unit as its own instance, and beside each a `.nodeset` at the sized on-state. `make netlist` runs it, and `make` builds the netlists before sign-off.
+
+`bin/omeris thesis` re-solves the three design cases of the thesis at if2 = 3 and prints our if1 beside the thesis's 5.42, 10.15 and 13.75. `doc/acm_engine.rst` gives the equations, the sized SBCS with its ngspice Iref beside the target, the check of VS9 in ngspice and the thesis cases as printed.
+
+| command | writes | reads |
+|---|---|---|
+| `omeris size` | `design/sbcs/sizing.tcl` | `tests/cases/char_tt.tcl`, the kit's hv mismatch library |
+| `omeris netlist` | `build/netlist/sbcs_<variant>.spice` and `.nodeset` | `design/sbcs/sizing.tcl` |
+| `omeris thesis` | nothing, it prints | the thesis's inputs in `lib/sbcs.tcl` |
 
 ## Layout
 
@@ -54,6 +68,7 @@ Every port is a labelled pin on Metal1 in the top cell. The footprint includes t
 | tool | used for |
 |---|---|
 | Tcl 8.6 with tcltest | `bin/omeris`, the floorplan arithmetic, generators and tests |
+| Python 3 with sympy | `tests/acm_sympy.py`, the symbolic check of gm/ID |
 | Magic 8.3 | drawing the leaf cells and tiling the arrays |
 | ngspice 45 | the characterisation sweeps, and the benches that `signoff` simulates |
 | netgen, KLayout | called by `signoff` for LVS, DRC and extraction |
@@ -69,9 +84,11 @@ On a machine with the tools above and `PDK_ROOT` set, two commands from the proj
 | command | what it does |
 |---|---|
 | `make` | builds the leaf cells, schematics and arrays, and runs `signoff run signoff/sbcs.toml` for the variants `finger` and `stack` |
-| `make test` | runs the tcltest tests and ends on the line `N passed, N failed` |
+| `make test` | runs the tcltest tests, the sympy check among them, and ends on the line `N passed, N failed` |
 
-`make leaf`, `make schematics` and `make arrays` run the build steps one at a time. Magic's output goes to `build/log/`.
+`make leaf`, `make schematics`, `make arrays` and `make netlist` run the build steps one at a time. Magic's output goes to `build/log/`.
+
+The sympy check runs with the `python3` on the path, or with the interpreter named in `PYTHON`. Where that interpreter has no sympy, `.ci/run` installs the Debian package `python3-sympy` and sets `PYTHON=/usr/bin/python3`. The Debian package is sympy 1.13, while the interpreter on this machine has sympy 1.14, and we have run the check with 1.14 only.
 
 ## Sign-off
 
@@ -83,10 +100,11 @@ On a machine with the tools above and `PDK_ROOT` set, two commands from the proj
 
 ## Tests
 
-The tests in `tests/` cover two parts.
+The tests in `tests/` cover three parts.
 
 - The floorplan arithmetic: unit counts from W, L and the stacking scheme, unit and array footprints against hand calculations, the limits of the hv model's range (W from 0.3 um to 10 um, L from 0.45 um for nMOS or 0.40 um for pMOS to 10 um), and refusal of garbled arguments.
 - The characterisation: the UICM expressions, the extraction and the fit on sweeps made from the ACM expressions with known n and Isq, a case just past each sanity bound, hand calculations of Isq from IS, W and L and of the swing from n, missing, garbled and truncated sweep files and tables, and the command's refusals (the kit `nokit`, a missing ngspice, a failing run).
+- The ACM engine: a case just past each range limit, inputs at or below zero, a garbled table or mismatch library, a hand calculation of S1 and S2 for the 75 mV thesis case, the forward solution against the sizing and against equation 5.4, garbled and inconsistent sizing files, the netlist's units, the sympy derivation of gm/ID, and four ngspice checks: VS9 of M3 and M4 at if4 = 0.005 and 0.1, equation 5.17 at if4 = 0.1, the whole SBCS from its on-state, and the current per square of the M2 unit.
 
 A test that is known to fail and is kept as a miss goes in `tests/misses`, and is printed as such without failing the run. One is listed now, `agreement-2`, because the two characterisation methods differ on Isq by more than 10 % in five of the eighteen rows.
 
