@@ -83,7 +83,8 @@ nMOS.
   series units.
 
 Lengths are rounded to the 5 nm grid after the range check, so a device just
-past 10 um is refused rather than rounded into range. The sizing records the
+past 10 um, or a unit just short of the minimum L, is refused rather than
+rounded into range. The sizing records the
 aspect ratio as built.
 
 Using the commands
@@ -324,7 +325,8 @@ Checks
 The tests in ``tests/sbcs.test`` cover the engine.
 
 - A device just past each range limit (one long device at L of 10.001 um, a
-  unit W of 0.295 um or 10.005 um) and if2, VS or Iref at or below zero are
+  unit of L 0.4495 um, a unit W of 0.295 um or 10.005 um) and if2, VS or
+  Iref at or below zero are
   refused, as are a garbled table, the kit ``nokit`` and a garbled or
   incomplete mismatch library.
 - The hand calculation of S1 and S2 for the 75 mV thesis case, written out in

@@ -456,17 +456,7 @@ proc char::load_table {path} {
     variable models
     variable temperatures
     variable processes
-    set text [read_text $path "characterisation table"]
-    set reader [interp create -safe]
-    set failed [catch {
-        $reader eval $text
-        list [$reader eval {set process}] [$reader eval {set columns}] [$reader eval {set rows}]
-    } result]
-    interp delete $reader
-    if {$failed} {
-        fail "characterisation table $path does not read: $result"
-    }
-    lassign $result process names rows
+    lassign [read_values $path "characterisation table" {process columns rows}] process names rows
     if {$process ni $processes} {
         fail "characterisation table $path is for process '$process', expected one of [join $processes {, }]"
     }
@@ -516,6 +506,32 @@ proc char::read_text {path what} {
 }
 
 # Every file is written in full before any of them replaces its old copy
+proc char::kit_root {kit} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        fail "PDK_ROOT is not set"
+    }
+    set path [file join $::env(PDK_ROOT) $kit]
+    if {![file isdirectory $path]} {
+        fail "kit '$kit' is not installed under PDK_ROOT ($::env(PDK_ROOT))"
+    }
+    return $path
+}
+
+# Reads the named variables of a Tcl data file in a safe interpreter
+proc char::read_values {path what names} {
+    set text [read_text $path $what]
+    set reader [interp create -safe]
+    set failed [catch {
+        $reader eval $text
+        lmap name $names {$reader eval [list set $name]}
+    } result]
+    interp delete $reader
+    if {$failed} {
+        fail "$what $path does not read: $result"
+    }
+    return $result
+}
+
 proc char::write_file {args} {
     foreach {path text} $args {
         set channel [open $path.partial w]
@@ -584,13 +600,7 @@ proc char::run {root args} {
     dict with options {}
 
     # Kit and simulator
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        fail "PDK_ROOT is not set"
-    }
-    set kit_root [file join $::env(PDK_ROOT) ${-kit}]
-    if {![file isdirectory $kit_root]} {
-        fail "kit '${-kit}' is not installed under PDK_ROOT ($::env(PDK_ROOT))"
-    }
+    set kit_root [kit_root ${-kit}]
     set spiceinit [file join $kit_root libs.tech ngspice .spiceinit]
     set library [file join $kit_root libs.tech ngspice models cornerMOShv.lib]
     foreach needed [list $spiceinit $library] {

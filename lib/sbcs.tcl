@@ -118,11 +118,17 @@ proc sbcs::geometry {type ratio unit_width form} {
             fail "unknown device form '$form', expected long, stack or pair"
         }
     }
+
+    # M1 and M2 keep one column each side, with shorter units if need be
     set parallel [expr {max(1, int(floor($length_max * $series * $ratio / $width + 1e-12)))}]
-    if {$form eq "pair" && $parallel > 1} {
-        fail "S = [format %.5g $ratio] at unit W $unit_width um needs $parallel columns, and M1 and M2 take one column each side"
+    if {$form eq "pair"} {
+        set parallel 1
     }
     set exact [expr {$parallel * $width / ($series * $ratio)}]
+    set length_min [expr {[dict get $floorplan::length_min $type] / 1000.0}]
+    if {$exact < $length_min * (1.0 - 1e-12)} {
+        fail "S = [format %.5g $ratio] at unit W $unit_width um needs units of L [format %.4f $exact] um, below the hv model's [format %g $length_min] um"
+    }
     set unit_length [expr {$grid * round($exact * 1000.0 / $grid)}]
 
     set device [floorplan::device $type [floorplan::um [expr {$parallel * $w}]] \
@@ -516,17 +522,7 @@ proc sbcs::sizing_text {sizing source command} {
 proc sbcs::load_sizing {path} {
     variable columns
     variable variants
-    set text [char::read_text $path "sizing"]
-    set reader [interp create -safe]
-    set failed [catch {
-        $reader eval $text
-        list [$reader eval {set model}] [$reader eval {set columns}] [$reader eval {set devices}]
-    } result]
-    interp delete $reader
-    if {$failed} {
-        fail "sizing $path does not read: $result"
-    }
-    lassign $result model names rows
+    lassign [char::read_values $path sizing {model columns devices}] model names rows
     if {$names ne $columns} {
         fail "sizing $path has columns '$names', expected '$columns'"
     }
@@ -639,17 +635,6 @@ proc sbcs::nodeset_text {loaded variant supply} {
 
 # COMMANDS
 
-proc sbcs::kit_root {kit} {
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        fail "PDK_ROOT is not set"
-    }
-    set path [file join $::env(PDK_ROOT) $kit]
-    if {![file isdirectory $path]} {
-        fail "kit '$kit' is not installed under PDK_ROOT ($::env(PDK_ROOT))"
-    }
-    return $path
-}
-
 proc sbcs::shown {root path} {
     set root [file normalize $root]
     set path [file normalize $path]
@@ -672,7 +657,7 @@ proc sbcs::run_size {root args} {
     }
     set table [char::load_table [dict get $options -table]]
     set model [model $table $temperature]
-    set constants [mismatch_constants [kit_root [dict get $options -kit]]]
+    set constants [mismatch_constants [char::kit_root [dict get $options -kit]]]
     set sizing [size $model $constants {*}[dict filter $options key {*}[dict keys $defaults]]]
 
     set out [dict get $options -out]

@@ -1,18 +1,5 @@
-package require tcltest 2.5
-namespace import -force ::tcltest::test
-
-source [file join [file dirname [file dirname [file normalize [info script]]]] lib acm.tcl]
-
-proc refusal {script} {
-    if {[catch {uplevel 1 $script} message options]} {
-        return [list [dict get $options -errorcode] $message]
-    }
-    return [list accepted]
-}
-
-proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance * abs($expected)}
-}
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+source [file join $root lib acm.tcl]
 
 # THERMAL VOLTAGE
 
@@ -58,7 +45,7 @@ test level-3 {a level below the smallest double fails rather than read as zero} 
 # SYMPY DERIVATION
 
 set python [expr {[info exists env(PYTHON)] ? $env(PYTHON) : "python3"}]
-set derivation [file join [file dirname [file normalize [info script]]] acm_sympy.py]
+set derivation [file join $root tests acm_sympy.py]
 
 # Runs the derivation and returns its exit status and last line. An
 # interpreter that cannot start returns its error code, so the test fails.

@@ -1,25 +1,9 @@
-package require tcltest 2.5
-namespace import -force ::tcltest::test
-
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $root lib char.tcl]
 
 set scratch [file join $root build tests char]
 file delete -force $scratch
 file mkdir $scratch
-set cases [file join $root tests cases]
-set omeris [file join $root bin omeris]
-
-proc refusal {script} {
-    if {[catch {uplevel 1 $script} message options]} {
-        return [list [dict get $options -errorcode] $message]
-    }
-    return [list accepted]
-}
-
-proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance * abs($expected)}
-}
 
 # A sweep as ngspice's wrdata writes it, from the ACM expressions. A leak
 # in parallel with the channel gives the sweep a rising edge before the
@@ -44,16 +28,6 @@ proc synthetic {name n isq width length vt0 celsius args} {
 
 proc extracted {path celsius width length} {
     char::extract [char::read_sweep $path 1] $celsius $width $length
-}
-
-# Runs the command line and returns its exit status and the last line on stderr
-proc command {args} {
-    set status 0
-    if {[catch {exec tclsh $::omeris {*}$args 2>@1} output options]} {
-        set status [lindex [dict get $options -errorcode] 2]
-        regsub {\nchild process exited abnormally$} $output {} output
-    }
-    list $status [lindex [split [string trim $output] \n] end]
 }
 
 # DECK

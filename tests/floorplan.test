@@ -1,14 +1,5 @@
-package require tcltest 2.5
-namespace import -force ::tcltest::test
-
-source [file join [file dirname [file dirname [file normalize [info script]]]] design arrays arrays.tcl]
-
-proc refusal {script} {
-    if {[catch {uplevel 1 $script} message options]} {
-        return [list [dict get $options -errorcode] $message]
-    }
-    return [list accepted]
-}
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+source [file join $root design arrays arrays.tcl]
 
 # UNIT COUNTS
 

@@ -1,42 +1,17 @@
-package require tcltest 2.5
-namespace import -force ::tcltest::test
-
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $root lib sbcs.tcl]
 
 set sizing_scratch [file join $root build tests sbcs]
 file delete -force $sizing_scratch
 file mkdir $sizing_scratch
-set cases [file join $root tests cases]
-set omeris [file join $root bin omeris]
 set committed [file join $root design sbcs sizing.tcl]
-
-proc refusal {script} {
-    if {[catch {uplevel 1 $script} message options]} {
-        return [list [dict get $options -errorcode] $message]
-    }
-    return [list accepted]
-}
-
-proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance * abs($expected)}
-}
-
-proc command {args} {
-    set status 0
-    if {[catch {exec tclsh $::omeris {*}$args 2>@1} output options]} {
-        set status [lindex [dict get $options -errorcode] 2]
-        regsub {\nchild process exited abnormally$} $output {} output
-    }
-    list $status [lindex [split [string trim $output] \n] end]
-}
 
 proc tt_model {} {
     sbcs::model [char::load_table [file join $::cases char_tt.tcl]] 27
 }
 
 proc kit_constants {} {
-    sbcs::mismatch_constants [sbcs::kit_root ihp-sg13g2]
+    sbcs::mismatch_constants [char::kit_root ihp-sg13g2]
 }
 
 # Sizes with the engine and reads the result back through the sizing file
@@ -55,7 +30,7 @@ proc simulate {name deck figures} {
     set folder [file join $::sizing_scratch $name]
     file delete -force $folder
     file mkdir $folder
-    file copy [file join [sbcs::kit_root ihp-sg13g2] libs.tech ngspice .spiceinit] $folder
+    file copy [file join [char::kit_root ihp-sg13g2] libs.tech ngspice .spiceinit] $folder
     char::write_file [file join $folder deck.cir] $deck
     set output [exec env -C $folder PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.cir 2>@1]
     set values [dict create]
@@ -109,6 +84,13 @@ test geometry-3 {a pair gets an even series count, a stack the least above 10 um
         list [dict get $shape series] [dict get $shape unit_l_um]
     }
 } -result {{4 5.125} {3 6.835}}
+
+test geometry-6 {a pair keeps one column with shorter units, and refuses units just below 0.45 um} -body {
+    set shape [sbcs::geometry n 0.06 0.3 pair]
+    list [dict get $shape parallel] [dict get $shape series] [dict get $shape unit_l_um] \
+        [lindex [refusal {sbcs::geometry n [expr {0.3 / 0.899}] 0.3 pair}] 1] \
+        [dict get [sbcs::geometry n [expr {0.3 / 0.9}] 0.3 pair] unit_l_um]
+} -result {1 2 2.5 {S = 0.3337 at unit W 0.3 um needs units of L 0.4495 um, below the hv model's 0.45 um} 0.45}
 
 test geometry-4 {units are as long as 10 um allows, with fingers in parallel} -body {
     set shape [sbcs::geometry n 2.5 5 long]
@@ -335,10 +317,7 @@ test sizing-3 {a missing sizing fails} -body {
 } -result {sizing FILE is missing}
 
 test sizing-4 {the committed sizing is what omeris size writes from its own command} -body {
-    set reader [interp create -safe]
-    $reader eval [char::read_text $::committed sizing]
-    set recorded [$reader eval {set command}]
-    interp delete $reader
+    set recorded [lindex [char::read_values $::committed sizing command] 0]
     set out [file join $::sizing_scratch again.tcl]
     exec tclsh $::omeris {*}[lrange $recorded 1 end] -out $out
     string equal [char::read_text $::committed sizing] [char::read_text $out sizing]
