@@ -293,9 +293,30 @@ unit shorter.
      - M7 2.12 %, M6 1.61 %, M11 0.98 %
      - M3, −12.1 %
 
-A short in M2 gives −9.0 % in both variants. The estimate has not been
-compared with a Monte Carlo run yet. That comparison comes with the stretch
-row on the extracted layout.
+A short in M2 gives −9.0 % in both variants. The sigma/mean estimate has not
+been compared with a Monte Carlo run yet. That comparison comes with the
+stretch row on the extracted layout.
+
+Test ``shorts-4`` compares the largest short of each variant with ngspice. It
+removes the first unit of the device from the netlist, ties its drain node to
+its source and simulates both netlists from the same on-state as above. The
+figures are from ``make test`` on the commit that adds this paragraph.
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - shorted unit
+     - Iref change in ngspice
+     - predicted
+   * - ``finger``
+     - one of 20 in M1
+     - +11.9 %
+     - +11.3 %
+   * - ``stack``
+     - one of 2 in one of 8 columns of M3
+     - −12.7 %
+     - −12.1 %
 
 Thesis cases
 ============
@@ -337,7 +358,8 @@ The tests in ``tests/sbcs.test`` cover the engine.
   committed sizing is exactly what its recorded command writes.
 - The netlist holds every unit once, has no ``m=``, and chains each series
   stack from source to drain.
-- The ngspice checks above (``vs9-1``, ``vs9-2``, ``iref-1``, ``width-1``).
+- The ngspice checks above (``vs9-1``, ``vs9-2``, ``iref-1``, ``width-1``,
+  ``shorts-4``).
 
 ``tests/acm_sympy.py`` derives gm/ID in saturation from the unified
 current-control model with sympy, by implicit differentiation, and compares

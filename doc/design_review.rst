@@ -103,7 +103,8 @@ benches, SBCS layout, audit and charge pump all come later.
        shorts the unit with the largest. The design is left unchanged.
      - The two stack-short fault entries, caught by ``lvs`` and by
        ``spec:iref_target``. The engine's prediction of each stacked device's
-       short exists (tests ``shorts-1`` to ``shorts-3``), and for the
+       short exists (tests ``shorts-1`` to ``shorts-3``, and ``shorts-4``
+       against ngspice within 0.6 points), and for the
        committed sizing the largest is M1 at +11.3 % (``finger``) and M3 at
        −12.1 % (``stack``). Both fault entries come later with the SBCS
        layout.

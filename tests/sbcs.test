@@ -418,3 +418,47 @@ test width-1 {the M2 unit carries within 10 % of the characterised current per s
     puts [format "width-1: the %s um by %s um unit carries %.3f of the characterised current per square" $w $l $ratio]
     expr {abs($ratio - 1.0) <= 0.10}
 } -result 1
+
+# Drops the first unit of the first column and ties its drain node to the
+# unit's source, which is what a shorted unit does
+proc shorted {text device} {
+    set lines {}
+    set source {}
+    foreach line [split $text \n] {
+        if {[string match "X${device}_1_1 *" $line]} {
+            set source [lindex $line 3]
+            continue
+        }
+        lappend lines $line
+    }
+    if {$source eq ""} {
+        error "the netlist has no unit X${device}_1_1"
+    }
+    return [regsub -all "\\m${device}_1_1\\M" [join $lines \n] $source]
+}
+
+test shorts-4 {the predicted Iref change of a shorted unit against ngspice of the shorted schematic} -body {
+    set loaded [sbcs::load_sizing $::committed]
+    set model [dict get $loaded model]
+    set folder [file join $::sizing_scratch shorts]
+    file mkdir $folder
+    set results {}
+    foreach {variant device} {finger M1 stack M3} {
+        set text [sbcs::netlist_text $loaded $variant sizing]
+        set nodeset [file join $folder sbcs_$variant.nodeset]
+        char::write_file [file join $folder sbcs_$variant.spice] $text \
+            [file join $folder sbcs_${variant}_shorted.spice] [shorted $text $device] \
+            $nodeset [sbcs::nodeset_text $loaded $variant 3.3]
+        set currents {}
+        foreach name [list sbcs_$variant sbcs_${variant}_shorted] {
+            lappend currents [dict get [simulate shorts_$name \
+                [sbcs_deck [file join $folder $name.spice] $nodeset] iref_na] iref_na]
+        }
+        set measured [expr {100.0 * ([lindex $currents 1] / [lindex $currents 0] - 1)}]
+        set predicted [dict get [sbcs::shorts $model [sbcs::built_sizes $loaded $variant]] $device]
+        puts [format "shorts-4: %s, one %s unit shorted, Iref %+.1f %% in ngspice, %+.1f %% predicted" \
+            $variant $device $measured $predicted]
+        lappend results [expr {abs($measured - $predicted) <= 2.0}]
+    }
+    set results
+} -result {1 1}

@@ -104,7 +104,7 @@ The tests in `tests/` cover three parts.
 
 - The floorplan arithmetic: unit counts from W, L and the stacking scheme, unit and array footprints against hand calculations, the limits of the hv model's range (W from 0.3 um to 10 um, L from 0.45 um for nMOS or 0.40 um for pMOS to 10 um), and refusal of garbled arguments.
 - The characterisation: the UICM expressions, the extraction and the fit on sweeps made from the ACM expressions with known n and Isq, a case just past each sanity bound, hand calculations of Isq from IS, W and L and of the swing from n, missing, garbled and truncated sweep files and tables, and the command's refusals (the kit `nokit`, a missing ngspice, a failing run).
-- The ACM engine: a case just past each range limit, inputs at or below zero, a garbled table or mismatch library, a hand calculation of S1 and S2 for the 75 mV thesis case, the forward solution against the sizing and against equation 5.4, garbled and inconsistent sizing files, the netlist's units, the sympy derivation of gm/ID, and four ngspice checks: VS9 of M3 and M4 at if4 = 0.005 and 0.1, equation 5.17 at if4 = 0.1, the whole SBCS from its on-state, and the current per square of the M2 unit.
+- The ACM engine: a case just past each range limit, inputs at or below zero, a garbled table or mismatch library, a hand calculation of S1 and S2 for the 75 mV thesis case, the forward solution against the sizing and against equation 5.4, garbled and inconsistent sizing files, the netlist's units, the sympy derivation of gm/ID, and five ngspice checks: VS9 of M3 and M4 at if4 = 0.005 and 0.1, equation 5.17 at if4 = 0.1, the whole SBCS from its on-state, the current per square of the M2 unit, and the Iref change of a shorted unit against the engine's prediction.
 
 A test that is known to fail and is kept as a miss goes in `tests/misses`, and is printed as such without failing the run. One is listed now, `agreement-2`, because the two characterisation methods differ on Isq by more than 10 % in five of the eighteen rows.
 
