@@ -310,8 +310,9 @@ proc sbcs::device_size {row} {
 
 # Operating point of the SBCS in the ACM with ideal output resistance.
 # Offsets are threshold shifts in V and current-factor errors as fractions,
-# per device. The loop current I8 is found by bisection in ln I8, where the
-# ratio of M1's current to what the mirrors feed it falls monotonically.
+# per device. The loop current I8 is found by bisection in ln I8 on the
+# ratio of M1's current to what the mirrors feed it, which must cross one
+# between 1 fA and 1 mA.
 proc sbcs::solve {model sizes {offsets {}}} {
     variable solve_steps
     variable solve_tolerance
