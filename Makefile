@@ -4,7 +4,7 @@ SIGNOFF = signoff
 VARIANTS = finger stack
 LOG = build/log
 
-.PHONY: all leaf schematics arrays char char-check size netlist signoff $(addprefix signoff-,$(VARIANTS)) test clean
+.PHONY: all leaf schematics arrays char char-check pareto pareto-random front size corners netlist signoff $(addprefix signoff-,$(VARIANTS)) test clean
 
 all: leaf schematics arrays netlist signoff
 
@@ -38,11 +38,29 @@ char-check:
 	    { echo "tests/cases/char_$$process.tcl differs from a fresh omeris char"; exit 1; }; \
 	done
 
+# SEARCH
+# The searches take minutes and are run by hand. Their archives, the plot of
+# both fronts and the nine-corner table of the chosen point are committed.
+SEED = 1
+EVALUATIONS = 400
+
+pareto:
+	bin/omeris pareto --seed $(SEED) --evaluations $(EVALUATIONS)
+
+pareto-random:
+	bin/omeris pareto --seed $(SEED) --evaluations $(EVALUATIONS) --search random --out design/sbcs/archive_random.tcl
+
+front:
+	python3 doc/pareto_front.py design/sbcs/archive.tcl design/sbcs/archive_random.tcl doc/pareto_front.png
+
 # SIZING
-# The sizing is committed, and make size rewrites it from the design
-# centre. The netlists are built from it.
+# The sizing is committed, and make size rewrites it from the point that the
+# archive's choice rule picks. The netlists are built from it.
 size:
-	bin/omeris size
+	bin/omeris size -archive design/sbcs/archive.tcl
+
+corners:
+	bin/omeris corners
 
 netlist:
 	bin/omeris netlist

@@ -137,8 +137,14 @@ on-state. The start-up circuit is not part of the netlist yet.
 The sized SBCS at 4.8 nA
 ========================
 
-The committed sizing is the design centre. The Pareto search will replace it
-with its chosen point.
+The committed sizing is the point that the PESA search chose
+(``doc/pareto_search.rst``), written by ``omeris size -archive
+design/sbcs/archive.tcl`` with if2 = 5, VS = 93.2 mV, ifP = 0.219,
+ifX = 0.0149, if4 = 0.00524, the scheme ``stack`` and unit widths of 1.5 um
+(M1, M2), 6.5 um (M3, M4), 9 um (M8, M9) and 2.5 um (mirrors). The first
+design centre, chosen by hand before the search existed, is kept as the test
+case ``tests/cases/sizing_centre.tcl`` for the tests of the engine's
+structure.
 
 .. list-table::
    :header-rows: 1
@@ -149,49 +155,48 @@ with its chosen point.
      - unit W × L (um)
      - parallel × series
    * - M1
-     - 0.01603
-     - 13.84
-     - 3 × 9.36
-     - 1 × 20
+     - 0.008994
+     - 24.30
+     - 1.5 × 9.265
+     - 1 × 18
    * - M2
-     - 0.02895
-     - 3
-     - 3 × 8.635
-     - 1 × 12
+     - 0.01737
+     - 5
+     - 1.5 × 8.635
+     - 1 × 10
    * - M3 ``finger``
-     - 2.068
-     - 0.0890
-     - 5 × 9.67
-     - 4 × 1
+     - 0.9701
+     - 0.1842
+     - 6.5 × 6.7
+     - 1 × 1
    * - M3 ``stack``
-     - 2.068
-     - 0.0890
-     - 5 × 9.67
-     - 8 × 2
+     - 0.9701
+     - 0.1842
+     - 6.5 × 6.7
+     - 2 × 2
    * - M4
-     - 17.36
-     - 0.005
-     - 5 × 9.79
-     - 34 × 1
+     - 16.57
+     - 0.00524
+     - 6.5 × 9.805
+     - 50 × 2
    * - M8, M9
-     - 8.682
-     - 0.01
-     - 10 × 9.215
-     - 8 × 1
+     - 5.828
+     - 0.0149
+     - 9 × 9.265
+     - 12 × 2
    * - M5, M6, M7, M10, M11
-     - 1.787
-     - 0.1
-     - 5 × 8.395
-     - 3 × 1
+     - 0.8157
+     - 0.219
+     - 2.5 × 9.195
+     - 6 × 2
 
-The engine's forward solution of the built sizes gives 4.797 nA with
-VX = VS9 = 74.99 mV in both variants. The 0.06 % from 4.8 nA is the grid
-rounding.
+The engine's forward solution of the built sizes gives 4.798 nA with
+VX = VS9 = 93.21 mV in both variants.
 
 We simulated the whole schematic from ``omeris netlist`` in ngspice at tt,
 27 °C and 3.3 V, from the ``.nodeset`` at the sized on-state, with IREF
 feeding a 10 um by 10 um hv nMOS diode. These are the figures of test
-``iref-1`` in ``make test`` on the commit that adds this note.
+``iref-1`` in ``make test`` on the commit that adds the search.
 
 .. list-table::
    :header-rows: 1
@@ -203,64 +208,26 @@ feeding a 10 um by 10 um hv nMOS diode. These are the figures of test
      - VX (mV)
      - VS9 (mV)
    * - ``finger``
-     - 4.481
-     - −6.7 %
-     - 22.38
-     - 75.51
-     - 74.84
+     - 4.783
+     - −0.4 %
+     - 23.90
+     - 96.43
+     - 96.08
    * - ``stack``
-     - 4.470
-     - −6.9 %
-     - 22.33
-     - 75.45
-     - 74.79
+     - 4.759
+     - −0.9 %
+     - 23.78
+     - 96.27
+     - 95.92
 
-Both lie inside the 15 % that the test allows. Most of the error is the
-width of the M1 and M2 units. The engine takes Isq from 10 um wide devices,
-and test ``width-1`` shows that the 3 um by 8.635 um unit of M2 carries 0.922
-of that current per square at the characterisation's bias. Iref is Isq S2 if2
-with if2 set by VX and S2/S1, so it follows that factor directly. VX sits
-0.66 mV above VS9 because M8 and M9 see different drain voltages, which
-raises Iref by about 3 % and offsets part of the loss.
-
-M3 and M4 in ngspice
-====================
-
-Test ``vs9-1`` sizes the engine for VS = 50 mV at if4 = 0.005 and at
-if4 = 0.1, feeds M3 and M4 with their two currents of 4.8 nA and reads VS9.
-Test ``vs9-2`` sizes the same pair at if4 = 0.1 with S4/S3 from equation 5.17.
-The figures are from ``make test`` on the commit that adds this note.
-
-.. list-table::
-   :header-rows: 1
-
-   * - if4
-     - S4/S3 from
-     - M3
-     - VS9 (mV)
-   * - 0.005
-     - full relation
-     - ``finger``
-     - 50.06
-   * - 0.005
-     - full relation
-     - ``stack``
-     - 49.92
-   * - 0.1
-     - full relation
-     - ``finger``
-     - 50.44
-   * - 0.1
-     - full relation
-     - ``stack``
-     - 50.43
-   * - 0.1
-     - equation 5.17
-     - ``stack``
-     - 57.60
-
-The full relation lands within 1 mV of the target at both levels, and
-equation 5.17 misses by 7.6 mV at if4 = 0.1.
+Both lie well inside the 15 % that the test allows, but not because the
+engine's Isq fits these units. Test ``width-1`` shows that the 1.5 um by
+8.635 um unit of M2 carries only 0.855 of the characterised current per
+square, 14.5 % below the 10 um by 10 um device, and that test is a listed
+miss. VX and VS9 sit about 3 mV above the engine's 93.2 mV, which raises Iref
+and offsets most of the loss. We have not traced the other effects that
+cancel here. With the first design centre, whose M2 unit was 3 um wide, the
+same test gave 0.922 and Iref came out 6.7 % low.
 
 Mismatch and shorted units
 ==========================
@@ -285,22 +252,24 @@ unit shorter.
      - largest devices
      - largest short
    * - ``finger``
-     - 3.61 %
-     - M7 2.12 %, M6 1.61 %, M3 1.47 %
-     - M1, +11.3 %
+     - 3.04 %
+     - M3 2.32 %, M7 1.14 %, M2 0.89 %
+     - M7, −24.8 %
    * - ``stack``
-     - 3.38 %
-     - M7 2.12 %, M6 1.61 %, M11 0.98 %
-     - M3, −12.1 %
+     - 2.29 %
+     - M3 1.16 %, M7 1.14 %, M2 0.89 %
+     - M3, −29.7 %
 
-A short in M2 gives −9.0 % in both variants. The sigma/mean estimate has not
-been compared with a Monte Carlo run yet. That comparison comes with the
-stretch row on the extracted layout.
+A short in M1 gives +11.6 % and one in M6 +19.9 % in both variants. The
+sigma/mean estimate has not been compared with a Monte Carlo run yet. That
+comparison comes with the stretch row on the extracted layout.
 
-Test ``shorts-4`` compares the largest short of each variant with ngspice. It
-removes the first unit of the device from the netlist, ties its drain node to
-its source and simulates both netlists from the same on-state as above. The
-figures are from ``make test`` on the commit that adds this paragraph.
+Test ``shorts-4`` compares a short in M1 (``finger``) and in M3 (``stack``)
+with ngspice. It removes the first unit of the device from the netlist, ties
+its drain node to its source and simulates both netlists from the same
+on-state as above. M3 is the largest predicted short of ``stack``. The
+largest of ``finger`` is now M7, whose short the test does not simulate. The
+figures are from ``make test`` on the commit that adds the search.
 
 .. list-table::
    :header-rows: 1
@@ -310,13 +279,13 @@ figures are from ``make test`` on the commit that adds this paragraph.
      - Iref change in ngspice
      - predicted
    * - ``finger``
-     - one of 20 in M1
-     - +11.9 %
-     - +11.3 %
+     - one of 18 in M1
+     - +12.3 %
+     - +11.6 %
    * - ``stack``
-     - one of 2 in one of 8 columns of M3
-     - −12.7 %
-     - −12.1 %
+     - one of 2 in one of 2 columns of M3
+     - −30.4 %
+     - −29.7 %
 
 Thesis cases
 ============

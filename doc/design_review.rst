@@ -12,8 +12,9 @@ arrays (an nMOS series stack and a matched pMOS pair), the tcltest tests of
 the tiler's floorplan arithmetic, the ``poly_spacing_cut`` fault caught by
 the kit's DRC, ``signoff run`` of ``signoff/sbcs.toml`` in both variants in
 CI, the characterisation tables of Isq, n and VT0 at the nine corners, and
-the ACM engine with its sizing of the SBCS and netlist writer. The search,
-benches, SBCS layout, audit and charge pump all come later.
+the ACM engine with its sizing of the SBCS and netlist writer, and the PESA
+search that chose the committed sizing. The benches, SBCS layout, audit and
+charge pump all come later.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +37,11 @@ benches, SBCS layout, audit and charge pump all come later.
        differ, and a fault restores the bistable sizing.
      - The ``unique`` bench at every corner and its fault against
        ``spec:unique_state``. Neither exists yet. Both come later with the
-       benches and the start-up circuit.
+       benches and the start-up circuit. The search already scores every
+       candidate from its on-state and from two forced starts at tt, ss_cold
+       and ff_hot, and rejects one whose starts spread by more than 1 %
+       (test ``feasible-4``). These starts are operating points from
+       nodesets, not the transient release of the ``unique`` bench.
    * - R2
      - The earlier feasibility bounds of 3 to 8 nA and 120 nW accept a point
        at 7.0 nA and 115 nW at tt that reaches about 155 nW at ff_hot, and one
@@ -48,9 +53,10 @@ benches, SBCS layout, audit and charge pump all come later.
        line at most 9 %/V. A failed or zero-state run is infeasible and
        logged. The chosen point is rerun at all nine corners before it is
        committed.
-     - A search test with one candidate just past each bound, and the
-       nine-corner rerun of the chosen point. Neither exists yet. Both come
-       later with the PESA search.
+     - Tests ``feasible-2`` to ``feasible-7`` put a candidate just past and
+       just inside each bound, and ``search-1`` feeds the search garbled and
+       empty ngspice output. The chosen point's nine-corner rerun is
+       ``design/sbcs/corners.md`` (``doc/pareto_search.rst``).
    * - R3
      - The power row allows 45.5 nA from 3.3 V, so Iref must stay below
        8.9 nA at ff_hot. With the corner spread of 0.72 to 1.33 of typical,
@@ -89,8 +95,10 @@ benches, SBCS layout, audit and charge pump all come later.
        two columns, and the engine gives M1 and M2 an even count (test
        ``solve-2``). The engine's estimate exists and puts the committed
        sizing at 3.61 % (``finger``) and 3.38 % (``stack``), with gate areas
-       of 562 um² for M1 and 311 um² for M2. Its single comparison with the
-       40-sample Monte Carlo comes later with the extracted SBCS.
+       of 562 um² for M1 and 311 um² for M2. The search rejects every
+       candidate above 4.5 % in either variant (test ``feasible-7``). The
+       estimate's single comparison with the 40-sample Monte Carlo comes
+       later with the extracted SBCS.
    * - R6
      - Shorting one of three M1 units moves Iref from 5.5 to 17.6 nA, out of
        the window. With the eight or so units that R5 asks for, one short
@@ -159,9 +167,11 @@ benches, SBCS layout, audit and charge pump all come later.
        change that adds a run. The archive holds 100 points on 8 divisions
        per objective, and hypervolume is recorded at 200, 300 and 400
        evaluations.
-     - The CI wall time per stage is measured and recorded in the CI section of the README. The grid test, with
-       two points in one box fed in both orders, comes later with the PESA
-       search.
+     - The CI wall time per stage is measured and recorded in the CI section
+       of the README. Tests ``grid-1`` to ``grid-3`` feed two points in one
+       box and one alone in both orders, and the design run records
+       hypervolume at 200, 300 and 400 evaluations
+       (``doc/pareto_search.rst``).
 
 Second review
 =============

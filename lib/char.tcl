@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] acm.tcl]
+source [file join [file dirname [info script]] ngspice.tcl]
 
 namespace eval char {
     variable kit ihp-sg13g2
@@ -608,30 +609,19 @@ proc char::run {root args} {
             fail "kit '${-kit}' has no [file tail $needed] ($needed)"
         }
     }
-    set simulator [auto_execok ${-ngspice}]
-    if {$simulator eq ""} {
-        fail "ngspice '${-ngspice}' is not on PATH"
-    }
-    if {${-workers} eq ""} {
-        set -workers [exec nproc]
-    }
-    if {![regexp {^[1-9][0-9]*$} ${-workers}]} {
-        fail "worker count '${-workers}' is not a positive whole number"
-    }
-
-    # One folder per worker
+    set simulator [ngspice::simulator ${-ngspice}]
     set jobs [corners]
-    set workers [expr {min(${-workers}, [llength $jobs])}]
-    file mkdir ${-rundir}
-    for {set worker 1} {$worker <= $workers} {incr worker} {
-        set folder [file join ${-rundir} worker$worker]
-        file delete -force $folder
-        file mkdir $folder
-        file copy $spiceinit $folder
-    }
+    set workers [expr {min([ngspice::workers ${-workers}], [llength $jobs])}]
+    set folders [ngspice::folders ${-rundir} $workers $spiceinit]
 
+    set decks {}
+    foreach job $jobs {
+        lassign $job name process celsius
+        lappend decks [list $name [deck $process $celsius] \
+            [lmap device [dict keys $models] {string cat ${name}_$device.txt}]]
+    }
     set started [clock milliseconds]
-    set outcome [schedule $jobs $workers ${-rundir} $simulator ${-kit}]
+    set outcome [ngspice::schedule $decks $folders $simulator ${-kit}]
     set simulated [clock milliseconds]
 
     # Extraction per corner and device
@@ -672,78 +662,4 @@ proc char::run {root args} {
     lappend report [format "%d runs on %d %s, %.1f s of simulation and %.1f s of extraction" \
         [llength $jobs] $workers [expr {$workers == 1 ? "worker" : "workers"}] {*}$seconds]
     return [join $report \n]
-}
-
-# Decks run as pipelines, at most one per worker, each in its worker's
-# folder. A job's status is empty on success, else the reason it failed.
-proc char::schedule {jobs workers rundir simulator kitname} {
-    variable pending $jobs
-    variable outcome [dict create]
-    variable output [dict create]
-    variable active 0
-    for {set worker 1} {$worker <= $workers} {incr worker} {
-        launch $worker $rundir $simulator $kitname
-    }
-    while {$active > 0} {
-        vwait [namespace current]::active
-    }
-    return $outcome
-}
-
-proc char::launch {worker rundir simulator kitname} {
-    variable pending
-    variable outcome
-    variable output
-    variable active
-    variable models
-    while {[llength $pending] > 0} {
-        set pending [lassign $pending job]
-        lassign $job name process celsius
-        set folder [file join $rundir worker$worker]
-        if {[catch {
-            foreach device [dict keys $models] {
-                file delete [file join $folder ${name}_$device.txt]
-            }
-            write_file [file join $folder $name.spice] [deck $process $celsius]
-        } message]} {
-            dict set outcome $name [list $folder "the deck could not be written: $message"]
-            continue
-        }
-        set command [list env -C $folder PDK=$kitname OMP_NUM_THREADS=1 {*}$simulator -b $name.spice 2>@1]
-        if {[catch {open |$command r} channel]} {
-            dict set outcome $name [list $folder "ngspice did not start: $channel"]
-            continue
-        }
-        fconfigure $channel -blocking 0
-        dict set output $name ""
-        incr active
-        fileevent $channel readable [list [namespace current]::collect $channel $worker $rundir $simulator $kitname $name $folder]
-        return
-    }
-}
-
-proc char::collect {channel worker rundir simulator kitname name folder} {
-    variable outcome
-    variable output
-    variable active
-    dict append output $name [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set status ""
-    if {[catch {close $channel} message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            set status "ngspice exited with status [lindex $code 2]"
-        } else {
-            set status "ngspice failed: $message"
-        }
-    }
-    if {[catch {write_file [file join $folder $name.log] [dict get $output $name]} message] && $status eq ""} {
-        set status "the log could not be written: $message"
-    }
-    dict set outcome $name [list $folder $status]
-    incr active -1
-    launch $worker $rundir $simulator $kitname
 }

@@ -50,4 +50,13 @@ namespace eval geometry {
 
     # Magic grows THKOX 270 nm around hv diffusion and rounds it to 280 nm
     variable thick_oxide_margin 280
+
+    # BLOCK
+    # Column pairs face each other across the gate bus, and neighbouring
+    # pairs leave room for a source and a drain track between their ends.
+    variable pair_gap       1000
+    variable track_pitch    700
+    variable track_width    300
+    variable array_gap      2000
+    variable channel        6000
 }

@@ -6,6 +6,11 @@ file delete -force $sizing_scratch
 file mkdir $sizing_scratch
 set committed [file join $root design sbcs sizing.tcl]
 
+# Tests of the engine's structure read the fixed sizing of the first design
+# centre, with its twenty-unit M1 and one-unit M4, so that a new committed
+# sizing does not change what they check
+set centre [file join $cases sizing_centre.tcl]
+
 proc tt_model {} {
     sbcs::model [char::load_table [file join $::cases char_tt.tcl]] 27
 }
@@ -276,13 +281,13 @@ test mismatch-3 {sigma/mean scales with one over the square root of the gate are
 } -result 1
 
 test shorts-1 {a short in M1 raises Iref and one in M2 lowers it, as in the planning run} -body {
-    set loaded [sbcs::load_sizing $::committed]
+    set loaded [sbcs::load_sizing $::centre]
     set shorts [sbcs::shorts [dict get $loaded model] [sbcs::built_sizes $loaded finger]]
     list [expr {[dict get $shorts M1] > 0}] [expr {[dict get $shorts M2] < 0}] [dict exists $shorts M4]
 } -result {1 1 0}
 
 test shorts-2 {a short of one unit of twenty is the forward solution at 20/19 of S1} -body {
-    set loaded [sbcs::load_sizing $::committed]
+    set loaded [sbcs::load_sizing $::centre]
     set model [dict get $loaded model]
     set sizes [sbcs::built_sizes $loaded finger]
     set series [dict get $sizes M1 series]
@@ -341,7 +346,7 @@ test netlist-1 {the netlist repeats units, has no m= and holds every unit once} 
 } -result {1 0 1 1 0 1}
 
 test netlist-2 {a series stack runs from its source to its drain through its own nodes} -body {
-    set loaded [sbcs::load_sizing $::committed]
+    set loaded [sbcs::load_sizing $::centre]
     set lines [sbcs::device_lines $loaded stack M3]
     list [lindex $lines 1] [lindex $lines 2] [lindex $lines end]
 } -result {{XM3_1_1 M3_1_1 G34 VSS VSS sg13_hv_nmos w=5u l=9.67u ng=1} {XM3_1_2 VS9 G34 M3_1_1 VSS sg13_hv_nmos w=5u l=9.67u ng=1} {XM3_8_2 VS9 G34 M3_8_1 VSS sg13_hv_nmos w=5u l=9.67u ng=1}}

@@ -2,7 +2,7 @@
 
 Omeris sizes and lays out nanoampere bias circuits on IHP SG13G2 with the ACM inversion-level method. It is a Tcl 8.6 tool for the hv devices `sg13_hv_nmos` and `sg13_hv_pmos` at 3.3 V, and its first blocks are a self-biased current source (SBCS) and the charge pump of a PLL fed from it.
 
-So far the project holds the characterisation of both hv devices at the nine corners, the ACM engine that sizes the SBCS and writes its schematic, the leaf cells and the first arrays tiled from them. The Pareto search, the start-up circuit, the benches, the SBCS layout and the charge pump come later, and `signoff/pending` lists every item that is still open.
+So far the project holds the characterisation of both hv devices at the nine corners, the ACM engine that sizes the SBCS and writes its schematic, the PESA search that chose the committed sizing, the leaf cells and the first arrays tiled from them. The start-up circuit, the benches, the SBCS layout and the charge pump come later, and `signoff/pending` lists every item that is still open.
 
 ## Characterisation
 
@@ -20,7 +20,7 @@ A missing ngspice or kit, a kit name that is not installed, a failed run or a ga
 
 ## Sizing
 
-`bin/omeris size` sizes the symmetric SBCS from Iref, the inversion levels if2, ifP, ifX and if4, the PTAT voltage VS, a unit W per device group and a stacking scheme, with Isq from the characterisation table at tt and 27 °C. It writes `design/sbcs/sizing.tcl` with S, if, W, L and the series and parallel unit counts of M1 to M11, and prints them with the engine's predicted Iref, its estimate of Iref sigma/mean from the kit's mismatch constants, and the predicted Iref change when one unit of each stacked device is shorted. M3 is sized twice, as one long device with fingers for the variant `finger` and as series units for `stack`. `make size` rewrites the committed sizing from the design centre of 4.8 nA.
+`bin/omeris size -archive design/sbcs/archive.tcl` writes the committed sizing from the point of the search's archive that the choice rule picks (see the Search section), and records that command and the reason in the file. With design options instead of `-archive`, `bin/omeris size` sizes the symmetric SBCS from Iref, the inversion levels if2, ifP, ifX and if4, the PTAT voltage VS, a unit W per device group and a stacking scheme, with Isq from the characterisation table at tt and 27 °C. It writes `design/sbcs/sizing.tcl` with S, if, W, L and the series and parallel unit counts of M1 to M11, and prints them with the engine's predicted Iref, its estimate of Iref sigma/mean from the kit's mismatch constants, and the predicted Iref change when one unit of each stacked device is shorted. M3 is sized twice, as one long device with fingers for the variant `finger` and as series units for `stack`. `make size` rewrites the committed sizing from the archive.
 
 `bin/omeris netlist` writes `build/netlist/sbcs_finger.spice` and `sbcs_stack.spice` from the sizing, each a subcircuit `sbcs` with ports VDD, VSS and IREF and every unit as its own instance, and beside each a `.nodeset` at the sized on-state. `make netlist` runs it, and `make` builds the netlists before sign-off.
 
@@ -28,9 +28,23 @@ A missing ngspice or kit, a kit name that is not installed, a failed run or a ga
 
 | command | writes | reads |
 |---|---|---|
-| `omeris size` | `design/sbcs/sizing.tcl` | `tests/cases/char_tt.tcl`, the kit's hv mismatch library |
+| `omeris size` | `design/sbcs/sizing.tcl` | `tests/cases/char_tt.tcl`, the kit's hv mismatch library, and with `-archive` the search's archive |
 | `omeris netlist` | `build/netlist/sbcs_<variant>.spice` and `.nodeset` | `design/sbcs/sizing.tcl` |
 | `omeris thesis` | nothing, it prints | the thesis's inputs in `lib/sbcs.tcl` |
+
+## Search
+
+`bin/omeris pareto --seed N --evaluations N --workers N` runs the PESA search over if2, VS, ifP, ifX, if4, a unit W per device group and the stacking scheme, with the area estimate, the temperature coefficient and the line sensitivity as objectives. ngspice scores every candidate with one deck that holds both M3 variants. A candidate that misses a feasibility bound, fails to converge or lands in the zero state is logged with its reason in the run folder and never archived. The budget grows by 100 evaluations while the last 100 gained more than 1 % of hypervolume, up to `--most` (five times the budget unless given). `--search random` draws every candidate at random from the same stream instead.
+
+`bin/omeris corners` reruns the committed sizing at all nine corners and writes `design/sbcs/corners.md`. `doc/pareto_search.rst` describes the search, the design run and the choice of the point.
+
+| command | writes | reads |
+|---|---|---|
+| `omeris pareto` | `design/sbcs/archive.tcl`, and every candidate in `build/pareto/<search>_seed<N>/evaluations.txt` | `tests/cases/char_tt.tcl`, the kit's hv mismatch and corner libraries |
+| `omeris pareto --search random --out design/sbcs/archive_random.tcl` | the random search's archive | the same |
+| `omeris corners` | `design/sbcs/corners.md` | `design/sbcs/sizing.tcl`, the kit's corner library |
+
+`make pareto`, `make pareto-random`, `make front` and `make corners` run them with seed 1 and 400 evaluations. They take minutes, so `make` and CI do not run them, and their outputs are committed.
 
 ## Layout
 
@@ -69,6 +83,7 @@ Every port is a labelled pin on Metal1 in the top cell. The footprint includes t
 |---|---|
 | Tcl 8.6 with tcltest | `bin/omeris`, the floorplan arithmetic, generators and tests |
 | Python 3 with sympy | `tests/acm_sympy.py`, the symbolic check of gm/ID |
+| Python 3 with matplotlib | `doc/pareto_front.py`, the plot of the search's fronts, run by hand |
 | Magic 8.3 | drawing the leaf cells and tiling the arrays |
 | ngspice 45 | the characterisation sweeps, and the benches that `signoff` simulates |
 | netgen, KLayout | called by `signoff` for LVS, DRC and extraction |
@@ -88,6 +103,8 @@ On a machine with the tools above and `PDK_ROOT` set, two commands from the proj
 
 `make leaf`, `make schematics`, `make arrays` and `make netlist` run the build steps one at a time. Magic's output goes to `build/log/`.
 
+The plot of the fronts needs matplotlib, which this machine's `python3` got from PyPI (`python3 -m pip install matplotlib`, 3.11.2). Neither `make` nor `make test` uses it.
+
 The sympy check runs with the `python3` on the path, or with the interpreter named in `PYTHON`. Where that interpreter has no sympy, `.ci/run` installs the Debian package `python3-sympy` and sets `PYTHON=/usr/bin/python3`. The Debian package is sympy 1.13, while the interpreter on this machine has sympy 1.14, and we have run the check with 1.14 only.
 
 ## Sign-off
@@ -100,11 +117,13 @@ The sympy check runs with the `python3` on the path, or with the interpreter nam
 
 ## Tests
 
-The tests in `tests/` cover three parts.
+The tests in `tests/` cover four parts.
 
 - The floorplan arithmetic: unit counts from W, L and the stacking scheme, unit and array footprints against hand calculations, the limits of the hv model's range (W from 0.3 um to 10 um, L from 0.45 um for nMOS or 0.40 um for pMOS to 10 um), and refusal of garbled arguments.
 - The characterisation: the UICM expressions, the extraction and the fit on sweeps made from the ACM expressions with known n and Isq, a case just past each sanity bound, hand calculations of Isq from IS, W and L and of the swing from n, missing, garbled and truncated sweep files and tables, and the command's refusals (the kit `nokit`, a missing ngspice, a failing run).
 - The ACM engine: a case just past each range limit, inputs at or below zero, a garbled table or mismatch library, a hand calculation of S1 and S2 for the 75 mV thesis case, the forward solution against the sizing and against equation 5.4, garbled and inconsistent sizing files, the netlist's units, the sympy derivation of gm/ID, and five ngspice checks: VS9 of M3 and M4 at if4 = 0.005 and 0.1, equation 5.17 at if4 = 0.1, the whole SBCS from its on-state, the current per square of the M2 unit, and the Iref change of a shorted unit against the engine's prediction.
+
+- The search: the random stream and the decoding of the genome, dominance with unequal pairs in both orders, equal points and points equal in one objective, the archive's limit of 100 with no dominated member, grid selection and truncation with two points in one box and one alone fed in both orders, hypervolume against hand calculations, a candidate just past and just inside each feasibility bound, the worst variant and corner picked in both orders, garbled, missing and repeated ngspice figures, the area estimate against the arrays' footprints and a hand calculation, the choice rule, the deck's tt and ss_cold Iref against plain decks of each corner, a search fed garbled and empty ngspice output, and the same archive from 1 and 4 workers over 24 evaluations.
 
 A test that is known to fail and is kept as a miss goes in `tests/misses`, and is printed as such without failing the run. One is listed now, `agreement-2`, because the two characterisation methods differ on Isq by more than 10 % in five of the eighteen rows.
 
