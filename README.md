@@ -131,15 +131,15 @@ A test that is known to fail and is kept as a miss goes in `tests/misses`, and i
 
 `.ci/run` installs the Debian packages it uses, checks that magic, netgen, klayout, ngspice and signoff are on the path and that the kit is under `PDK_ROOT`, builds everything from source, runs `make test`, `make char-check` and both sign-off runs, and prints `signoff/pending`. It fails when any step fails.
 
-We timed `.ci/run` on two cores with `taskset -c 0,1`, on a clean clone of commit `aa7a113` with an empty HOME. The two sign-off runs ran one after the other.
+We timed `.ci/run` on two cores with `taskset -c 0,1`, on a clean clone of commit `1836f1b` with an empty HOME. The two sign-off runs ran one after the other.
 
 | stage | wall time |
 |---|---|
 | packages and tool checks | under 1 s |
 | build of leaf cells, schematics, arrays and netlists | 1 s |
-| `make test` | 8 s |
-| `make char-check` | 5 s |
-| `signoff run`, `finger` and `stack` | 41 s |
-| whole run | 55 s |
+| `make test` | 160 s |
+| `make char-check` | 4 s |
+| `signoff run`, `finger` and `stack` | 34 s |
+| whole run | 199 s |
 
-In each sign-off run the kit's DRC took 9 to 10 s on the six arrays, LVS and extraction 4 s each, and the `poly_spacing_cut` fault 9 to 10 s.
+Most of `make test` is the search's tests, whose 24-evaluation runs with 1 and 4 workers simulate their candidates in ngspice. In each sign-off run the kit's DRC took 8 s on the six arrays, LVS and extraction 3 to 4 s each, and the `poly_spacing_cut` fault 8 s.
