@@ -805,7 +805,6 @@ proc pareto::search {context search seed budget progress {most {}}} {
     variable record_from
     variable record_step
     variable retries
-    variable gain_limit
     if {$most eq ""} {
         set most $budget
     }
@@ -857,16 +856,12 @@ proc pareto::search {context search seed budget progress {most {}}} {
             {*}$progress [format "pareto %s: %d of %d evaluations, %d feasible, archive %d, hypervolume %.5f" \
                 $search $done $budget $feasible [llength $archive] $volume]
         }
-        set earlier [expr {$done - $record_step}]
-        if {$done == $budget && $search eq "pesa" && [dict exists $record $earlier]
-                && $budget + $record_step <= $most} {
-            set before [dict get $record $earlier]
-            if {$before <= 0 || $volume / $before - 1.0 > $gain_limit} {
-                incr budget $record_step
-                if {$progress ne ""} {
-                    {*}$progress [format "pareto %s: the last %d evaluations gained %s of hypervolume, budget raised to %d" \
-                        $search $record_step [expr {$before > 0 ? [format "%.1f %%" [expr {100.0 * ($volume / $before - 1.0)}]] : "all"}] $budget]
-                }
+        if {$done == $budget && $search eq "pesa"} {
+            set budget [extend $record $done $most]
+            if {$budget > $done && $progress ne ""} {
+                set before [dict get $record [expr {$done - $record_step}]]
+                {*}$progress [format "pareto %s: the last %d evaluations gained %s of hypervolume, budget raised to %d" \
+                    $search $record_step [expr {$before > 0 ? [format "%.1f %%" [expr {100.0 * ($volume / $before - 1.0)}]] : "all"}] $budget]
             }
         }
     }
@@ -875,6 +870,22 @@ proc pareto::search {context search seed budget progress {most {}}} {
     }
     return [dict create archive [lsort -integer -index 1 [lmap m $archive {list x [dict get $m index] $m}]] \
         results $results hypervolume $record evaluations $done]
+}
+
+# The budget after a run of done evaluations: one step more while the last
+# step gained more than the gain limit, never above the most allowed
+proc pareto::extend {record done most} {
+    variable record_step
+    variable gain_limit
+    set earlier [expr {$done - $record_step}]
+    if {![dict exists $record $earlier] || ![dict exists $record $done] || $done + $record_step > $most} {
+        return $done
+    }
+    set before [dict get $record $earlier]
+    if {$before <= 0 || [dict get $record $done] / $before - 1.0 > $gain_limit} {
+        return [expr {$done + $record_step}]
+    }
+    return $done
 }
 
 # ARCHIVE FILE

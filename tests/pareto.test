@@ -213,6 +213,14 @@ test hypervolume-3 {a point past the reference or dominated by another adds noth
         [pareto::hypervolume {{0.5 0.5 0.5} {0.6 0.6 0.6}} {1 1 1}] [pareto::hypervolume {} {1 1 1}]
 } -result {0.125 0.125 0.0}
 
+# BUDGET
+
+test budget-1 {the budget grows while the last 100 gained more than 1 %, up to the most allowed} -body {
+    list [pareto::extend {300 0.1 400 0.10101} 400 2000] [pareto::extend {300 0.1 400 0.10099} 400 2000] \
+        [pareto::extend {300 0 400 0} 400 2000] [pareto::extend {300 0.1 400 0.2} 400 450] \
+        [pareto::extend {300 0.1 400 0.2} 400 500] [pareto::extend {24 0.05} 24 120]
+} -result {500 400 500 400 500 24}
+
 # FEASIBILITY
 
 test feasible-1 {the base figures pass, with line, TC and power as computed by hand} -body {
