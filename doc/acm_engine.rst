@@ -128,11 +128,12 @@ centre.
 
 ``omeris netlist`` reads the sizing and writes ``build/netlist/sbcs_finger.spice``
 and ``sbcs_stack.spice``, each a subcircuit ``sbcs`` with ports VDD, VSS and
-IREF. Series and parallel units are repeated instances, never ``m=``. Beside
-each netlist it writes a ``.nodeset`` line at the sized on-state for an
-instance named ``xsbcs`` at 3.3 V. The on-state comes from the engine's
+IREF. Series and parallel units are repeated instances, never ``m=``. Inside
+the subcircuit it writes a ``.nodeset`` at the sized on-state, so that a bench
+finds it whatever it names its instance. The on-state comes from the engine's
 forward solution of the sizing as read, so a patched sizing gets its own
-on-state. The start-up circuit is not part of the netlist yet.
+on-state. The subcircuit also holds the start-up circuit, which
+``doc/sbcs_schematic.rst`` describes.
 
 The sized SBCS at 4.8 nA
 ========================

@@ -394,7 +394,7 @@ proc pareto::deck {title loaded parameters op_corners line_corners temp_processe
         ".param [join [lmap {name value} [start_values $states on $supply] {string cat $name=$value}]]" \
         "VDD VDD 0 $supply"]
     foreach variant $sbcs::variants {
-        lappend lines "" [string trimright [sbcs::netlist_text $loaded $variant "the candidate sizing" sbcs_$variant]] \
+        lappend lines "" [string trimright [sbcs::netlist_text $loaded $variant "the candidate sizing" sbcs_$variant 0]] \
             "VMETER_$variant VDD VDD_$variant 0" \
             "x$variant VDD_$variant 0 IREF_$variant sbcs_$variant" \
             "VLOAD_$variant IREF_$variant LOAD_$variant 0" \

@@ -28,6 +28,26 @@ namespace eval sbcs {
         M10 {p mp  G34  PG  VDD VDD}
         M11 {p mp  IREF PG  VDD VDD}
     }
+    # START-UP CIRCUIT
+    # Type, drain, gate, source, bulk, unit W and L in um, series units.
+    # Six equal pMOS diodes, each in a well of its own, divide VDD, so BIAS
+    # sits VDD/6 below VDD at every corner whatever their small current. MS7
+    # has its source at PG, so it lifts KICK while PG sits near VDD and is
+    # cut off once the core pulls PG down. MS9 then pulls PG down, and MS8
+    # takes KICK back to VSS as NG rises.
+    variable starter {
+        MS1 {p BIAS   BIAS   VDD    VDD    0.3 10 12}
+        MS2 {p CHAIN1 CHAIN1 BIAS   BIAS   0.3 10 12}
+        MS3 {p CHAIN2 CHAIN2 CHAIN1 CHAIN1 0.3 10 12}
+        MS4 {p CHAIN3 CHAIN3 CHAIN2 CHAIN2 0.3 10 12}
+        MS5 {p CHAIN4 CHAIN4 CHAIN3 CHAIN3 0.3 10 12}
+        MS6 {p VSS    VSS    CHAIN4 CHAIN4 0.3 10 12}
+        MS7 {p KICK   BIAS   PG     VDD    10  0.5 1}
+        MS8 {n KICK   NG     VSS    VSS    1   10 1}
+        MS9 {n PG     KICK   VSS    VSS    2   1  1}
+    }
+    variable starter_bias {BIAS CHAIN1 CHAIN2 CHAIN3 CHAIN4}
+
     variable groups {m12 m34 mx mp}
     variable arrays {
         nmos {m12 {M1 M2} m34 {M3 M4} mx {M8 M9}}
@@ -87,8 +107,9 @@ proc sbcs::group_of {device} {
 
 # Every unit is as long as the model allows, up to 10 um, because line
 # sensitivity needs long nMOS. A form is long (one device, fingers in
-# parallel), stack (two or more series units) or pair (an even number of
-# series units in one column each side, for M1 and M2).
+# parallel), finger (two or more fingers of equal width at one L, for M3),
+# stack (two or more series units) or pair (an even number of series units
+# in one column each side, for M1 and M2).
 proc sbcs::geometry {type ratio unit_width form} {
     set length_max [expr {$floorplan::length_max / 1000.0}]
     set grid $floorplan::grid
@@ -112,6 +133,19 @@ proc sbcs::geometry {type ratio unit_width form} {
             }
             set series 1
         }
+        finger {
+            set series 1
+
+            # Two fingers of the group's width may need more than 10 um, so the
+            # fingers narrow until two fit at 10 um
+            if {2.0 * $width / $ratio > $length_max * (1.0 + 1e-12)} {
+                set w [expr {$grid * int(floor($ratio * $length_max * 1000.0 / (2 * $grid) + 1e-9))}]
+                if {$w < $floorplan::width_min} {
+                    fail "S = [format %.5g $ratio] leaves two fingers of W [floorplan::um $w] um at 10 um, below the hv model's [floorplan::um $floorplan::width_min] um"
+                }
+                set width [expr {$w / 1000.0}]
+            }
+        }
         stack {
             set series [expr {max(2, int(ceil($single / $length_max - 1e-12)))}]
         }
@@ -119,14 +153,15 @@ proc sbcs::geometry {type ratio unit_width form} {
             set series [expr {2 * max(1, int(ceil($single / (2 * $length_max) - 1e-12)))}]
         }
         default {
-            fail "unknown device form '$form', expected long, stack or pair"
+            fail "unknown device form '$form', expected long, finger, stack or pair"
         }
     }
 
     # M1 and M2 keep one column each side, with shorter units if need be
     set parallel [expr {max(1, int(floor($length_max * $series * $ratio / $width + 1e-12)))}]
-    if {$form eq "pair"} {
-        set parallel 1
+    switch -- $form {
+        pair { set parallel 1 }
+        finger { set parallel [expr {max(2, $parallel)}] }
     }
     set exact [expr {$parallel * $width / ($series * $ratio)}]
     set length_min [expr {[dict get $floorplan::length_min $type] / 1000.0}]
@@ -269,7 +304,7 @@ proc sbcs::size {model constants args} {
         set forms [list both $scheme]
         switch -- $device {
             M1 - M2 { set forms {both pair} }
-            M3 { set forms {finger long stack stack} }
+            M3 { set forms {finger finger stack stack} }
         }
         foreach {variant form} $forms {
             set shape [geometry [type_of $device] $ratio [dict get $widths [group_of $device]] $form]
@@ -593,6 +628,9 @@ proc sbcs::load_sizing {path} {
             fail "sizing $path: $device aspect ratio $s is not W / L = $w_um / $l_um"
         }
         foreach name [expr {$variant eq "both" ? $variants : [list $variant]}] {
+            if {$device eq "M3"} {
+                m3_form "sizing $path" $name $series $parallel
+            }
             if {[dict exists $table $name $device]} {
                 fail "sizing $path has two rows for $device in variant $name"
             }
@@ -609,6 +647,17 @@ proc sbcs::load_sizing {path} {
     return [dict create model $model devices $table]
 }
 
+# M3 of the finger variant is two or more fingers at one L, and of the
+# stack variant two or more series units, so that the two differ
+proc sbcs::m3_form {where variant series parallel} {
+    if {$variant eq "finger" && ($series != 1 || $parallel < 2)} {
+        fail "$where: M3 of the finger variant is $parallel in parallel by $series in series, it needs two or more fingers at one L"
+    }
+    if {$variant eq "stack" && $series < 2} {
+        fail "$where: M3 of the stack variant has $series series unit, it needs two or more"
+    }
+}
+
 proc sbcs::built_sizes {loaded variant} {
     return [dict map {device row} [dict get $loaded devices $variant] {device_size $row}]
 }
@@ -619,11 +668,16 @@ proc sbcs::device_lines {loaded variant device} {
     variable devices
     set row [dict get $loaded devices $variant $device]
     lassign [dict get $devices $device] type group drain gate source bulk
+    return [list "* $device, S [dict get $row s], [dict get $row parallel] in parallel by [dict get $row series] in series" \
+        {*}[unit_lines $device $type $drain $gate $source $bulk [dict get $row unit_w_um] [dict get $row unit_l_um] \
+            [dict get $row series] [dict get $row parallel]]]
+}
+
+# One instance per unit, inner nodes of a column named after the device
+proc sbcs::unit_lines {device type drain gate source bulk unit_w unit_l series parallel} {
     set model [dict get {n sg13_hv_nmos p sg13_hv_pmos} $type]
-    set series [dict get $row series]
-    set parallel [dict get $row parallel]
-    set size "w=[dict get $row unit_w_um]u l=[dict get $row unit_l_um]u ng=1"
-    set lines [list "* $device, S [dict get $row s], $parallel in parallel by $series in series"]
+    set size "w=${unit_w}u l=${unit_l}u ng=1"
+    set lines {}
     for {set column 1} {$column <= $parallel} {incr column} {
         set node $source
         for {set unit 1} {$unit <= $series} {incr unit} {
@@ -636,14 +690,29 @@ proc sbcs::device_lines {loaded variant device} {
     return $lines
 }
 
-proc sbcs::netlist_text {loaded variant source {name sbcs}} {
+proc sbcs::starter_lines {} {
+    variable starter
+    set lines {}
+    dict for {device fields} $starter {
+        lassign $fields type drain gate source bulk unit_w unit_l series
+        lappend lines "* $device, start-up, $series in series" \
+            {*}[unit_lines $device $type $drain $gate $source $bulk $unit_w $unit_l $series 1]
+    }
+    return $lines
+}
+
+# The search scores the core alone, so it leaves the starter out
+proc sbcs::netlist_text {loaded variant source {name sbcs} {starter 1} {extra {}}} {
     variable ports
     set lines [list "* sbcs, variant $variant, written by omeris netlist from $source" \
         ".subckt $name [join $ports]"]
     foreach device [device_names] {
         lappend lines {*}[device_lines $loaded $variant $device]
     }
-    lappend lines ".ends $name"
+    if {$starter} {
+        lappend lines {*}[starter_lines]
+    }
+    lappend lines {*}$extra ".ends $name"
     return [join $lines \n]\n
 }
 
@@ -659,16 +728,102 @@ proc sbcs::on_state {loaded variant} {
     return [dict create iref [dict get $state iref] nodes $values]
 }
 
-# On-state for a bench whose instance is xsbcs
-proc sbcs::nodeset_text {loaded variant supply} {
+# On-state inside the subcircuit, so that every bench starts its DC
+# solutions there whatever it names its instance. Newton reached the
+# on-state at every corner and supply only with the starter's nodes in the
+# nodeset as well, and with gmin at 1e-15 in the bench. PG is left out,
+# since it moves with the supply.
+proc sbcs::nodeset_lines {loaded variant} {
     set state [on_state $loaded $variant]
-    set values [dict remove [dict get $state nodes] PG_DROP]
-    dict set values PG [expr {$supply - [dict get $state nodes PG_DROP]}]
     set settings {}
-    dict for {node value} $values {
-        lappend settings "v(xsbcs.[string tolower $node])=[format %.5f $value]"
+    dict for {node value} [dict remove [dict get $state nodes] PG_DROP] {
+        lappend settings "v($node)=[format %.5f $value]"
     }
-    return "* on-state of sbcs $variant at VDD = $supply V, Iref [format %.4g [dict get $state iref]] nA in the ACM\n.nodeset [join $settings]\n"
+    set lines [list "* on-state, Iref [format %.4g [dict get $state iref]] nA in the ACM" \
+        ".nodeset [join $settings]" "* starter at 3.3 V, the divider in equal steps"]
+    set guesses [lmap {node value} [divider_state] {string cat v($node)=[format %.4f $value]}]
+    for {set first 0} {$first < [llength $guesses]} {incr first 8} {
+        lappend lines ".nodeset [join [lrange $guesses $first [expr {$first + 7}]]]"
+    }
+    return $lines
+}
+
+# Every node of the starter's divider, inner nodes of its stacks too, at
+# its share of the supply, and KICK at VSS
+proc sbcs::divider_state {} {
+    variable starter
+    variable supply
+    set chain [dict filter $starter script {device fields} {expr {[lindex $fields 1] eq [lindex $fields 2]}}]
+    set total 0
+    dict for {device fields} $chain {
+        incr total [lindex $fields 7]
+    }
+    set values [dict create]
+    set step 0
+    dict for {device fields} $chain {
+        set series [lindex $fields 7]
+        for {set unit 1} {$unit <= $series} {incr unit} {
+            incr step
+            set node [expr {$unit == $series ? [lindex $fields 1] : "${device}_1_$unit"}]
+            if {$node ne "VSS"} {
+                dict set values $node [expr {$supply * (1.0 - double($step) / $total)}]
+            }
+        }
+    }
+    dict set values KICK 0
+    return $values
+}
+
+# FORCED STARTS
+
+# Every node of the block falls in one class, and the unique bench moves
+# the classes with alterparam. The bias nodes of the starter each get their
+# own parameter, which the bench sets to its operating point.
+proc sbcs::node_classes {text} {
+    variable devices
+    variable starter
+    variable starter_bias
+    set classes [dict create]
+    foreach {- line} [regexp -all -inline -line {^(X\S+ .*)$} $text] {
+        lassign $line name drain gate source
+        foreach node [list $drain $gate $source] {
+            if {$node in {VDD VSS}} {
+                continue
+            }
+            if {$node in $starter_bias || [regexp {^MS[1-6]_\d+_\d+$} $node]} {
+                dict set classes $node bias
+            } elseif {$node eq "KICK"} {
+                dict set classes $node kick
+            } elseif {$node eq "PG"} {
+                dict set classes $node pg
+            } elseif {[regexp {^(M\d+)_\d+_\d+$} $node -> device] && [type_of $device] eq "p"} {
+                dict set classes $node pmos
+            } elseif {$node eq "IREF"} {
+                continue
+            } else {
+                dict set classes $node core
+            }
+        }
+    }
+    return $classes
+}
+
+proc sbcs::starts_text {text variant source} {
+    set classes [node_classes $text]
+    set bias [lsort [dict keys [dict filter $classes value bias]]]
+    set lines [list "* forced starts of sbcs $variant for an instance xsbcs, written by omeris netlist from $source" \
+        ".param start_core=0 start_pmos=0 start_pg=0 start_kick=0" \
+        ".param [join [lmap node $bias {string cat start_[string tolower $node]=0}]]"]
+    set settings {}
+    dict for {node class} $classes {
+        set parameter [expr {$class eq "bias" ? "start_[string tolower $node]" : "start_$class"}]
+        lappend settings "v(xsbcs.[string tolower $node])=\{$parameter\}"
+    }
+    for {set first 0} {$first < [llength $settings]} {incr first 8} {
+        lappend lines ".ic [join [lrange $settings $first [expr {$first + 7}]]]"
+    }
+    lappend lines ".control" "set sbcs_bias_nodes = ( [string tolower $bias] )" ".endc"
+    return [join $lines \n]\n
 }
 
 # AREA ESTIMATE
@@ -838,19 +993,17 @@ proc sbcs::thesis_case {vs} {
 
 proc sbcs::run_netlist {root args} {
     variable variants
-    variable supply
     if {[llength $args] % 2 != 0} {
         fail "options come in pairs, got '$args'"
     }
     set options [dict create -sizing [file join $root design sbcs sizing.tcl] \
-        -out [file join $root build netlist] -supply $supply]
+        -out [file join $root build netlist]]
     foreach {key value} $args {
         if {![dict exists $options $key]} {
             fail "unknown option '$key', expected one of [join [dict keys $options] {, }]"
         }
         dict set options $key $value
     }
-    set vdd [positive [dict get $options -supply] "supply"]
     set loaded [load_sizing [dict get $options -sizing]]
     set source [shown $root [dict get $options -sizing]]
     set out [dict get $options -out]
@@ -859,11 +1012,11 @@ proc sbcs::run_netlist {root args} {
     set lines {}
     foreach variant $variants {
         set netlist [file join $out sbcs_$variant.spice]
-        set nodeset [file join $out sbcs_$variant.nodeset]
-        set text [netlist_text $loaded $variant $source]
-        lappend files $netlist $text $nodeset [nodeset_text $loaded $variant $vdd]
+        set starts [file join $out sbcs_$variant.starts]
+        set text [netlist_text $loaded $variant $source sbcs 1 [nodeset_lines $loaded $variant]]
+        lappend files $netlist $text $starts [starts_text $text $variant $source]
         set count [llength [regexp -all -inline -line {^X} $text]]
-        lappend lines "netlist [shown $root $netlist], $count transistors, on-state in [file tail $nodeset]"
+        lappend lines "netlist [shown $root $netlist], $count transistors, forced starts in [file tail $starts]"
     }
     char::write_file {*}$files
     return [join $lines \n]

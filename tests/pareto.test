@@ -357,7 +357,7 @@ test choose-2 {an archive with no point in the tolerance, or with garbled column
 # ss with alterparam and reset, the plain deck loads mos_ss itself.
 proc plain_deck {process celsius netlist} {
     return [join [list "* sbcs in a plain deck" ".lib cornerMOShv.lib mos_$process" \
-        ".include $netlist" ".include [file rootname $netlist].nodeset" ".temp $celsius" \
+        ".include $netlist" ".temp $celsius" \
         ".option $pareto::spice_options" "VDD VDD 0 3.3" "xsbcs VDD 0 IREF sbcs" "VLOAD IREF LOAD 0" \
         "XLOAD LOAD LOAD 0 0 sg13_hv_nmos $pareto::load" ".control" "op" \
         "let iref_na = i(VLOAD) * 1e9" "print iref_na" ".endc" ".end"] \n]\n
@@ -372,11 +372,13 @@ proc run_deck {name text} {
     exec env -C $folder PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.cir 2>@1
 }
 
-test deck-1 {the deck's Iref at tt and ss_cold equals a plain deck of each corner} -body {
+test deck-1 {the deck's Iref at tt and ss_cold equals a plain deck of the core at each corner} -body {
     set committed [file join $root design sbcs sizing.tcl]
     set loaded [sbcs::load_sizing $committed]
     set netlists [file join $pareto_scratch netlist]
-    sbcs::run_netlist $root -sizing $committed -out $netlists
+    file mkdir $netlists
+    char::write_file [file join $netlists sbcs_finger.spice] \
+        [sbcs::netlist_text $loaded finger $committed sbcs 0 [lrange [sbcs::nodeset_lines $loaded finger] 0 1]]
     set parameters [pareto::corner_parameters [char::kit_root ihp-sg13g2]]
     lassign [pareto::deck "deck-1" $loaded $parameters $pareto::corners tt tt] text names
     set figures [pareto::figures [run_deck search $text] $names]

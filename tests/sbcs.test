@@ -59,13 +59,15 @@ proc self_cascode_deck {loaded variant iref} {
     return [join $lines \n]\n
 }
 
-proc sbcs_deck {netlist nodeset} {
+# The netlist carries its on-state as a nodeset, and the fallback of
+# ngspice to a short transient is off so that a failed solution fails
+proc sbcs_deck {netlist} {
     return [join [list "* sbcs at tt, 27 C and 3.3 V from the sized on-state" \
-        ".lib cornerMOShv.lib mos_tt" ".include $netlist" ".include $nodeset" \
-        ".temp 27" ".option abstol=1e-16 reltol=1e-5" \
+        ".lib cornerMOShv.lib mos_tt" ".include $netlist" \
+        ".temp 27" ".option abstol=1e-16 reltol=1e-5 gmin=1e-15" \
         "VDD VDD 0 3.3" "xsbcs VDD 0 IREF sbcs" "VLOAD IREF LOAD 0" \
         "XLOAD LOAD LOAD 0 0 sg13_hv_nmos w=10u l=10u ng=1" \
-        ".control" "op" "let iref_na = i(VLOAD) * 1e9" "let supply_na = -i(VDD) * 1e9" \
+        ".control" "optran 1 1 0 0 1u 0" "op" "let iref_na = i(VLOAD) * 1e9" "let supply_na = -i(VDD) * 1e9" \
         "let vx_mv = v(xsbcs.vx) * 1000" "let vs9_mv = v(xsbcs.vs9) * 1000" \
         "print iref_na supply_na vx_mv vs9_mv" ".endc" ".end"] \n]\n
 }
@@ -106,7 +108,7 @@ test geometry-5 {an unknown form, a unit W off the grid or a zero aspect ratio i
     list [lindex [refusal {sbcs::geometry n 1 1 spiral}] 1] \
         [lindex [refusal {sbcs::geometry n 1 0.3001 long}] 1] \
         [lindex [refusal {sbcs::geometry n 0 1 long}] 1]
-} -result {{unknown device form 'spiral', expected long, stack or pair} {unit W 0.3001 um is not on the 5 nm grid} {aspect ratio '0' is not above zero}}
+} -result {{unknown device form 'spiral', expected long, finger, stack or pair} {unit W 0.3001 um is not on the 5 nm grid} {aspect ratio '0' is not above zero}}
 
 # ENGINE INPUTS
 
@@ -317,6 +319,12 @@ test sizing-2 {a garbled, incomplete or inconsistent sizing fails} -body {
     }
 } -result {{does not read: missing close-brace} {has columns 'device variant type ratio if w_um l_um series parallel unit_w_um unit_l_um', expected 'device variant type s if w_um l_um series parallel unit_w_um unit_l_um'} {has no row for M11 in variant finger} {M2 aspect ratio 0.0299519 is not W / L = 3 / 103.62} {M8: unit L 10.005 um is above the hv model's 10 um, use more series units} {has two rows for M5 in variant finger} {M7 is type 'n', the circuit has p} {M4 units 4 by 9.79 um do not make 170 by 9.79 um in 1 by 34}}
 
+test sizing-5 {M3 as one finger in the finger variant, or as one unit in the stack variant, is refused} -body {
+    lmap name {one_finger one_unit} {
+        regsub {^sizing \S+: } [lindex [refusal [list sbcs::load_sizing [file join $::cases sizing_$name.tcl]]] 1] {}
+    }
+} -result {{M3 of the finger variant is 1 in parallel by 1 in series, it needs two or more fingers at one L} {M3 of the stack variant has 1 series unit, it needs two or more}}
+
 test sizing-3 {a missing sizing fails} -body {
     regsub {sizing \S+} [lindex [refusal {sbcs::load_sizing [file join $::cases sizing_none.tcl]}] 1] {sizing FILE}
 } -result {sizing FILE is missing}
@@ -330,7 +338,7 @@ test sizing-4 {the committed sizing is what omeris size writes from its own comm
 
 # NETLIST
 
-test netlist-1 {the netlist repeats units, has no m= and holds every unit once} -body {
+test netlist-1 {the netlist repeats units, has no m= and holds every unit and starter unit once} -body {
     set loaded [sbcs::load_sizing $::committed]
     set results {}
     foreach variant {finger stack} {
@@ -338,6 +346,9 @@ test netlist-1 {the netlist repeats units, has no m= and holds every unit once} 
         set units 0
         dict for {device row} [dict get $loaded devices $variant] {
             incr units [expr {[dict get $row series] * [dict get $row parallel]}]
+        }
+        dict for {device fields} $sbcs::starter {
+            incr units [lindex $fields 7]
         }
         lappend results [expr {[llength [regexp -all -inline -line {^X} $text]] == $units}] \
             [regexp {\mm=} $text] [regexp -line {^\.subckt sbcs VDD VSS IREF$} $text]
@@ -357,7 +368,7 @@ test netlist-3 {omeris netlist writes both variants, and stops on a garbled sizi
     list [lindex [command netlist -out $out] 0] [lsort [glob -tails -directory $out *]] \
         [command netlist -sizing [file join $::cases sizing_garbled.tcl] -out [file join $::sizing_scratch none]] \
         [file exists [file join $::sizing_scratch none sbcs_finger.spice]]
-} -match glob -result {0 {sbcs_finger.nodeset sbcs_finger.spice sbcs_stack.nodeset sbcs_stack.spice} {1 {omeris netlist: sizing * does not read: *}} 0}
+} -match glob -result {0 {sbcs_finger.spice sbcs_finger.starts sbcs_stack.spice sbcs_stack.starts} {1 {omeris netlist: sizing * does not read: *}} 0}
 
 # NGSPICE CHECKS
 
@@ -394,8 +405,8 @@ test iref-1 {the committed SBCS in ngspice from its on-state gives Iref within 1
     exec tclsh $::omeris netlist -out $out
     set results {}
     foreach variant {finger stack} {
-        set values [simulate iref_$variant [sbcs_deck [file join $out sbcs_$variant.spice] \
-            [file join $out sbcs_$variant.nodeset]] {iref_na supply_na vx_mv vs9_mv}]
+        set values [simulate iref_$variant [sbcs_deck [file join $out sbcs_$variant.spice]] \
+            {iref_na supply_na vx_mv vs9_mv}]
         dict with values {}
         puts [format "iref-1: %s, Iref %.3f nA against 4.8 nA (%+.1f %%), supply %.2f nA, VX %.2f mV, VS9 %.2f mV" \
             $variant $iref_na [expr {100.0 * ($iref_na / 4.8 - 1)}] $supply_na $vx_mv $vs9_mv]
@@ -449,15 +460,13 @@ test shorts-4 {the predicted Iref change of a shorted unit against ngspice of th
     file mkdir $folder
     set results {}
     foreach {variant device} {finger M1 stack M3} {
-        set text [sbcs::netlist_text $loaded $variant sizing]
-        set nodeset [file join $folder sbcs_$variant.nodeset]
+        set text [sbcs::netlist_text $loaded $variant sizing sbcs 1 [sbcs::nodeset_lines $loaded $variant]]
         char::write_file [file join $folder sbcs_$variant.spice] $text \
-            [file join $folder sbcs_${variant}_shorted.spice] [shorted $text $device] \
-            $nodeset [sbcs::nodeset_text $loaded $variant 3.3]
+            [file join $folder sbcs_${variant}_shorted.spice] [shorted $text $device]
         set currents {}
         foreach name [list sbcs_$variant sbcs_${variant}_shorted] {
             lappend currents [dict get [simulate shorts_$name \
-                [sbcs_deck [file join $folder $name.spice] $nodeset] iref_na] iref_na]
+                [sbcs_deck [file join $folder $name.spice]] iref_na] iref_na]
         }
         set measured [expr {100.0 * ([lindex $currents 1] / [lindex $currents 0] - 1)}]
         set predicted [dict get [sbcs::shorts $model [sbcs::built_sizes $loaded $variant]] $device]

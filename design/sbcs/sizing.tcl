@@ -13,7 +13,7 @@ set columns {device variant type s if w_um l_um series parallel unit_w_um unit_l
 set devices {
     {M1 both n 0.00899442 24.3031 1.5 166.77 18 1 1.5 9.265}
     {M2 both n 0.0173712 5 1.5 86.35 10 1 1.5 8.635}
-    {M3 finger n 0.970149 0.184181 6.5 6.7 1 1 6.5 6.7}
+    {M3 finger n 0.970485 0.184181 9.7 9.995 1 2 4.85 9.995}
     {M3 stack n 0.970149 0.184181 13 13.4 2 2 6.5 6.7}
     {M4 both n 16.5732 0.00524 325 19.61 2 50 6.5 9.805}
     {M8 both n 5.82839 0.0149 108 18.53 2 12 9 9.265}
@@ -25,6 +25,6 @@ set devices {
     {M11 both p 0.815661 0.219 15 18.39 2 6 2.5 9.195}
 }
 set predicted {
-    finger {iref_na 4.79843 vx_mv 93.2127 vs9_mv 93.2127 sigma_mean_pct 3.04497 shorts_pct {M1 11.6 M2 -8.9 M4 1.5 M8 6.5 M9 -6.3 M7 -24.8 M5 -1.7 M6 19.9 M10 -5.4 M11 16.7}}
+    finger {iref_na 4.79707 vx_mv 93.2033 vs9_mv 93.2033 sigma_mean_pct 2.51121 shorts_pct {M1 11.6 M2 -8.9 M4 1.5 M8 6.5 M9 -6.3 M7 -24.8 M5 -1.7 M6 19.9 M10 -5.4 M11 16.7}}
     stack {iref_na 4.79843 vx_mv 93.2127 vs9_mv 93.2127 sigma_mean_pct 2.28728 shorts_pct {M1 11.6 M2 -8.9 M3 -29.7 M4 1.5 M8 6.5 M9 -6.3 M7 -24.8 M5 -1.7 M6 19.9 M10 -5.4 M11 16.7}}
 }

@@ -1,0 +1,4 @@
+SBCS forced starts at a steady supply, stack variant
+.include $ROOT/build/netlist/sbcs_stack.starts
+.include unique.inc
+.end

@@ -1,0 +1,185 @@
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+source [file join $root lib sbcs.tcl]
+
+set hand_scratch [file join $root build tests hand]
+file delete -force $hand_scratch
+file mkdir $hand_scratch
+
+# BENCH DECKS
+
+# Finger netlist, written once
+proc hand_netlist {} {
+    set path [file join $::hand_scratch netlist sbcs_finger.spice]
+    if {![file exists $path]} {
+        exec tclsh $::omeris netlist -out [file dirname $path]
+    }
+    return $path
+}
+
+proc hand_bench {name} {
+    char::read_text [file join $::root benches $name] bench
+}
+
+# Tolerances of the bench
+proc hand_tolerances {bench reltol abstol} {
+    set lines {}
+    set found 0
+    foreach line [split $bench \n] {
+        if {[regexp -nocase {^\.options?\s} $line]} {
+            incr found
+            set words [regexp -all -inline {\S+} $line]
+            set kept [lsearch -all -inline -not -regexp [lrange $words 1 end] {(?i)^(reltol|abstol)=}]
+            set line [join [list [lindex $words 0] reltol=$reltol abstol=$abstol {*}$kept]]
+        }
+        lappend lines $line
+    }
+    if {$found != 1} {
+        error "the bench has $found .option lines, expected one"
+    }
+    join $lines \n
+}
+
+# Bench as the sign-off tool runs it
+proc hand_deck {bench {extra {}}} {
+    set lines [split [string trimright $bench] \n]
+    if {[string tolower [string trim [lindex $lines end]]] ne ".end"} {
+        error "the bench does not close with .end"
+    }
+    set deck [list "[string trim [lindex $lines 0]], by hand" \
+        ".lib cornerMOShv.lib mos_tt" ".temp $sbcs::temperature" ".param vdd=$sbcs::supply" \
+        ".include [hand_netlist]"]
+    foreach line [lrange $lines 1 end-1] {
+        if {[regexp -nocase {^\.include\s+(\S+)\s*$} $line -> name] && [file pathtype $name] eq "relative"} {
+            set line ".include [file join $::root benches $name]"
+        }
+        lappend deck $line
+    }
+    lappend deck {*}$extra .end
+    return [join $deck \n]\n
+}
+
+# NGSPICE
+
+# A figure that is missing, printed twice or not a number fails the run
+proc hand_run {label deck figures} {
+    set folder [file join $::hand_scratch $label]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join [char::kit_root $sbcs::kit] libs.tech ngspice .spiceinit] $folder
+    char::write_file [file join $folder deck.cir] $deck
+    set output [exec env -C $folder PDK=$sbcs::kit OMP_NUM_THREADS=1 ngspice -b deck.cir 2>@1]
+    set values [dict create]
+    foreach figure $figures {
+        set found [regexp -all -inline -line "^$figure = (\\S+)\$" $output]
+        if {[llength $found] != 2 || ![string is double -strict [lindex $found 1]]} {
+            error "$label: ngspice printed $figure as '[lmap {-> value} $found {set value}]'"
+        }
+        dict set values $figure [lindex $found 1]
+    }
+    return $values
+}
+
+# SUPPLY POWER
+
+# Top pMOS units
+proc hand_top_units {netlist} {
+    set units {}
+    foreach {-> name} [regexp -all -inline -line {^X(\S+) \S+ \S+ VDD VDD sg13_hv_pmos\M} \
+            [char::read_text $netlist netlist]] {
+        lappend units [string tolower $name]
+    }
+    return $units
+}
+
+# Current enters the block at VDD through the sources of the top units and
+# through the n-wells. The wells leak a few pA from the reverse-biased
+# drains, which the drain currents do not hold, so the sum is slightly low.
+# The bench's sweep ends at 3.3 V and keeps no device currents, so the units
+# are read from an operating point at the same 3.3 V.
+test hand-power-1 {power_nw of the op bench is 3.3 V times the drain currents of the top pMOS units} -body {
+    set units [hand_top_units [hand_netlist]]
+    set extra [list .control op]
+    foreach unit $units {
+        lappend extra "let top_${unit}_na = @n.xsbcs.x$unit.nsg13_hv_pmos\[ids\] * 1e9"
+    }
+    lappend extra "print [lmap unit $units {string cat top_ ${unit}_na}]" .endc
+
+    set figures [list supply_na power_nw {*}[lmap unit $units {string cat top_ ${unit}_na}]]
+    set values [hand_run power [hand_deck [hand_bench op.sp] $extra] $figures]
+
+    set sum 0.0
+    foreach unit $units {
+        set sum [expr {$sum + abs([dict get $values top_${unit}_na])}]
+    }
+    set power [dict get $values power_nw]
+    set supply [dict get $values supply_na]
+    set hand_power [expr {$sbcs::supply * $sum}]
+
+    puts [format "hand-power-1: power_nw %.4f nW, %.1f V times %.4f nA of %d top units is %.4f nW (%+.3f %%)" \
+        $power $sbcs::supply $sum [llength $units] $hand_power [expr {100.0 * ($power / $hand_power - 1)}]]
+    puts [format "hand-power-1: supply_na %.4f nA against the sum (%+.3f %%)" \
+        $supply [expr {100.0 * ($supply / $sum - 1)}]]
+    list [lsort -unique [lmap unit $units {string toupper [lindex [split $unit _] 0]}]] \
+        [expr {$sum > 0}] [near $power $hand_power 0.005] [near $supply $sum 0.005]
+} -result {{M10 M11 M5 M6 M7 MS1} 1 1 1}
+
+# LINE SENSITIVITY
+
+# The bench takes the spread of the upward sweep, which is the rise from
+# 2.7 V to 3.6 V only while Iref rises with VDD. The test checks that too.
+test hand-line-1 {line_pct_per_v of the line bench is the rise from 2.7 V to 3.6 V over 0.9 V of Iref at 3.3 V} -body {
+    set values [hand_run line [hand_deck [hand_bench line.sp]] \
+        {iref_2v7_na iref_3v0_na iref_3v3_na iref_3v6_na line_pct_per_v}]
+    dict with values {}
+    set hand_line [expr {100.0 * ($iref_3v6_na - $iref_2v7_na) / ($iref_3v3_na * 0.9)}]
+
+    puts [format "hand-line-1: Iref %.4f, %.4f, %.4f, %.4f nA at 2.7, 3.0, 3.3, 3.6 V" \
+        $iref_2v7_na $iref_3v0_na $iref_3v3_na $iref_3v6_na]
+    puts [format "hand-line-1: line_pct_per_v %.6g %%/V, by hand %.6g %%/V" $line_pct_per_v $hand_line]
+    list [expr {0 < $iref_2v7_na && $iref_2v7_na < $iref_3v0_na && $iref_3v0_na < $iref_3v3_na
+            && $iref_3v3_na < $iref_3v6_na}] \
+        [near $line_pct_per_v $hand_line 1e-3]
+} -result {1 1}
+
+# SIMULATOR TOLERANCE
+
+# The reference run holds reltol=1e-4 and abstol=1e-15. A bench that
+# already uses them repeats the reference, which must then agree closely.
+test tolerance-1 {the start-up bench agrees within 1 % with a run at reltol 1e-4 and abstol 1e-15} -body {
+    set bench [hand_bench startup.sp]
+    set samples [lsort -unique [regexp -all -inline {\miref_\d+p\d+ms_na\M} $bench]]
+    set currents [list iref_end_na {*}$samples]
+    set figures [list t90_ms {*}$currents]
+    set written [hand_run startup [hand_deck $bench] $figures]
+    set reference [hand_run startup_reference [hand_deck [hand_tolerances $bench 1e-4 1e-15]] $figures]
+
+    set misses {}
+    set largest 0.0
+    set largest_name {}
+    foreach name $currents {
+        set value [dict get $written $name]
+        set expected [dict get $reference $name]
+        if {![near $value $expected 0.01]} {
+            lappend misses [list $name $value $expected]
+        }
+        set difference [expr {$expected == 0 ? abs($value) : abs($value / $expected - 1)}]
+        if {$difference >= $largest} {
+            set largest $difference
+            set largest_name $name
+        }
+    }
+    set t90 [dict get $written t90_ms]
+    set t90_reference [dict get $reference t90_ms]
+    if {abs($t90 - $t90_reference) > max(0.01 * abs($t90_reference), 1e-3)} {
+        lappend misses [list t90_ms $t90 $t90_reference]
+    }
+    set positive [expr {$t90 >= 0 && $t90_reference >= 0}]
+    foreach name $currents {
+        set positive [expr {$positive && [dict get $written $name] > 0 && [dict get $reference $name] > 0}]
+    }
+
+    puts [format "tolerance-1: largest difference %.4f %% in %s (%s against %s nA), t90 %.4f ms against %.4f ms" \
+        [expr {100 * $largest}] $largest_name [dict get $written $largest_name] \
+        [dict get $reference $largest_name] $t90 $t90_reference]
+    list [llength $samples] $positive $misses
+} -result {20 1 {}}
