@@ -12,9 +12,10 @@ arrays (an nMOS series stack and a matched pMOS pair), the tcltest tests of
 the tiler's floorplan arithmetic, the ``poly_spacing_cut`` fault caught by
 the kit's DRC, ``signoff run`` of ``signoff/sbcs.toml`` in both variants in
 CI, the characterisation tables of Isq, n and VT0 at the nine corners, and
-the ACM engine with its sizing of the SBCS and netlist writer, and the PESA
-search that chose the committed sizing. The benches, SBCS layout, audit and
-charge pump all come later.
+the ACM engine with its sizing of the SBCS and netlist writer, the PESA
+search that chose the committed sizing, and the start-up circuit with the six
+SBCS benches run on the schematic. The SBCS layout, audit and charge pump all
+come later.
 
 .. list-table::
    :header-rows: 1
@@ -35,9 +36,10 @@ charge pump all come later.
        ``.op`` with ``.nodeset`` at the sized on-state and also prints the
        transient's end value. The search rejects a candidate whose two starts
        differ, and a fault restores the bistable sizing.
-     - The ``unique`` bench at every corner and its fault against
-       ``spec:unique_state``. Neither exists yet. Both come later with the
-       benches and the start-up circuit. The search already scores every
+     - The ``unique`` bench at every corner and supply, and the
+       ``bistable_sizing`` fault against ``spec:unique_state``. Both run in
+       every sign-off run. The row misses at 7 of 27 points in ``finger`` and 6 in ``stack`` on the schematic,
+       so the fault cannot be caught yet (``doc/sbcs_schematic.rst``). The search already scores every
        candidate from its on-state and from two forced starts at tt, ss_cold
        and ff_hot, and rejects one whose starts spread by more than 1 %
        (test ``feasible-4``). These starts are operating points from
@@ -193,10 +195,10 @@ row of its part in ``signoff/pending``, which holds it until that part exists.
      - The startup bench ramps VDD with ``uic`` and PG lags VDD on the ramp,
        so Iref can pass 90 % early, drop back to the zero state and recover
        late or never. A measure taken at the first crossing would still pass.
-     - not built yet
+     - built
      - ``t90_ms`` is the last time Iref is below 90 % of its operating point,
        and the measurement fails when Iref ends the transient below 90 %.
-     - ``omeris:bench:startup_last_crossing``
+     - none. Tests ``recovery-1`` to ``recovery-7`` hold the measure.
    * - S2
      - The charge pump is signed off with one SBCS variant. If ``finger``
        gives 5.5 nA and ``stack`` 4.1 nA at tt, the 26 % drop the thesis saw,
@@ -212,7 +214,71 @@ row of its part in ``signoff/pending``, which holds it until that part exists.
      - Start-up and uniqueness are tested only at 3.3 V, although VDD may lie
        anywhere from 2.7 to 3.6 V. A second state could appear only above
        3.4 V, or a starter could fail at 2.7 V at ss_cold.
-     - not built yet
+     - built
      - The ``unique`` and ``startup`` benches run at 2.7, 3.3 and 3.6 V at
        every corner and print the worst value of each figure.
-     - ``omeris:bench:supply_range_starts``
+     - none. ``startup`` is met at all 27 points and ``unique_state`` misses
+       at 7, under ``sbcs:spec:unique_state/schematic``.
+
+Third review
+============
+
+A third review found the cases below while the benches were planned. Each row
+says what is built and what the ``unique`` bench still misses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - ID
+     - Case
+     - Status
+     - Rule
+     - Covered by
+   * - T1
+     - A starter kicked by a rising VDD does nothing at a steady supply, and a
+       ``uic`` transient steps the supply and fires it, so the ``unique``
+       bench would not see a zero state that a steady supply keeps.
+     - built, missed at 6 or 7 of 27 points
+     - ``unique`` runs 2 ms without ``uic`` from forced starts at a steady
+       supply, and the starter acts whenever PG sits near VDD.
+     - The ``unique`` bench. Without the starter it reads a spread of 99.95 %
+       at tt, so it sees the zero state. With it, the start from PG 1 V below
+       VDD still stays low at ss_cold and tt_cold.
+   * - T4
+     - The finger variant's M3 had one finger.
+     - built
+     - M3 of ``finger`` has two or more fingers of equal width at one L, and
+       M3 of ``stack`` two or more series units. Reading a sizing with less
+       fails.
+     - Test ``sizing-5``. The tiler's refusal comes with the SBCS layout.
+   * - T5
+     - The datasheet needs points that the benches did not print.
+     - built
+     - The benches print Iref at each supply and temperature point, at 20
+       times of the start-up and the least Iref in each dip, and ``dip`` has
+       the own row ``dip_recovery``.
+     - The ``dip`` bench in every sign-off run. The datasheet comes later.
+   * - T8
+     - DC solves from forced nodesets land on the on-state, so they show
+       nothing about a zero state.
+     - built
+     - The search's start check is a screen only. The ``startup`` and
+       ``unique`` transients decide.
+     - The ``startup`` and ``unique`` benches.
+   * - T9
+     - A starter with a memory node of its own can hold the core at zero.
+     - built
+     - The forced starts put KICK at both rails with the core at zero, and
+       the ``line`` bench sweeps up and down in one DC sweep.
+     - The ``unique`` and ``line`` benches. The sweep difference is at most
+       0.009 % at every corner.
+   * - T10
+     - Trapezoidal integration made a probed Iref ring, and a partial ``.ic``
+       left inner nodes away from zero.
+     - built
+     - Every transient uses ``method=gear``, and ``.ic`` names every node of
+       the block, inner nodes of series stacks included.
+     - The ``startup``, ``unique`` and ``dip`` benches, and test
+       ``tolerance-1``.
+

@@ -1,0 +1,253 @@
+====================================
+SBCS schematic, start-up and benches
+====================================
+
+This note covers the start-up circuit that ``omeris netlist`` writes into the
+``sbcs`` subcircuit, the six benches that ``signoff`` runs on it, and the
+nine-corner figures of both M3 variants on the schematic. The layout and its
+extraction come later, so every row is judged here on the item
+``ROW/schematic``.
+
+The start-up circuit
+====================
+
+The committed core has a stable zero state. Without a starter, a ramp of VDD
+from 0 V leaves it at zero, and so does a steady supply with PG near VDD. The
+starter therefore has to act whenever the core sits low at a steady supply,
+not only on a rising supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - type
+     - drain, gate, source, bulk
+     - size
+     - role
+   * - MS1 to MS6
+     - pMOS diodes
+     - VDD to BIAS, CHAIN1 to CHAIN4, VSS
+     - each 12 units of W 0.3 um by L 10 um, bulk at its own source
+     - divide VDD into six equal steps, so BIAS sits VDD/6 below VDD
+   * - MS7
+     - pMOS
+     - KICK, BIAS, PG, VDD
+     - W 10 um, L 0.5 um
+     - lifts KICK while PG sits near VDD
+   * - MS8
+     - nMOS
+     - KICK, NG, VSS, VSS
+     - W 1 um, L 10 um
+     - takes KICK back to VSS once NG rises
+   * - MS9
+     - nMOS
+     - PG, KICK, VSS, VSS
+     - W 2 um, L 1 um
+     - pulls PG down, which turns on the pMOS mirrors
+
+The six diodes are equal and each sits in a well of its own, so the division
+does not depend on their current, which is in the fA range at ss_cold and
+0.5 nA at ff_hot and 3.6 V. MS7 has its source at PG. With the core at zero,
+PG sits at VDD and MS7 conducts with VDD/6 across its gate. Once the core
+runs, PG sits about 0.6 V below VDD and MS7 is off. The sizes are a fixed
+table in ``lib/sbcs.tcl``. The tool writes them but does not yet size them
+from the core, which ``signoff/pending`` lists.
+
+Once the reference runs, the starter draws the divider's current and MS7's
+leakage through MS8. The ``op`` bench prints that share of the block's supply
+current, and the own row ``starter_share`` holds it at most 2 %. The worst
+point is ff_hot at 3.6 V, where the divider alone carries most of it.
+
+Benches
+=======
+
+Every bench instantiates ``sbcs`` as ``xsbcs``, meters the supply with
+``VMETER`` and feeds IREF into an hv nMOS diode of W 10 um and L 10 um. That
+diode is the input of the charge pump's mirror, so Iref is measured as the
+pump will see it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - what it runs
+     - row
+   * - ``op``
+     - the operating point
+     - ``iref``, ``power``, ``iref_target``, ``starter_share``
+   * - ``line``
+     - one DC sweep of VDD from 3.3 V down to 2.7 V, up to 3.6 V and down to 2.7 V in steps of 50 mV
+     - ``line_sensitivity``, ``sweep_difference``
+   * - ``temp``
+     - operating points at −20, 5, 27, 55 and 85 °C at the corner's process
+     - ``temperature_coefficient``
+   * - ``startup``
+     - 3 ms from a 100 us ramp of VDD with every node at 0 V
+     - ``startup``
+   * - ``unique``
+     - 2 ms at a steady supply from each forced start
+     - ``unique_state``
+   * - ``dip``
+     - VDD from 3.3 V to 1.0 V and to 0.5 V for 100 us with 10 us edges, then 2 ms
+     - ``dip_recovery``
+
+Besides the figures that the rows judge, the benches print the points that a
+datasheet plots: Iref at 2.7, 3.0, 3.3 and 3.6 V, at each temperature, at 20
+times of the start-up, and the least Iref in each dip.
+
+The measures
+------------
+
+- ``t90_ms`` is the last time inside the window that Iref is below 90 % of
+  the bench's own operating point. A run whose Iref ends the window below that
+  level has no such time, so the measure is made to fail and the run is void.
+  ``startup`` also prints ``iref_end_na``. During the 100 us ramp Iref also
+  carries the charging current of IREF and the load, so t90 can fall inside
+  the ramp.
+- ``unique`` starts from the operating point and from four forced states,
+  each given by ``.ic`` on every node of the block, inner nodes of the series
+  stacks included: PG at VDD with the core at zero, PG 1 V below VDD with the
+  core at zero, KICK at VDD with the divider at VSS, and every node at 0 V.
+  ``omeris netlist`` writes these ``.ic`` lines into
+  ``build/netlist/sbcs_<variant>.starts``, and the bench moves them with
+  ``alterparam``. The transients run without ``uic``, so the supply is steady
+  from the start. The spread is the difference between the largest and the
+  least settled Iref over the largest, so a start that stays at zero gives
+  100 %.
+- The divider nodes keep their operating point in the first two forced
+  starts. Each is a diode with one DC value, and from a rail it reaches that
+  value only as fast as its fA current allows, so such a start would measure
+  that settling and not a second state. KICK is the only node of the starter
+  that MS7 and MS8 can both leave undriven, and the starts put it at both
+  rails.
+- ``dip_t90_ms`` is the same last crossing, counted from the supply's return
+  at 0.22 ms. Each dip prints it under one name, so the row judges both.
+
+Simulator settings
+------------------
+
+- Every transient uses ``method=gear``. All benches use reltol 1e-4 and
+  abstol 1e-15.
+- Newton did not reach the on-state at every corner with the default gmin and
+  vntol, because the divider's nodes carry fA. The benches set gmin to 1e-15
+  and vntol to 0.1 mV, and the netlist carries a nodeset for the divider in
+  equal steps.
+- At 2.7 V and ss_cold Newton still failed from that nodeset, so the
+  operating point at 2.7 and 3.6 V is the last point of a DC sweep that walks
+  the supply from 3.3 V (``benches/operating.inc``). The ``line`` bench runs
+  its whole path as one sweep for the same reason.
+- ngspice falls back on a 10 us transient when every stepping fails and then
+  reports that transient's last point as the operating point. For this block
+  that point is far from settled, so the benches turn the fallback off and a
+  failed operating point fails the run.
+- At the default chgtol the time step collapsed on an inner node of M1 when
+  the starter fires, so the transient benches set chgtol to 1e-16. The
+  ``unique`` bench also holds an idle PWL source whose breakpoints keep the
+  first time steps short, without which ngspice gave up on the first time
+  point of the starts with KICK or every node at a rail.
+
+Checks of the benches
+=====================
+
+The tests in ``tests/benches.test`` run the measure includes on PWL currents
+in small decks: a monotone rise, a rise that drops below 90 % and recovers at
+1.2 ms (the bench gives 1.2 ms, not the first crossing), a drop that never
+recovers and an end 0.1 % below the level (both void the run), the spread
+with unequal starts in both orders, the starter's share just past 2 %, and
+missing inputs. ``tests/hand.test`` holds the second calculations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - test
+     - bench figure
+     - second calculation
+     - agreement
+   * - ``hand-power-1``
+     - ``power_nw`` of ``op`` at tt, 3.3 V, 73.466 nW
+     - 3.3 V times the drain currents of every pMOS unit at VDD, 73.463 nW
+     - 0.003 %, the wells' leakage
+   * - ``hand-line-1``
+     - ``line_pct_per_v`` at tt, 2.03303 %/V
+     - from the printed Iref at 2.7, 3.3 and 3.6 V, 2.03305 %/V
+     - within 1e-3
+   * - ``tolerance-1``
+     - ``startup`` at tt, 3.3 V with the bench's tolerances
+     - the same deck at reltol 1e-4 and abstol 1e-15
+     - equal, since the bench already runs at these tolerances
+
+These figures are those of the tests' own runs on the committed sizing with
+the six-diode starter.
+
+We also ran the ``unique`` bench once on the committed sizing with the
+starter left out, outside CI, at tt and tt_hot for the finger variant at
+3.3 V. From PG at VDD the core stayed at zero (2.3 pA at tt, 16 pA at
+tt_hot after 2 ms), and the bench printed a spread of 99.95 % and 99.71 %.
+So the bench sees the zero state that the starter has to leave.
+
+Results at nine corners
+=======================
+
+The figures below come from ``spec/values.csv`` of ``signoff run
+signoff/sbcs.toml`` for each variant on a clean clone of the commit named in
+the generated file. ``.ci/run`` ran ``finger`` and stopped on its failure, so
+``stack`` ran on its own on the same clone. ``doc/corner_table.py`` writes the
+tables. Rows that the specification judges at 3.3 V only have their value on
+the 3.3 V lines.
+
+.. include:: sbcs_corner_values.rst
+
+Every row except ``unique_state`` is met on the schematic at every corner and
+supply in both variants. ``unique_state`` misses at 7 of 27 points in
+``finger`` and at 6 in ``stack``, and stays in ``signoff/pending``.
+
+What is not met
+===============
+
+- **``unique_state``.** From PG 1 V below VDD the core stays near zero at
+  ss_cold and tt_cold in both variants (0.04 nA and 0.22 nA after 2 ms at
+  3.3 V in ``finger``), and in ``finger`` at ss and 2.7 V it settles 1.3 %
+  above the operating point. At tt_cold the run shows
+  why. The mirrors first push Iref to about 400 nA, the core falls back to
+  0.14 nA by 1 ms, and PG settles 0.5 V below VDD. MS7 is then off, since PG
+  lies only 20 mV above BIAS, and KICK stays at VSS. The core climbs from
+  there by itself, but too slowly for the 2 ms window.
+- **The core's second equilibrium sits close to the on-state.** With an ideal
+  sink pulling a constant 1 nA from PG at ss_cold and 2.7 V, the core stayed
+  at 0.99 nA, and only 3 nA started it. So a starter has to keep pushing until
+  the core is nearly on, while PG and NG differ by less than 0.1 V between
+  that point and the on-state.
+- **A first starter** biased MS7's gate from a chain of four pMOS diodes and
+  one nMOS diode, all with bulk at VDD. Its share was at most 0.85 %, but
+  ``unique_state`` missed at 7 of 27 points in the finger variant. From PG at
+  VDD the kick was too weak at ss_cold, and from PG 1 V below VDD the core
+  stayed near zero at ss_cold and tt_cold. That run was ``signoff run
+  signoff/sbcs.toml -D variant=finger`` on the working tree before the divider
+  replaced the chain.
+- **``bistable_sizing``** cannot be caught while ``unique_state`` already
+  fails on the clean design. The entry stays and runs, and ``signoff run``
+  fails on it. The locked pending list has no row for it.
+- **The own rows** ``iref_target``, ``starter_share``, ``sweep_difference``
+  and ``dip_recovery`` fail their layout item while ``sbcs`` has no layout.
+  The locked pending list holds no row for them, so they stand in
+  ``signoff/pending`` as ``tool:`` rows, and their ``/schematic`` items are
+  judged in their place.
+
+Faults
+======
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - planted by
+     - expected
+     - seen
+   * - ``m1_aspect_x4``
+     - ``tests/faults/m1_aspect_x4.patch``, M1 four times as wide at the same length
+     - ``spec:iref``
+     - caught, Iref from 136 to 169 nA
+   * - ``bistable_sizing``
+     - ``tests/faults/bistable_sizing.patch``, M1 and M2 at 10 um units and M8 and M9 at one unit of 1 um
+     - ``spec:unique_state``
+     - not caught, as above

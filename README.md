@@ -2,7 +2,7 @@
 
 Omeris sizes and lays out nanoampere bias circuits on IHP SG13G2 with the ACM inversion-level method. It is a Tcl 8.6 tool for the hv devices `sg13_hv_nmos` and `sg13_hv_pmos` at 3.3 V, and its first blocks are a self-biased current source (SBCS) and the charge pump of a PLL fed from it.
 
-So far the project holds the characterisation of both hv devices at the nine corners, the ACM engine that sizes the SBCS and writes its schematic, the PESA search that chose the committed sizing, the leaf cells and the first arrays tiled from them. The start-up circuit, the benches, the SBCS layout and the charge pump come later, and `signoff/pending` lists every item that is still open.
+So far the project holds the characterisation of both hv devices at the nine corners, the ACM engine that sizes the SBCS and writes its schematic with its start-up circuit, the PESA search that chose the committed sizing, the SBCS benches, the leaf cells and the first arrays tiled from them. The SBCS layout and the charge pump come later, and `signoff/pending` lists every item that is still open.
 
 ## Characterisation
 
@@ -20,16 +20,16 @@ A missing ngspice or kit, a kit name that is not installed, a failed run or a ga
 
 ## Sizing
 
-`bin/omeris size -archive design/sbcs/archive.tcl` writes the committed sizing from the point of the search's archive that the choice rule picks (see the Search section), and records that command and the reason in the file. With design options instead of `-archive`, `bin/omeris size` sizes the symmetric SBCS from Iref, the inversion levels if2, ifP, ifX and if4, the PTAT voltage VS, a unit W per device group and a stacking scheme, with Isq from the characterisation table at tt and 27 °C. It writes `design/sbcs/sizing.tcl` with S, if, W, L and the series and parallel unit counts of M1 to M11, and prints them with the engine's predicted Iref, its estimate of Iref sigma/mean from the kit's mismatch constants, and the predicted Iref change when one unit of each stacked device is shorted. M3 is sized twice, as one long device with fingers for the variant `finger` and as series units for `stack`. `make size` rewrites the committed sizing from the archive.
+`bin/omeris size -archive design/sbcs/archive.tcl` writes the committed sizing from the point of the search's archive that the choice rule picks (see the Search section), and records that command and the reason in the file. With design options instead of `-archive`, `bin/omeris size` sizes the symmetric SBCS from Iref, the inversion levels if2, ifP, ifX and if4, the PTAT voltage VS, a unit W per device group and a stacking scheme, with Isq from the characterisation table at tt and 27 °C. It writes `design/sbcs/sizing.tcl` with S, if, W, L and the series and parallel unit counts of M1 to M11, and prints them with the engine's predicted Iref, its estimate of Iref sigma/mean from the kit's mismatch constants, and the predicted Iref change when one unit of each stacked device is shorted. M3 is sized twice, as two or more fingers of equal width at one L for the variant `finger` and as two or more series units for `stack`, and reading a sizing that has less fails. `make size` rewrites the committed sizing from the archive.
 
-`bin/omeris netlist` writes `build/netlist/sbcs_finger.spice` and `sbcs_stack.spice` from the sizing, each a subcircuit `sbcs` with ports VDD, VSS and IREF and every unit as its own instance, and beside each a `.nodeset` at the sized on-state. `make netlist` runs it, and `make` builds the netlists before sign-off.
+`bin/omeris netlist` writes `build/netlist/sbcs_finger.spice` and `sbcs_stack.spice` from the sizing, each a subcircuit `sbcs` with ports VDD, VSS and IREF, every unit as its own instance, the start-up circuit, and a `.nodeset` at the sized on-state inside the subcircuit. Beside each it writes `sbcs_<variant>.starts`, the `.ic` of every node of an instance `xsbcs` with parameters that the `unique` bench moves between its forced starts. `make netlist` runs it, and `make` builds the netlists before sign-off. `doc/sbcs_schematic.rst` describes the start-up circuit and the benches.
 
 `bin/omeris thesis` re-solves the three design cases of the thesis at if2 = 3 and prints our if1 beside the thesis's 5.42, 10.15 and 13.75. `doc/acm_engine.rst` gives the equations, the sized SBCS with its ngspice Iref beside the target, the check of VS9 in ngspice and the thesis cases as printed.
 
 | command | writes | reads |
 |---|---|---|
 | `omeris size` | `design/sbcs/sizing.tcl` | `tests/cases/char_tt.tcl`, the kit's hv mismatch library, and with `-archive` the search's archive |
-| `omeris netlist` | `build/netlist/sbcs_<variant>.spice` and `.nodeset` | `design/sbcs/sizing.tcl` |
+| `omeris netlist` | `build/netlist/sbcs_<variant>.spice` and `.starts` | `design/sbcs/sizing.tcl` |
 | `omeris thesis` | nothing, it prints | the thesis's inputs in `lib/sbcs.tcl` |
 
 ## Search
@@ -45,6 +45,21 @@ A missing ngspice or kit, a kit name that is not installed, a failed run or a ga
 | `omeris corners` | `design/sbcs/corners.md` | `design/sbcs/sizing.tcl`, the kit's corner library |
 
 `make pareto`, `make pareto-random`, `make front` and `make corners` run them with seed 1 and 400 evaluations. They take minutes, so `make` and CI do not run them, and their outputs are committed.
+
+## Benches
+
+The benches in `benches/` are ngspice decks that `signoff` runs at every corner. Each instantiates `sbcs` as `xsbcs`, meters the supply and feeds IREF into an hv nMOS diode of W 10 um and L 10 um, the input of the charge pump. Each prints its figures as `name = value`.
+
+| bench | what it runs | figures |
+|---|---|---|
+| `op.sp` | operating point | `iref_na`, `supply_na`, `power_nw`, `starter_na`, `starter_share_pct` |
+| `line.sp` | one DC sweep of VDD from 3.3 V down to 2.7 V, up to 3.6 V and down again | Iref at 2.7, 3.0, 3.3 and 3.6 V, `line_pct_per_v`, `sweep_difference_pct` |
+| `temp.sp` | operating points at −20, 5, 27, 55 and 85 °C | Iref at each temperature, `tc_pct_per_c` |
+| `startup.sp` | 3 ms from a 100 us ramp of VDD with every node at 0 V | `t90_ms`, `iref_end_na`, Iref at 20 times |
+| `unique_<variant>.sp` | 2 ms at a steady supply from each forced start | the settled Iref of each start, `iref_spread_pct` |
+| `dip.sp` | VDD down to 1.0 V and to 0.5 V for 100 us | `dip_t90_ms` for each dip, the least Iref in each dip |
+
+The includes `operating.inc`, `recovery.inc`, `spread.inc` and `share.inc` hold the operating point, the last crossing below 90 %, the spread of the starts and the starter's share, so that the tests run the same lines on made-up currents.
 
 ## Layout
 
@@ -109,23 +124,28 @@ The sympy check runs with the `python3` on the path, or with the interpreter nam
 
 ## Sign-off
 
-`signoff/sbcs.toml` includes the locked specification `signoff/sbcs.limits.toml` and names its runs `sbcs-finger` and `sbcs-stack`. It lists the six arrays as cells and the top cell `sbcs`, which has no layout yet. Both runs end in `SIGNOFF OPEN` because the SBCS rows wait for their benches and layout. DRC, LVS and extraction pass on all six arrays.
+`signoff/sbcs.toml` includes the locked specification `signoff/sbcs.limits.toml` and names its runs `sbcs-finger` and `sbcs-stack`. It lists the six arrays as cells, the top cell `sbcs` with the schematic from `omeris netlist` and no layout yet, the six benches and four own rows (`iref_target`, `starter_share`, `sweep_difference` and `dip_recovery`). DRC, LVS and extraction pass on all six arrays. Every row is judged on the schematic as the item `ROW/schematic`, and `doc/sbcs_schematic.rst` gives the figures at every corner.
+
+Both runs end in `SIGNOFF FAIL` for now. `unique_state` misses on the schematic at 7 of 27 points in `finger` and 6 in `stack`, which `signoff/pending` lists, and so the `bistable_sizing` fault can catch nothing, and the locked pending list has no row for that. The own rows fail their layout item while `sbcs` has no layout, and stand in `signoff/pending` as `tool:` rows because the locked list cannot hold them.
 
 | fault | planted by | caught by |
 |---|---|---|
 | `poly_spacing_cut` | `tests/faults/poly_spacing_cut.patch`, a loose poly bar 0.10 um from the gate end cap of `hvn_unit` | `drc`, the kit's Gat.b poly spacing |
+| `m1_aspect_x4` | `tests/faults/m1_aspect_x4.patch`, M1 four times as wide at the same length | `spec:iref` on the schematic |
+| `bistable_sizing` | `tests/faults/bistable_sizing.patch`, M1 and M2 at 10 um units and M8 and M9 at one unit of 1 um | not caught while `unique_state` fails on the clean design |
 
 ## Tests
 
-The tests in `tests/` cover four parts.
+The tests in `tests/` cover six parts.
 
 - The floorplan arithmetic: unit counts from W, L and the stacking scheme, unit and array footprints against hand calculations, the limits of the hv model's range (W from 0.3 um to 10 um, L from 0.45 um for nMOS or 0.40 um for pMOS to 10 um), and refusal of garbled arguments.
 - The characterisation: the UICM expressions, the extraction and the fit on sweeps made from the ACM expressions with known n and Isq, a case just past each sanity bound, hand calculations of Isq from IS, W and L and of the swing from n, missing, garbled and truncated sweep files and tables, and the command's refusals (the kit `nokit`, a missing ngspice, a failing run).
-- The ACM engine: a case just past each range limit, inputs at or below zero, a garbled table or mismatch library, a hand calculation of S1 and S2 for the 75 mV thesis case, the forward solution against the sizing and against equation 5.4, garbled and inconsistent sizing files, the netlist's units, the sympy derivation of gm/ID, and five ngspice checks: VS9 of M3 and M4 at if4 = 0.005 and 0.1, equation 5.17 at if4 = 0.1, the whole SBCS from its on-state, the current per square of the M2 unit, and the Iref change of a shorted unit against the engine's prediction.
+- The ACM engine: a case just past each range limit, inputs at or below zero, a garbled table or mismatch library, a hand calculation of S1 and S2 for the 75 mV thesis case, the forward solution against the sizing and against equation 5.4, garbled and inconsistent sizing files, an M3 of one finger or one unit, the netlist's units, the sympy derivation of gm/ID, and five ngspice checks: VS9 of M3 and M4 at if4 = 0.005 and 0.1, equation 5.17 at if4 = 0.1, the whole SBCS from its on-state, the current per square of the M2 unit, and the Iref change of a shorted unit against the engine's prediction.
 
+- The benches: the last crossing below 90 % on PWL currents (a monotone rise, a drop that recovers at 1.2 ms, a drop that never recovers and an end just below and just above the level), the spread of unequal starts in both orders, the starter's share just past its row's limit, missing inputs, `power_nw` against the drain currents of every pMOS at VDD, `line_pct_per_v` from the printed currents, and the start-up at the bench's tolerances against reltol 1e-4 and abstol 1e-15.
 - The search: the random stream and the decoding of the genome, dominance with unequal pairs in both orders, equal points and points equal in one objective, the archive's limit of 100 with no dominated member, grid selection and truncation with two points in one box and one alone fed in both orders, hypervolume against hand calculations, the budget rule just above and below its 1 % gain and at its cap, a candidate just past and just inside each feasibility bound, the worst variant and corner picked in both orders, garbled, missing and repeated ngspice figures, the area estimate against the arrays' footprints and a hand calculation, the choice rule, the deck's tt and ss_cold Iref against plain decks of each corner, a search fed garbled and empty ngspice output, and the same archive from 1 and 4 workers over 24 evaluations.
 
-A test that is known to fail and is kept as a miss goes in `tests/misses`, and is printed as such without failing the run. One is listed now, `agreement-2`, because the two characterisation methods differ on Isq by more than 10 % in five of the eighteen rows.
+A test that is known to fail and is kept as a miss goes in `tests/misses`, and is printed as such without failing the run. Three are listed now. In `agreement-2` the two characterisation methods differ on Isq by more than 10 % in five of the eighteen rows. In `width-1` and `vs9-1` narrow units carry less current per square than the 10 um device that the engine's Isq comes from.
 
 ## CI
 
