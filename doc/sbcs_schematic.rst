@@ -176,8 +176,8 @@ missing inputs. ``tests/hand.test`` holds the second calculations.
      - the same deck at reltol 1e-4 and abstol 1e-15
      - equal, since the bench already runs at these tolerances
 
-These figures are those of the tests' own runs on the committed sizing with
-the six-diode starter.
+These figures are those that ``make test`` printed in the ``.ci/run`` of
+commit ``e338e7b``.
 
 We also ran the ``unique`` bench once on the committed sizing with the
 starter left out, outside CI, at tt and tt_hot for the finger variant at
@@ -189,9 +189,8 @@ Results at nine corners
 =======================
 
 The figures below come from ``spec/values.csv`` of ``signoff run
-signoff/sbcs.toml`` for each variant on a clean clone of the commit named in
-the generated file. ``.ci/run`` ran ``finger`` and stopped on its failure, so
-``stack`` ran on its own on the same clone. ``doc/corner_table.py`` writes the
+signoff/sbcs.toml`` for each variant, run by ``.ci/run`` on a clean clone of
+the commit named in the generated file. ``doc/corner_table.py`` writes the
 tables. Rows that the specification judges at 3.3 V only have their value on
 the 3.3 V lines.
 

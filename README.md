@@ -149,17 +149,17 @@ A test that is known to fail and is kept as a miss goes in `tests/misses`, and i
 
 ## CI
 
-`.ci/run` installs the Debian packages it uses, checks that magic, netgen, klayout, ngspice and signoff are on the path and that the kit is under `PDK_ROOT`, builds everything from source, runs `make test`, `make char-check` and both sign-off runs, and prints `signoff/pending`. It fails when any step fails.
+`.ci/run` installs the Debian packages it uses, checks that magic, netgen, klayout, ngspice and signoff are on the path and that the kit is under `PDK_ROOT`, builds everything from source, runs `make test`, `make char-check` and both sign-off runs, and prints `signoff/pending`. It fails when any step fails, and runs the second sign-off variant even when the first has failed.
 
-We timed `.ci/run` on two cores with `taskset -c 0,1`, on a clean clone of commit `1836f1b` with an empty HOME. The two sign-off runs ran one after the other.
+We timed `.ci/run` on two cores with `taskset -c 0,1`, on a clean clone of commit `e338e7b` with an empty HOME. The two sign-off runs ran one after the other, and both ended in `SIGNOFF FAIL` on the `bistable_sizing` fault, so the run exited with status 2.
 
 | stage | wall time |
 |---|---|
 | packages and tool checks | under 1 s |
 | build of leaf cells, schematics, arrays and netlists | 1 s |
-| `make test` | 160 s |
-| `make char-check` | 4 s |
-| `signoff run`, `finger` and `stack` | 34 s |
-| whole run | 199 s |
+| `make test` | 171 s |
+| `make char-check` | 3 s |
+| `signoff run`, `finger` and `stack` | 2667 s |
+| whole run | 2842 s |
 
-Most of `make test` is the search's tests, whose 24-evaluation runs with 1 and 4 workers simulate their candidates in ngspice. In each sign-off run the kit's DRC took 8 s on the six arrays, LVS and extraction 3 to 4 s each, and the `poly_spacing_cut` fault 8 s.
+Each sign-off run took about 22 minutes. The benches took 799 s in `finger` and 801 s in `stack`, and the faults 538 s and 527 s, most of it the `bistable_sizing` fault, which reruns the `unique` bench at all 27 points. DRC, LVS and extraction of the six arrays took 6 to 16 s each.
