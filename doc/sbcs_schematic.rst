@@ -210,7 +210,11 @@ What is not met
   why. The mirrors first push Iref to about 400 nA, the core falls back to
   0.14 nA by 1 ms, and PG settles 0.5 V below VDD. MS7 is then off, since PG
   lies only 20 mV above BIAS, and KICK stays at VSS. The core climbs from
-  there by itself, but too slowly for the 2 ms window.
+  there by itself, but too slowly for the 2 ms window. We ran the same start
+  for 20 ms by hand from the ``unique`` deck of the ``finger`` run in the
+  ``.ci/run`` of ``e338e7b``. At tt_cold and 3.3 V Iref reached the on-state
+  of 3.364 nA by 5 ms, while at ss_cold and 3.3 V it stayed between 16 and
+  48 pA until 20 ms.
 - **The core's second equilibrium sits close to the on-state.** With an ideal
   sink pulling a constant 1 nA from PG at ss_cold and 2.7 V, the core stayed
   at 0.99 nA, and only 3 nA started it. So a starter has to keep pushing until
