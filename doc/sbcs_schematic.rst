@@ -215,8 +215,9 @@ What is not met
   ``.ci/run`` of ``e338e7b``. At tt_cold and 3.3 V Iref reached the on-state
   of 3.364 nA by 5 ms, while at ss_cold and 3.3 V it stayed between 16 and
   48 pA until 20 ms.
-- **The core's second equilibrium sits close to the on-state.** With an ideal
-  sink pulling a constant 1 nA from PG at ss_cold and 2.7 V, the core stayed
+- **The core's second equilibrium sits close to the on-state.** In a scratch
+  deck run by hand outside the project, with an ideal sink pulling a constant
+  1 nA from PG of the committed netlist at ss_cold and 2.7 V, the core stayed
   at 0.99 nA, and only 3 nA started it. So a starter has to keep pushing until
   the core is nearly on, while PG and NG differ by less than 0.1 V between
   that point and the on-state.

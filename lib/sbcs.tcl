@@ -730,9 +730,9 @@ proc sbcs::on_state {loaded variant} {
 
 # On-state inside the subcircuit, so that every bench starts its DC
 # solutions there whatever it names its instance. Newton reached the
-# on-state at every corner and supply only with the starter's nodes in the
-# nodeset as well, and with gmin at 1e-15 in the bench. PG is left out,
-# since it moves with the supply.
+# on-state at every corner only with the starter's nodes in the nodeset as
+# well, and with gmin and vntol relaxed in the bench. PG is left out, since
+# it moves with the supply.
 proc sbcs::nodeset_lines {loaded variant} {
     set state [on_state $loaded $variant]
     set settings {}
@@ -780,8 +780,6 @@ proc sbcs::divider_state {} {
 # the classes with alterparam. The bias nodes of the starter each get their
 # own parameter, which the bench sets to its operating point.
 proc sbcs::node_classes {text} {
-    variable devices
-    variable starter
     variable starter_bias
     set classes [dict create]
     foreach {- line} [regexp -all -inline -line {^(X\S+ .*)$} $text] {
