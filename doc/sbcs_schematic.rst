@@ -11,10 +11,12 @@ extraction come later, so every row is judged here on the item
 The start-up circuit
 ====================
 
-The committed core has a stable zero state. Without a starter, a ramp of VDD
-from 0 V leaves it at zero, and so does a steady supply with PG near VDD. The
-starter therefore has to act whenever the core sits low at a steady supply,
-not only on a rising supply.
+The committed core is slow to leave a low current. Without a starter, a ramp
+of VDD from 0 V leaves it at zero, and so does a steady supply with PG near
+VDD. Its large gates on NG and G34 charge from the mirrors' own current, so
+at a few pA they lag far behind PG and the core climbs over tens of
+milliseconds. The starter therefore acts whenever the core sits low at a
+steady supply, and keeps acting until NG and G34 have caught up.
 
 .. list-table::
    :header-rows: 1
@@ -34,29 +36,50 @@ not only on a rising supply.
      - KICK, BIAS, PG, VDD
      - W 10 um, L 0.5 um
      - lifts KICK while PG sits near VDD
+   * - MS10
+     - pMOS
+     - KICK, PG, VDD, VDD
+     - 8 units of W 0.3 um by L 10 um
+     - copies the core's current onto KICK, about 1/100 of M7's
    * - MS8
      - nMOS
-     - KICK, NG, VSS, VSS
-     - W 1 um, L 10 um
-     - takes KICK back to VSS once NG rises
+     - KICK, NG, SENSE, VSS
+     - W 2 um, L 10 um
+     - with MS11, takes KICK to VSS once NG and G34 carry the current
+   * - MS11
+     - nMOS
+     - SENSE, G34, VSS, VSS
+     - W 4 um, L 10 um
+     - the foot of MS8
    * - MS9
      - nMOS
      - PG, KICK, VSS, VSS
-     - W 2 um, L 1 um
+     - 4 units of W 0.3 um by L 10 um
      - pulls PG down, which turns on the pMOS mirrors
 
 The six diodes are equal and each sits in a well of its own, so the division
 does not depend on their current, which is in the fA range at ss_cold and
 0.5 nA at ff_hot and 3.6 V. MS7 has its source at PG. With the core at zero,
-PG sits at VDD and MS7 conducts with VDD/6 across its gate. Once the core
-runs, PG sits about 0.6 V below VDD and MS7 is off. The sizes are a fixed
-table in ``lib/sbcs.tcl``. The tool writes them but does not yet size them
-from the core, which ``signoff/pending`` lists.
+PG sits at VDD and MS7 conducts with VDD/6 across its gate, which lifts KICK.
 
-Once the reference runs, the starter draws the divider's current and MS7's
-leakage through MS8. The ``op`` bench prints that share of the block's supply
-current, and the own row ``starter_share`` holds it at most 2 %. The worst
-point is ff_hot at 3.6 V, where the divider alone carries most of it.
+MS10 and the stack of MS8 and MS11 compare two copies of the core's current.
+MS10 copies it from PG, which follows the current at once. MS8 and MS11 copy
+it from NG and G34, which follow only as fast as the mirrors charge them.
+Once they have caught up, the stack carries several times MS10's current and
+holds KICK at VSS. While they lag, MS10 wins, KICK rises and MS9 pulls PG
+down. That in turn raises MS10's current, so the kick holds until NG and G34
+are charged, and the core then settles onto the on-state from above. The
+loop runs through PG, so KICK is a memory node of the starter, and the
+forced starts put it at both rails.
+
+The sizes are a fixed table in ``lib/sbcs.tcl``. The tool writes them but
+does not yet size them from the core, which ``signoff/pending`` lists.
+
+Once the reference runs, the starter draws the divider's current, MS10's
+copy through MS8 and MS11, and MS7's leakage. The ``op`` bench prints that
+share of the block's supply current, and the own row ``starter_share`` holds
+it at most 2 %. The worst point is ff_hot at 3.6 V, where the divider carries
+most of it.
 
 Benches
 =======
@@ -117,9 +140,9 @@ The measures
 - The divider nodes keep their operating point in the first two forced
   starts. Each is a diode with one DC value, and from a rail it reaches that
   value only as fast as its fA current allows, so such a start would measure
-  that settling and not a second state. KICK is the only node of the starter
-  that MS7 and MS8 can both leave undriven, and the starts put it at both
-  rails.
+  that settling and not a second state. The inner nodes of MS10 start with
+  those of the pMOS mirrors, and SENSE and the inner nodes of MS9 with the
+  core.
 - ``dip_t90_ms`` is the same last crossing, counted from the supply's return
   at 0.22 ms. Each dip prints it under one name, so the row judges both.
 
@@ -140,6 +163,13 @@ Simulator settings
   reports that transient's last point as the operating point. For this block
   that point is far from settled, so the benches turn the fallback off and a
   failed operating point fails the run.
+- With ``uic`` ngspice starts a node that has no ``.ic`` from its
+  ``.nodeset``, and the netlist puts the on-state there. The ``startup``
+  bench therefore reads the starts file as ``unique`` does, so that every
+  node of the block starts at 0 V. Before it did, its ramp began with the
+  core at the on-state and the divider in its 3.3 V steps while VDD sat at
+  0 V, and the ``startup`` figures of commit ``e338e7b`` came from that
+  start.
 - At the default chgtol the time step collapsed on an inner node of M1 when
   the starter fires, so the transient benches set chgtol to 1e-16. The
   ``unique`` bench also holds an idle PWL source whose breakpoints keep the

@@ -32,19 +32,23 @@ namespace eval sbcs {
     # Type, drain, gate, source, bulk, unit W and L in um, series units.
     # Six equal pMOS diodes, each in a well of its own, divide VDD, so BIAS
     # sits VDD/6 below VDD at every corner whatever their small current. MS7
-    # has its source at PG, so it lifts KICK while PG sits near VDD and is
-    # cut off once the core pulls PG down. MS9 then pulls PG down, and MS8
-    # takes KICK back to VSS as NG rises.
+    # has its source at PG, so it lifts KICK while PG sits near VDD. MS10
+    # copies the core's current onto KICK, and MS8 and MS11 take KICK back to
+    # VSS only once NG and G34 have caught up with that current. The large
+    # gates on NG and G34 lag far behind PG at a low current, so KICK stays
+    # high, and MS9 pulls PG down until they are charged.
     variable starter {
-        MS1 {p BIAS   BIAS   VDD    VDD    0.3 10 12}
-        MS2 {p CHAIN1 CHAIN1 BIAS   BIAS   0.3 10 12}
-        MS3 {p CHAIN2 CHAIN2 CHAIN1 CHAIN1 0.3 10 12}
-        MS4 {p CHAIN3 CHAIN3 CHAIN2 CHAIN2 0.3 10 12}
-        MS5 {p CHAIN4 CHAIN4 CHAIN3 CHAIN3 0.3 10 12}
-        MS6 {p VSS    VSS    CHAIN4 CHAIN4 0.3 10 12}
-        MS7 {p KICK   BIAS   PG     VDD    10  0.5 1}
-        MS8 {n KICK   NG     VSS    VSS    1   10 1}
-        MS9 {n PG     KICK   VSS    VSS    2   1  1}
+        MS1  {p BIAS   BIAS   VDD    VDD    0.3 10 12}
+        MS2  {p CHAIN1 CHAIN1 BIAS   BIAS   0.3 10 12}
+        MS3  {p CHAIN2 CHAIN2 CHAIN1 CHAIN1 0.3 10 12}
+        MS4  {p CHAIN3 CHAIN3 CHAIN2 CHAIN2 0.3 10 12}
+        MS5  {p CHAIN4 CHAIN4 CHAIN3 CHAIN3 0.3 10 12}
+        MS6  {p VSS    VSS    CHAIN4 CHAIN4 0.3 10 12}
+        MS7  {p KICK   BIAS   PG     VDD    10  0.5 1}
+        MS10 {p KICK   PG     VDD    VDD    0.3 10 8}
+        MS8  {n KICK   NG     SENSE  VSS    2   10 1}
+        MS11 {n SENSE  G34    VSS    VSS    4   10 1}
+        MS9  {n PG     KICK   VSS    VSS    0.5 4  1}
     }
     variable starter_bias {BIAS CHAIN1 CHAIN2 CHAIN3 CHAIN4}
 
@@ -780,6 +784,7 @@ proc sbcs::divider_state {} {
 # the classes with alterparam. The bias nodes of the starter each get their
 # own parameter, which the bench sets to its operating point.
 proc sbcs::node_classes {text} {
+    variable starter
     variable starter_bias
     set classes [dict create]
     foreach {- line} [regexp -all -inline -line {^(X\S+ .*)$} $text] {
@@ -795,6 +800,8 @@ proc sbcs::node_classes {text} {
             } elseif {$node eq "PG"} {
                 dict set classes $node pg
             } elseif {[regexp {^(M\d+)_\d+_\d+$} $node -> device] && [type_of $device] eq "p"} {
+                dict set classes $node pmos
+            } elseif {[regexp {^(MS\d+)_\d+_\d+$} $node -> device] && [lindex [dict get $starter $device] 0] eq "p"} {
                 dict set classes $node pmos
             } elseif {$node eq "IREF"} {
                 continue

@@ -20,6 +20,23 @@ proc hand_bench {name} {
     char::read_text [file join $::root benches $name] bench
 }
 
+# Wrapper with its include written out, so that the tolerances can be set
+proc hand_inline {name include} {
+    set lines {}
+    set found 0
+    foreach line [split [hand_bench $name] \n] {
+        if {[string trim $line] eq ".include $include"} {
+            incr found
+            set line [string trimright [hand_bench $include]]
+        }
+        lappend lines $line
+    }
+    if {$found != 1} {
+        error "$name includes $include $found times, expected once"
+    }
+    join $lines \n
+}
+
 # Tolerances of the bench
 proc hand_tolerances {bench reltol abstol} {
     set lines {}
@@ -49,7 +66,9 @@ proc hand_deck {bench {extra {}}} {
         ".lib cornerMOShv.lib mos_tt" ".temp $sbcs::temperature" ".param vdd=$sbcs::supply" \
         ".include [hand_netlist]"]
     foreach line [lrange $lines 1 end-1] {
-        if {[regexp -nocase {^\.include\s+(\S+)\s*$} $line -> name] && [file pathtype $name] eq "relative"} {
+        if {[regexp -nocase {^\.include\s+\$ROOT/build/netlist/(\S+)\s*$} $line -> name]} {
+            set line ".include [file join [file dirname [hand_netlist]] $name]"
+        } elseif {[regexp -nocase {^\.include\s+(\S+)\s*$} $line -> name] && [file pathtype $name] eq "relative"} {
             set line ".include [file join $::root benches $name]"
         }
         lappend deck $line
@@ -121,7 +140,7 @@ test hand-power-1 {power_nw of the op bench is 3.3 V times the drain currents of
         $supply [expr {100.0 * ($supply / $sum - 1)}]]
     list [lsort -unique [lmap unit $units {string toupper [lindex [split $unit _] 0]}]] \
         [expr {$sum > 0}] [near $power $hand_power 0.005] [near $supply $sum 0.005]
-} -result {{M10 M11 M5 M6 M7 MS1} 1 1 1}
+} -result {{M10 M11 M5 M6 M7 MS1 MS10} 1 1 1}
 
 # LINE SENSITIVITY
 
@@ -143,10 +162,14 @@ test hand-line-1 {line_pct_per_v of the line bench is the rise from 2.7 V to 3.6
 
 # SIMULATOR TOLERANCE
 
+test inline-1 {writing out an include that the wrapper does not hold fails} -body {
+    list [catch {hand_inline startup_finger.sp absent.inc} message] $message
+} -result {1 {startup_finger.sp includes absent.inc 0 times, expected once}}
+
 # The reference run holds reltol=1e-4 and abstol=1e-15. A bench that
 # already uses them repeats the reference, which must then agree closely.
 test tolerance-1 {the start-up bench agrees within 1 % with a run at reltol 1e-4 and abstol 1e-15} -body {
-    set bench [hand_bench startup.sp]
+    set bench [hand_inline startup_finger.sp startup.inc]
     set samples [lsort -unique [regexp -all -inline {\miref_\d+p\d+ms_na\M} $bench]]
     set currents [list iref_end_na {*}$samples]
     set figures [list t90_ms {*}$currents]

@@ -1,4 +1,3 @@
-SBCS start-up from a 100 us ramp of VDD with every node at 0 V
 * A gmin of 1e-15 and a vntol of 0.1 mV let Newton reach the on-state past
 * the fA nodes of the starter's divider. At the default chgtol of 1e-14 C
 * the time step collapsed on an inner node of M1 when the starter fires.
@@ -12,6 +11,7 @@ VMETER VDD VDD_BLOCK 0
 xsbcs VDD_BLOCK 0 IREF sbcs
 VLOAD IREF LOAD 0
 XLOAD LOAD LOAD 0 0 sg13_hv_nmos w=10u l=10u ng=1
+.ic v(iref)=0 v(load)=0
 
 .control
 set num_threads=1
@@ -31,7 +31,10 @@ let iref_na = i(vload)[operating_last] * 1e9
 set iref_op = $&iref_na
 
 * RAMP
-* uic starts every node at 0 V, as a supply switched on from nothing does.
+* With uic, ngspice starts a node without .ic from its .nodeset, and the
+* netlist sets the on-state there. The starts file included by the wrapper
+* gives every node of the block an .ic of 0 V, so the ramp starts from
+* nothing, as a supply switched on does.
 tran 10u 3m uic
 let iref_na = $iref_op
 let recovery_from = 0
@@ -92,4 +95,3 @@ let iref_3p00ms_na = iref_3p00ms * 1e9
 print iref_na t90_ms iref_end_na
 print iref_0p15ms_na iref_0p30ms_na iref_0p45ms_na iref_0p60ms_na iref_0p75ms_na iref_0p90ms_na iref_1p05ms_na iref_1p20ms_na iref_1p35ms_na iref_1p50ms_na iref_1p65ms_na iref_1p80ms_na iref_1p95ms_na iref_2p10ms_na iref_2p25ms_na iref_2p40ms_na iref_2p55ms_na iref_2p70ms_na iref_2p85ms_na iref_3p00ms_na
 .endc
-.end

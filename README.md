@@ -55,11 +55,11 @@ The benches in `benches/` are ngspice decks that `signoff` runs at every corner.
 | `op.sp` | operating point | `iref_na`, `supply_na`, `power_nw`, `starter_na`, `starter_share_pct` |
 | `line.sp` | one DC sweep of VDD from 3.3 V down to 2.7 V, up to 3.6 V and down again | Iref at 2.7, 3.0, 3.3 and 3.6 V, `line_pct_per_v`, `sweep_difference_pct` |
 | `temp.sp` | operating points at −20, 5, 27, 55 and 85 °C | Iref at each temperature, `tc_pct_per_c` |
-| `startup.sp` | 3 ms from a 100 us ramp of VDD with every node at 0 V | `t90_ms`, `iref_end_na`, Iref at 20 times |
+| `startup_<variant>.sp` | 3 ms from a 100 us ramp of VDD with every node at 0 V | `t90_ms`, `iref_end_na`, Iref at 20 times |
 | `unique_<variant>.sp` | 2 ms at a steady supply from each forced start | the settled Iref of each start, `iref_spread_pct` |
 | `dip.sp` | VDD down to 1.0 V and to 0.5 V for 100 us | `dip_t90_ms` for each dip, the least Iref in each dip |
 
-The includes `operating.inc`, `recovery.inc`, `spread.inc` and `share.inc` hold the operating point, the last crossing below 90 %, the spread of the starts and the starter's share, so that the tests run the same lines on made-up currents.
+The includes `operating.inc`, `recovery.inc`, `spread.inc` and `share.inc` hold the operating point, the last crossing below 90 %, the spread of the starts and the starter's share, so that the tests run the same lines on made-up currents. The per-variant decks `startup_<variant>.sp` and `unique_<variant>.sp` read the `.ic` lines of `build/netlist/sbcs_<variant>.starts` and then `startup.inc` or `unique.inc`.
 
 ## Layout
 
