@@ -38,8 +38,10 @@ come later.
        differ, and a fault restores the bistable sizing.
      - The ``unique`` bench at every corner and supply, and the
        ``bistable_sizing`` fault against ``spec:unique_state``. Both run in
-       every sign-off run. The row misses at 7 of 27 points in ``finger`` and 6 in ``stack`` on the schematic,
-       so the fault cannot be caught yet (``doc/sbcs_schematic.rst``). The search already scores every
+       every sign-off run. The row is met on the schematic at all 27 points
+       of both variants, but the fault is not caught, since the patched
+       sizing settles on one state from every start
+       (``doc/sbcs_schematic.rst``). The search already scores every
        candidate from its on-state and from two forced starts at tt, ss_cold
        and ff_hot, and rejects one whose starts spread by more than 1 %
        (test ``feasible-4``). These starts are operating points from
@@ -239,12 +241,13 @@ says what is built and what the ``unique`` bench still misses.
      - A starter kicked by a rising VDD does nothing at a steady supply, and a
        ``uic`` transient steps the supply and fires it, so the ``unique``
        bench would not see a zero state that a steady supply keeps.
-     - built, missed at 6 or 7 of 27 points
+     - built
      - ``unique`` runs 2 ms without ``uic`` from forced starts at a steady
-       supply, and the starter acts whenever PG sits near VDD.
+       supply, and the starter acts whenever PG sits near VDD or NG and G34
+       lag behind PG's current.
      - The ``unique`` bench. Without the starter it reads a spread of 99.95 %
-       at tt, so it sees the zero state. With it, the start from PG 1 V below
-       VDD still stays low at ss_cold and tt_cold.
+       at tt, so it sees the zero state. With it, every start reaches the
+       on-state at all 27 points of both variants.
    * - T4
      - The finger variant's M3 had one finger.
      - built
@@ -269,8 +272,9 @@ says what is built and what the ``unique`` bench still misses.
    * - T9
      - A starter with a memory node of its own can hold the core at zero.
      - built
-     - The forced starts put KICK at both rails with the core at zero, and
-       the ``line`` bench sweeps up and down in one DC sweep.
+     - KICK latches through PG until NG and G34 have caught up. The forced
+       starts put KICK at both rails with the core at zero, and the ``line``
+       bench sweeps up and down in one DC sweep.
      - The ``unique`` and ``line`` benches. The sweep difference is at most
        0.009 % at every corner.
    * - T10

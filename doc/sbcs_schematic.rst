@@ -12,11 +12,13 @@ The start-up circuit
 ====================
 
 The committed core is slow to leave a low current. Without a starter, a ramp
-of VDD from 0 V leaves it at zero, and so does a steady supply with PG near
-VDD. Its large gates on NG and G34 charge from the mirrors' own current, so
-at a few pA they lag far behind PG and the core climbs over tens of
-milliseconds. The starter therefore acts whenever the core sits low at a
-steady supply, and keeps acting until NG and G34 have caught up.
+of VDD from 0 V and a steady supply with PG near VDD both held it at zero for
+as long as the runs lasted, 3 ms in the third review's finding T1 and 2 ms in
+our ``unique`` run below. Its large gates on NG and G34 charge from the
+mirrors' own current, so at a few pA they lag far behind PG, and at ss_cold
+the core took longer than 20 ms to climb (see Earlier starters). The starter
+therefore acts whenever the core sits low at a steady supply, and keeps acting
+until NG and G34 have caught up.
 
 .. list-table::
    :header-rows: 1
@@ -226,31 +228,58 @@ the 3.3 V lines.
 
 .. include:: sbcs_corner_values.rst
 
-Every row except ``unique_state`` is met on the schematic at every corner and
-supply in both variants. ``unique_state`` misses at 7 of 27 points in
-``finger`` and at 6 in ``stack``, and stays in ``signoff/pending``.
+Every row is met on the schematic at every corner and supply in both
+variants. The closest is ``starter_share`` at ff_hot and 3.6 V, where the
+divider carries most of the starter's current.
 
 What is not met
 ===============
 
-- **``unique_state``.** From PG 1 V below VDD the core stays near zero at
-  ss_cold and tt_cold in both variants (0.04 nA and 0.22 nA after 2 ms at
-  3.3 V in ``finger``), and in ``finger`` at ss and 2.7 V it settles 1.3 %
-  above the operating point. At tt_cold the run shows
-  why. The mirrors first push Iref to about 400 nA, the core falls back to
-  0.14 nA by 1 ms, and PG settles 0.5 V below VDD. MS7 is then off, since PG
-  lies only 20 mV above BIAS, and KICK stays at VSS. The core climbs from
-  there by itself, but too slowly for the 2 ms window. We ran the same start
-  for 20 ms by hand from the ``unique`` deck of the ``finger`` run in the
-  ``.ci/run`` of ``e338e7b``. At tt_cold and 3.3 V Iref reached the on-state
-  of 3.364 nA by 5 ms, while at ss_cold and 3.3 V it stayed between 16 and
-  48 pA until 20 ms.
-- **The core's second equilibrium sits close to the on-state.** In a scratch
-  deck run by hand outside the project, with an ideal sink pulling a constant
-  1 nA from PG of the committed netlist at ss_cold and 2.7 V, the core stayed
-  at 0.99 nA, and only 3 nA started it. So a starter has to keep pushing until
-  the core is nearly on, while PG and NG differ by less than 0.1 V between
-  that point and the on-state.
+- **``bistable_sizing``** is not caught. With the patch, every forced start
+  of ``unique`` settles on one Iref at all 27 points of both variants, 5.89
+  nA at tt and 3.3 V in ``finger``, so ``unique_state`` is met with the fault
+  in place. We also ran ``signoff sim signoff/sbcs.toml line --schematic -D
+  variant=finger`` on a scratch copy with the patch applied. Its up and down
+  sweeps differ by at most 0.011 %, while ``line_sensitivity`` misses at
+  every corner (16.6 %/V at ff_cold) and ``iref_target`` misses (5.89 nA).
+  The patched sizing therefore shows no second state that the row could
+  catch. The entry stays and runs. ``signoff run`` asks for a pending row,
+  which ``signoff lock`` refuses because the locked list has no fault rows,
+  so the row stands in ``signoff/pending`` as a ``tool:`` row with what was
+  seen.
+- **The own rows** ``iref_target``, ``starter_share``, ``sweep_difference``
+  and ``dip_recovery`` fail their layout item while ``sbcs`` has no layout.
+  The locked pending list holds no row for them, so they stand in
+  ``signoff/pending`` as ``tool:`` rows, and their ``/schematic`` items are
+  judged in their place.
+- **The starter's sizes** are a fixed table, not sized by the tool from the
+  core.
+
+Earlier starters
+================
+
+- **The divider starter alone**, MS1 to MS9 with MS8's source at VSS and MS9
+  of W 2 um by L 1 um, missed ``unique_state`` at 7 of 27 points in ``finger``
+  and 6 in ``stack``, worst 98.9 % at ss_cold and 3.6 V, in the ``.ci/run`` of
+  commit ``e338e7b``. From PG 1 V below VDD the core stayed near zero at
+  ss_cold and tt_cold, and in ``finger`` at ss and 2.7 V it settled 1.3 %
+  high. At tt_cold and 3.3 V, in the 20 ms run by hand from the ``unique``
+  deck of that run, Iref reached the on-state of 3.364 nA by 5 ms, while at
+  ss_cold and 3.3 V it stayed between 16 and 48 pA until 20 ms.
+- **Why it stopped.** We reran the start from PG 1 V below VDD by hand from
+  the ``unique`` deck of a ``finger`` sign-off run on the netlist of commit
+  ``a62a952``, at ss_cold and 3.6 V. After 2 ms Iref was 38 pA with PG 0.52 V
+  below VDD, G34 at 0.20 V and NG at 0.33 V. In a scratch deck outside the
+  project, with PG held by a source and M8's drain led out, the DC solution at
+  the same PG has G34 at 0.42 V and NG at 0.45 V, and M8 sinks 3.4 times the
+  current of each mirror. The core was still climbing, only as fast as tens of
+  pA charge G34 and NG, while MS7 had already turned off. The same scratch
+  deck at ss_cold, 2.7 V and 3.6 V, found M8 sinking more than each mirror
+  carries at every PG from 0.3 V below VDD down to the on-state, and less
+  beyond it. An earlier version of this note read a run with an ideal 1 nA
+  sink on PG, in which the core stayed at 0.99 nA, as a second equilibrium
+  near the on-state. The scratch deck shows none, so that run most likely
+  ended before G34 and NG had charged.
 - **A first starter** biased MS7's gate from a chain of four pMOS diodes and
   one nMOS diode, all with bulk at VDD. Its share was at most 0.85 %, but
   ``unique_state`` missed at 7 of 27 points in the finger variant. From PG at
@@ -258,14 +287,13 @@ What is not met
   stayed near zero at ss_cold and tt_cold. That run was ``signoff run
   signoff/sbcs.toml -D variant=finger`` on the working tree before the divider
   replaced the chain.
-- **``bistable_sizing``** cannot be caught while ``unique_state`` already
-  fails on the clean design. The entry stays and runs, and ``signoff run``
-  fails on it. The locked pending list has no row for it.
-- **The own rows** ``iref_target``, ``starter_share``, ``sweep_difference``
-  and ``dip_recovery`` fail their layout item while ``sbcs`` has no layout.
-  The locked pending list holds no row for them, so they stand in
-  ``signoff/pending`` as ``tool:`` rows, and their ``/schematic`` items are
-  judged in their place.
+- **MS9 of the present starter** took three sizes in ``signoff sim`` runs of
+  ``startup`` on the working tree. As four series units of W 0.3 um by L 10 um
+  it did not start the block from the ramp at ss_cold and 2.7 V in either
+  variant, and KICK rose only to 0.65 V there in ``finger``. At W 2 um by L 1
+  um the time step collapsed on an inner node of M1 at tt_cold and ss_cold at
+  3.6 V in both variants. W 0.5 um by L 4 um starts the block at all 27 points
+  in both variants.
 
 Faults
 ======
@@ -284,4 +312,4 @@ Faults
    * - ``bistable_sizing``
      - ``tests/faults/bistable_sizing.patch``, M1 and M2 at 10 um units and M8 and M9 at one unit of 1 um
      - ``spec:unique_state``
-     - not caught, as above
+     - not caught, one state from every start, as above

@@ -126,13 +126,13 @@ The sympy check runs with the `python3` on the path, or with the interpreter nam
 
 `signoff/sbcs.toml` includes the locked specification `signoff/sbcs.limits.toml` and names its runs `sbcs-finger` and `sbcs-stack`. It lists the six arrays as cells, the top cell `sbcs` with the schematic from `omeris netlist` and no layout yet, the six benches and four own rows (`iref_target`, `starter_share`, `sweep_difference` and `dip_recovery`). DRC, LVS and extraction pass on all six arrays. Every row is judged on the schematic as the item `ROW/schematic`, and `doc/sbcs_schematic.rst` gives the figures at every corner.
 
-Both runs end in `SIGNOFF FAIL` for now. `unique_state` misses on the schematic at 7 of 27 points in `finger` and 6 in `stack`, which `signoff/pending` lists, and so the `bistable_sizing` fault can catch nothing, and the locked pending list has no row for that. The own rows fail their layout item while `sbcs` has no layout, and stand in `signoff/pending` as `tool:` rows because the locked list cannot hold them.
+Both runs end in `SIGNOFF OPEN` for now, since all that fails is on the pending list. Every row is met on the schematic at every corner, and the binding rows stay in `signoff/pending` until the extracted layout exists. The own rows fail their layout item while `sbcs` has no layout, and stand in `signoff/pending` as `tool:` rows because the locked list cannot hold them. The `bistable_sizing` fault is not caught, because the patched sizing settles on one state from every start, and stands there as a `tool:` row too, since `signoff lock` refuses a fault row that the locked list lacks.
 
 | fault | planted by | caught by |
 |---|---|---|
 | `poly_spacing_cut` | `tests/faults/poly_spacing_cut.patch`, a loose poly bar 0.10 um from the gate end cap of `hvn_unit` | `drc`, the kit's Gat.b poly spacing |
 | `m1_aspect_x4` | `tests/faults/m1_aspect_x4.patch`, M1 four times as wide at the same length | `spec:iref` on the schematic |
-| `bistable_sizing` | `tests/faults/bistable_sizing.patch`, M1 and M2 at 10 um units and M8 and M9 at one unit of 1 um | not caught while `unique_state` fails on the clean design |
+| `bistable_sizing` | `tests/faults/bistable_sizing.patch`, M1 and M2 at 10 um units and M8 and M9 at one unit of 1 um | not caught, one state from every start |
 
 ## Tests
 
