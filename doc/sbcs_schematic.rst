@@ -196,20 +196,20 @@ missing inputs. ``tests/hand.test`` holds the second calculations.
      - second calculation
      - agreement
    * - ``hand-power-1``
-     - ``power_nw`` of ``op`` at tt, 3.3 V, 73.466 nW
-     - 3.3 V times the drain currents of every pMOS unit at VDD, 73.463 nW
-     - 0.003 %, the wells' leakage
+     - ``power_nw`` of ``op`` at tt, 3.3 V, 73.620 nW
+     - 3.3 V times the drain currents of every pMOS unit at VDD, 73.609 nW
+     - 0.014 %, the wells' leakage
    * - ``hand-line-1``
-     - ``line_pct_per_v`` at tt, 2.03303 %/V
-     - from the printed Iref at 2.7, 3.3 and 3.6 V, 2.03305 %/V
+     - ``line_pct_per_v`` at tt, 2.03193 %/V
+     - from the printed Iref at 2.7, 3.3 and 3.6 V, 2.03192 %/V
      - within 1e-3
    * - ``tolerance-1``
-     - ``startup`` at tt, 3.3 V with the bench's tolerances
-     - the same deck at reltol 1e-4 and abstol 1e-15
+     - ``startup`` at tt, 3.3 V with the bench's tolerances, t90 0.0493 ms
+     - the same deck at reltol 1e-4 and abstol 1e-15, t90 0.0493 ms
      - equal, since the bench already runs at these tolerances
 
 These figures are those that ``make test`` printed in the ``.ci/run`` of
-commit ``e338e7b``.
+commit ``46cf88a``.
 
 We also ran the ``unique`` bench once on the committed sizing with the
 starter left out, outside CI, at tt and tt_hot for the finger variant at

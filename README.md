@@ -151,15 +151,17 @@ A test that is known to fail and is kept as a miss goes in `tests/misses`, and i
 
 `.ci/run` installs the Debian packages it uses, checks that magic, netgen, klayout, ngspice and signoff are on the path and that the kit is under `PDK_ROOT`, builds everything from source, runs `make test`, `make char-check` and both sign-off runs, and prints `signoff/pending`. It fails when any step fails, and runs the second sign-off variant even when the first has failed.
 
-We timed `.ci/run` on two cores with `taskset -c 0,1`, on a clean clone of commit `e338e7b` with an empty HOME. The two sign-off runs ran one after the other, and both ended in `SIGNOFF FAIL` on the `bistable_sizing` fault, so the run exited with status 2.
+We timed `.ci/run` on two cores with `taskset -c 0,1`, on a clean clone of commit `46cf88a` with an empty HOME. It exited with status 0, and both sign-off runs ended in `SIGNOFF OPEN` with every open item on `signoff/pending`. On two cores `nproc` gives one make job, so the two sign-off runs ran one after the other.
 
 | stage | wall time |
 |---|---|
-| packages and tool checks | under 1 s |
+| packages and tool checks | 1 s |
 | build of leaf cells, schematics, arrays and netlists | 1 s |
-| `make test` | 171 s |
-| `make char-check` | 3 s |
-| `signoff run`, `finger` and `stack` | 2667 s |
-| whole run | 2842 s |
+| `make test` | 276 s |
+| `make char-check` | 6 s |
+| `signoff run`, `finger` and `stack` | 5355 s |
+| whole run | 5639 s |
 
-Each sign-off run took about 22 minutes. The benches took 799 s in `finger` and 801 s in `stack`, and the faults 538 s and 527 s, most of it the `bistable_sizing` fault, which reruns the `unique` bench at all 27 points. DRC, LVS and extraction of the six arrays took 6 to 16 s each.
+The whole run took 94 minutes, longer than the hour in which `.ci/run` has to end, so two cores are too few for it. On four cores or more `.ci/run` runs the two variants side by side. The benches took 1791 s in `finger` and 1664 s in `stack`, and the faults 964 s and 932 s. Nearly all of the fault time is the `bistable_sizing` fault, which is not caught and so reruns the `unique` bench at all 27 points, one at a time. DRC, LVS and extraction of the six arrays took 19 to 28 s each.
+
+Much of the bench time goes into dynamic gmin stepping. The benches solve the operating point from the nodeset about 210 times per variant, and Newton does not converge there once the starter's divider is in the netlist. In a scratch copy of the `op` deck at tt, run alone on one core, the core without the starter converged by Newton in 37 iterations, while the whole block took 3597 iterations and 8.4 s of gmin stepping, even from a nodeset of every node at its solved voltage.
