@@ -164,4 +164,4 @@ We timed `.ci/run` on two cores with `taskset -c 0,1`, on a clean clone of commi
 
 The whole run took 94 minutes, longer than the hour in which `.ci/run` has to end, so two cores are too few for it. On four cores or more `.ci/run` runs the two variants side by side. The benches took 1791 s in `finger` and 1664 s in `stack`, and the faults 964 s and 932 s. Nearly all of the fault time is the `bistable_sizing` fault, which is not caught and so reruns the `unique` bench at all 27 points, one at a time. DRC, LVS and extraction of the six arrays took 19 to 28 s each.
 
-Much of the bench time goes into dynamic gmin stepping. The benches solve the operating point from the nodeset about 210 times per variant, and Newton does not converge there once the starter's divider is in the netlist. In a scratch copy of the `op` deck at tt, run alone on one core, the core without the starter converged by Newton in 37 iterations, while the whole block took 3597 iterations and 8.4 s of gmin stepping, even from a nodeset of every node at its solved voltage.
+Much of the bench time goes into dynamic gmin stepping. The benches solve the operating point from the netlist's nodeset about 210 times per variant, and from there Newton does not converge. In a scratch copy of the `op` deck at tt, run alone on one core, the whole block took 3596 iterations and 8.4 s of gmin stepping, while Newton converged in 36 iterations from a nodeset of every node at its solved voltage. The guess is worst on the inner nodes of the divider's stacks. The nodeset spaces them equally, while in weak inversion most of each stage's drop falls across its bottom unit. With those nodes at the weak-inversion spacing and the inner nodes of MS10 added, the scratch deck converged without gmin stepping at tt and at ff_hot and 3.6 V, in 1.3 s each, but not at tt_cold, nor at ss_cold and 2.7 V. At tt_cold the core's nodes lie up to 51 mV from the on-state that the netlist gives for 27 °C, and with those and the divider's spacing set for −20 °C, Newton converged in 2.1 s. The netlist still carries the equal spacing.
