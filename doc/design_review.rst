@@ -275,8 +275,8 @@ says what is built and what the ``unique`` bench still misses.
      - KICK latches through PG until NG and G34 have caught up. The forced
        starts put KICK at both rails with the core at zero, and the ``line``
        bench sweeps up and down in one DC sweep.
-     - The ``unique`` and ``line`` benches. The sweep difference is at most
-       0.009 % at every corner.
+     - The ``unique`` and ``line`` benches. The sweep difference stays far
+       below its 1 % row at every corner (``doc/sbcs_schematic.rst``).
    * - T10
      - Trapezoidal integration made a probed Iref ring, and a partial ``.ic``
        left inner nodes away from zero.

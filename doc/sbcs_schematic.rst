@@ -56,7 +56,7 @@ until NG and G34 have caught up.
    * - MS9
      - nMOS
      - PG, KICK, VSS, VSS
-     - 4 units of W 0.3 um by L 10 um
+     - W 0.5 um, L 4 um
      - pulls PG down, which turns on the pMOS mirrors
 
 The six diodes are equal and each sits in a well of its own, so the division
