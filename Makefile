@@ -4,9 +4,9 @@ SIGNOFF = signoff
 VARIANTS = finger stack
 LOG = build/log
 
-.PHONY: all leaf schematics arrays char char-check pareto pareto-random front size corners netlist signoff $(addprefix signoff-,$(VARIANTS)) test clean
+.PHONY: all leaf schematics arrays layout char char-check pareto pareto-random front size corners netlist signoff $(addprefix signoff-,$(VARIANTS)) test clean
 
-all: leaf schematics arrays netlist signoff
+all: leaf schematics arrays layout netlist signoff
 
 # LAYOUT
 # Magic prints every box it paints, so its output goes to a log and only
@@ -20,6 +20,16 @@ arrays: leaf
 	@mkdir -p $(LOG)
 	@$(MAGIC) layout/tile.tcl > $(LOG)/tile.log 2>&1 || { tail -20 $(LOG)/tile.log; exit 1; }
 	@grep '^array ' $(LOG)/tile.log
+
+# The block is tiled once per variant, each in a Magic run of its own,
+# since both top cells are named sbcs.
+layout: leaf
+	@mkdir -p $(LOG)
+	@for variant in $(VARIANTS); do \
+	    OMERIS_VARIANT=$$variant $(MAGIC) layout/sbcs.tcl > $(LOG)/layout_$$variant.log 2>&1 || \
+	        { tail -20 $(LOG)/layout_$$variant.log; exit 1; }; \
+	    grep '^block ' $(LOG)/layout_$$variant.log; \
+	done
 
 # SCHEMATICS
 schematics:
@@ -68,7 +78,7 @@ netlist:
 # SIGN-OFF
 signoff: $(addprefix signoff-,$(VARIANTS))
 
-$(addprefix signoff-,$(VARIANTS)): signoff-%: arrays schematics netlist
+$(addprefix signoff-,$(VARIANTS)): signoff-%: arrays layout schematics netlist
 	$(SIGNOFF) run signoff/sbcs.toml -D variant=$*
 
 # TESTS

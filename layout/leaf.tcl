@@ -1,5 +1,6 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root design arrays arrays.tcl]
+source [file join $root lib sbcs.tcl]
 source [file join $root layout draw.tcl]
 namespace upvar ::geometry \
     source_drain source_drain endcap endcap head head head_offset head_offset \
@@ -122,9 +123,18 @@ proc write_leaves {folder} {
     }
 
     # units first, since the dummy ends use them
+    set specs [arrays::leaves]
+    set loaded [sbcs::load_sizing [file join $::root design sbcs sizing.tcl]]
+    foreach variant $sbcs::variants {
+        foreach spec [dict get [sbcs::layout_plan $loaded $variant] leaves] {
+            if {$spec ni $specs} {
+                lappend specs $spec
+            }
+        }
+    }
     set specs [lsort -command {apply {{a b} {
         expr {([lindex $a 0] ne "unit") - ([lindex $b 0] ne "unit")}
-    }}} [arrays::leaves]]
+    }}} $specs]
 
     foreach spec $specs {
         set name [leaf_name $spec]

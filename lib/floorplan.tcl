@@ -15,8 +15,7 @@ namespace eval floorplan {
         track_two_low track_two_low track_two_high track_two_high \
         ring_width ring_width ring_gap_n ring_gap_n ring_gap_p ring_gap_p \
         nwell_margin nwell_margin thick_oxide_margin thick_oxide_margin \
-        pair_gap pair_gap track_pitch track_pitch track_width track_width \
-        array_gap array_gap channel channel
+        pair_gap pair_gap array_gap array_gap
 }
 
 proc floorplan::fail {message} {
@@ -444,126 +443,6 @@ proc floorplan::pair_array {name device} {
 proc floorplan::area_um2 {plan} {
     lassign [dict get $plan footprint] x0 y0 x1 y1
     return [expr {($x1 - $x0) * ($y1 - $y0) / 1.0e6}]
-}
-
-# BLOCK ESTIMATE
-
-# Slots that a device takes in an nMOS array. A series chain folds into
-# the two columns of a facing pair, so an odd chain leaves one slot empty.
-proc floorplan::slots {device} {
-    dict with device {}
-    if {$series < 2} {
-        return $parallel
-    }
-    return [expr {2 * (($series + 1) / 2) * $parallel}]
-}
-
-# Width and length of the largest unit, after a check of the device types
-proc floorplan::largest_unit {devices type what} {
-    if {[llength $devices] == 0} {
-        fail "$what needs at least one device"
-    }
-    set w 0
-    set l 0
-    foreach device $devices {
-        if {[dict get $device type] ne $type} {
-            fail "$what takes [dict get {n nMOS p pMOS} $type] devices only, got [dict get $device type]"
-        }
-        set w [expr {max($w, [dict get $device unit_width])}]
-        set l [expr {max($l, [dict get $device unit_length])}]
-    }
-    return [list $w $l]
-}
-
-# nMOS devices of one array share a slot as large as their largest unit.
-# The row count is the longest folded chain, or more where that brings
-# the array closer to square.
-proc floorplan::nmos_array {devices} {
-    variable endcap
-    variable column_gap
-    variable pair_gap
-    variable strap_gap
-    variable dummy_gap_low
-    variable dummy_gap_high
-    variable ring_width
-    variable ring_gap_n
-    variable thick_oxide_margin
-    lassign [largest_unit $devices n "an nMOS array"] w l
-    set chain 1
-    set count 0
-    foreach device $devices {
-        set chain [expr {max($chain, ([dict get $device series] + 1) / 2)}]
-        incr count [slots $device]
-    }
-    set h [unit_height $l]
-    set pair_width [expr {2 * $endcap + 2 * $w + $column_gap}]
-    set pitch_x [expr {($pair_width + $pair_gap) / 2.0}]
-    set pitch_y [expr {$h + $strap_gap}]
-    set square [expr {int(round(sqrt($count * $pitch_x / $pitch_y)))}]
-    set rows [expr {max($chain, min($square, ($count + 1) / 2))}]
-    set pairs [expr {($count + 2 * $rows - 1) / (2 * $rows)}]
-    set ring [expr {2 * ($ring_gap_n + $ring_width + $thick_oxide_margin)}]
-    set width [expr {$pairs * $pair_width + ($pairs - 1) * $pair_gap + $ring}]
-    set height [expr {$rows * $h + ($rows - 1) * $strap_gap + 2 * $h \
-        + $dummy_gap_low + $dummy_gap_high + $ring}]
-    return [dict create type n width $width height $height rows $rows pairs $pairs slots $count]
-}
-
-# pMOS devices interdigitated in one row between two dummies. The tracks
-# above the row join each device's parallel drains and its nodes between
-# series units, so a device takes one track per series level when it has
-# parallel units and one per inner node when it has none.
-proc floorplan::pmos_row {devices} {
-    variable head
-    variable row_pitch_gap
-    variable row_dummy_gap
-    variable track_low
-    variable track_pitch
-    variable track_width
-    variable ring_width
-    variable ring_gap_p
-    variable nwell_margin
-    lassign [largest_unit $devices p "a pMOS row"] w l
-    set count 0
-    set tracks 0
-    foreach device $devices {
-        incr count [dict get $device units]
-        set series [dict get $device series]
-        incr tracks [expr {[dict get $device parallel] > 1 ? $series : max(1, $series - 1)}]
-    }
-    set h [unit_height $l]
-    set frame [expr {2 * ($head + $ring_gap_p + $ring_width + $nwell_margin)}]
-    set width [expr {2 * $w + 2 * $row_dummy_gap + ($count - 1) * ($w + $row_pitch_gap) + $w + $frame}]
-    set top [expr {$track_low + ($tracks - 1) * $track_pitch + $track_width}]
-    set height [expr {$h + $top + 2 * ($ring_gap_p + $ring_width + $nwell_margin)}]
-    return [dict create type p width $width height $height units $count tracks $tracks]
-}
-
-# The nMOS arrays sit side by side below a routing channel and the pMOS
-# row. Each array is a list of name and devices, and the result gives
-# every array's lower left corner and the block's bounding box.
-proc floorplan::block {nmos pmos} {
-    variable array_gap
-    variable channel
-    set arrays [dict create]
-    set x 0
-    set low_height 0
-    foreach {name devices} $nmos {
-        set array [nmos_array $devices]
-        dict set array origin [list $x 0]
-        dict set arrays $name $array
-        set x [expr {$x + [dict get $array width] + $array_gap}]
-        set low_height [expr {max($low_height, [dict get $array height])}]
-    }
-    set low_width [expr {$x - $array_gap}]
-    lassign $pmos name devices
-    set row [pmos_row $devices]
-    dict set row origin [list 0 [expr {$low_height + $channel}]]
-    dict set arrays $name $row
-    set width [expr {max($low_width, [dict get $row width])}]
-    set height [expr {$low_height + $channel + [dict get $row height]}]
-    return [dict create arrays $arrays bbox [list 0 0 $width $height] \
-        area_um2 [expr {double($width) * $height / 1.0e6}]]
 }
 
 # CHECKS

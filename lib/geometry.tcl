@@ -52,11 +52,8 @@ namespace eval geometry {
     variable thick_oxide_margin 280
 
     # BLOCK
-    # Column pairs face each other across the gate bus, and neighbouring
-    # pairs leave room for a source and a drain track between their ends.
+    # Elements of facing columns stand this far apart, poly to poly, and
+    # arrays this far apart, outline to outline.
     variable pair_gap       1000
-    variable track_pitch    700
-    variable track_width    300
     variable array_gap      2000
-    variable channel        6000
 }

@@ -1,6 +1,6 @@
 source [file join [file dirname [info script]] acm.tcl]
 source [file join [file dirname [info script]] char.tcl]
-source [file join [file dirname [info script]] floorplan.tcl]
+source [file join [file dirname [info script]] block.tcl]
 
 namespace eval sbcs {
     variable kit ihp-sg13g2
@@ -518,6 +518,33 @@ proc sbcs::largest_short {shorts} {
     return $best
 }
 
+# Predicted changes of one variant as the sizing file records them, in %,
+# or none where the forward solution was lost
+proc sbcs::recorded_shorts {path variant} {
+    lassign [char::read_values $path sizing predicted] predicted
+    if {![dict exists $predicted $variant shorts_pct]} {
+        fail "sizing $path has no shorts_pct for variant $variant"
+    }
+    set shorts [dict get $predicted $variant shorts_pct]
+    if {![string is list $shorts] || [llength $shorts] % 2 != 0} {
+        fail "sizing $path: shorts_pct '$shorts' of variant $variant is not pairs of device and change"
+    }
+    set seen {}
+    foreach {device change} $shorts {
+        if {$device ni [device_names]} {
+            fail "sizing $path: shorts_pct of variant $variant names '$device', which the circuit does not have"
+        }
+        if {$device in $seen} {
+            fail "sizing $path: shorts_pct of variant $variant names $device twice"
+        }
+        if {$change ne "none" && ![string is double -strict $change]} {
+            fail "sizing $path: shorts_pct of variant $variant gives $device a change of '$change'"
+        }
+        lappend seen $device
+    }
+    return $shorts
+}
+
 # SIZING FILE
 
 proc sbcs::number {value} {
@@ -831,22 +858,91 @@ proc sbcs::starts_text {text variant source} {
     return [join $lines \n]\n
 }
 
-# AREA ESTIMATE
+# LAYOUT PLAN
+
+# Shapes and nets of every device of one variant, the starter's included
+proc sbcs::layout_devices {loaded variant} {
+    variable devices
+    variable starter
+    set result [dict create]
+    dict for {device row} [dict get $loaded devices $variant] {
+        lassign [dict get $devices $device] type group drain gate source bulk
+        set shape [floorplan::device [dict get $row type] [dict get $row w_um] [dict get $row l_um] \
+            -series [dict get $row series] -parallel [dict get $row parallel]]
+        dict set result $device [dict create shape $shape bulk $bulk \
+            nets [dict create source $source drain $drain gate $gate]]
+    }
+    dict for {device fields} $starter {
+        lassign $fields type drain gate source bulk unit_w unit_l series
+        set shape [floorplan::device $type $unit_w [floorplan::um [expr {$series * [floorplan::nm $unit_l "unit L"]}]] -series $series]
+        dict set result $device [dict create shape $shape bulk $bulk \
+            nets [dict create source $source drain $drain gate $gate]]
+    }
+    return $result
+}
+
+# Tiers of a few elements each, as many as bring the array nearest square
+proc sbcs::tiers {elements} {
+    set first [lindex $elements 0]
+    lassign [block::element_span $first] left right
+    set width [expr {$right - $left + $::geometry::pair_gap}]
+    set height [expr {[block::element_top $first] + 2 * ($::geometry::link_high + $::geometry::ring_gap_n) + $::geometry::ring_width}]
+    set count [llength $elements]
+    set per [expr {max(1, int(ceil(sqrt(double($count) * $height / $width))))}]
+    set tiers {}
+    for {set first 0} {$first < $count} {incr first $per} {
+        lappend tiers [lrange $elements $first [expr {$first + $per - 1}]]
+    }
+    return $tiers
+}
+
+# The floorplan of one variant. The nMOS core arrays sit below the
+# channel, the pMOS mirrors and the starter above it. The search takes
+# its area estimate from the same plan.
+proc sbcs::layout_plan {loaded variant} {
+    variable ports
+    set m3 [dict get $loaded devices $variant M3]
+    m3_form "layout of variant $variant" $variant [dict get $m3 series] [dict get $m3 parallel]
+    set parts [layout_devices $loaded $variant]
+    set elements [dict create]
+    dict for {device part} $parts {
+        if {$device in {M1 M2}} {
+            block::two_columns $device [dict get $part shape]
+        }
+        dict set elements $device [block::elements $device [dict get $part shape] [dict get $part nets]]
+    }
+
+    # CORE NMOS
+    set m12 [block::array m12 n VSS [list [concat [dict get $elements M1] [dict get $elements M2]]] 1]
+    set m34 [block::array m34 n VSS [list [dict get $elements M3] {*}[tiers [dict get $elements M4]]] 1]
+    set mx [block::array mx n VSS [concat [tiers [dict get $elements M9]] [tiers [dict get $elements M8]]] 1]
+
+    # CORE PMOS
+    set mirrors [block::interleave [lmap device {M5 M6 M7 M10 M11} {dict get $elements $device}]]
+    set mp [block::array mp p VDD [list $mirrors] 1]
+
+    # STARTER
+    # The divider's diodes MS2 to MS6 each sit in a well of their own, tied
+    # to their source.
+    set starter_p [block::array starter_p p VDD [list [concat [dict get $elements MS1] [dict get $elements MS10] [dict get $elements MS7]]] 0]
+    set wells {}
+    foreach device {MS2 MS3 MS4 MS5 MS6} {
+        lappend wells [block::array starter_[string tolower $device] p [dict get $parts $device bulk] [list [dict get $elements $device]] 0]
+    }
+    set starter_n [block::array starter_n n VSS [list [concat [dict get $elements MS8] [dict get $elements MS11] [dict get $elements MS9]]] 0]
+
+    set nets {VSS VDD IREF PG G12 VX G34 VS9 NG KICK SENSE BIAS CHAIN1 CHAIN2 CHAIN3 CHAIN4}
+    set plan [block::block sbcs [list $m12 $m34 $mx] [list $mp $starter_p {*}$wells $starter_n] $nets $ports]
+    dict set plan variant $variant
+    return $plan
+}
 
 # The tiler's block arithmetic on the built units of one variant
 proc sbcs::area_estimate {loaded variant} {
-    variable arrays
-    set shapes [dict create]
-    dict for {device row} [dict get $loaded devices $variant] {
-        dict set shapes $device [floorplan::device [dict get $row type] [dict get $row w_um] \
-            [dict get $row l_um] -series [dict get $row series] -parallel [dict get $row parallel]]
-    }
-    set nmos {}
-    foreach {name members} [dict get $arrays nmos] {
-        lappend nmos $name [lmap device $members {dict get $shapes $device}]
-    }
-    lassign [dict get $arrays pmos] name members
-    return [floorplan::block $nmos [list $name [lmap device $members {dict get $shapes $device}]]]
+    set plan [layout_plan $loaded $variant]
+    lassign [dict get $plan footprint] x0 y0 x1 y1
+    return [dict create bbox [dict get $plan footprint] area_um2 [floorplan::area_um2 $plan] \
+        width [expr {$x1 - $x0}] height [expr {$y1 - $y0}]]
 }
 
 # COMMANDS

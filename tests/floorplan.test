@@ -1,5 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $root design arrays arrays.tcl]
+source [file join $root lib sbcs.tcl]
 
 # UNIT COUNTS
 
@@ -228,3 +229,102 @@ test pins-1 {pins in port order pass, swapped or missing pins fail} -body {
         [lindex [refusal {floorplan::check_pins a {G D S VSS} {D G S VSS}}] 1] \
         [lindex [refusal {floorplan::check_pins a {D G S} {D G S VSS}}] 1]
 } -result {{} {a: pins 'G D S VSS' differ from ports 'D G S VSS'} {a: pins 'D G S' differ from ports 'D G S VSS'}}
+
+# BLOCK ARRAYS
+
+proc test_element {form columns rows w l} {
+    dict create device D type n unit_width $w unit_length $l form $form columns $columns rows $rows \
+        nets {source S drain D gate G}
+}
+
+# By hand: two facing 2 um by 5 um units are 2 x 0.18 + 2 x 2 + 0.64 = 5.0
+# um wide and 0.68 + 5 = 5.68 um high. A source line below and a drain line
+# above add 0.5 um each, and the ring adds 0.6 + 0.3 + 0.28 um on every
+# side, so the footprint is 7.36 um by 9.04 um.
+test block-array-1 {the footprint of one element, beside a hand calculation} -body {
+    set plan [block::array check n VSS [list [list [test_element parallel 2 1 2000 5000]]] 0]
+    lassign [dict get $plan footprint] x0 y0 x1 y1
+    list [expr {$x1 - $x0}] [expr {$y1 - $y0}] [floorplan::area_um2 $plan]
+} -result {7360 9040 66.5344}
+
+# By hand: a second tier starts 0.5 + 0.6 + 0.3 + 0.6 + 0.5 = 2.5 um above
+# the first one's top, and the rung between them is a guard segment 1.2 um
+# shorter than the ring's top and bottom, which are 6.8 um across.
+test block-array-2 {a second tier adds its height, the gap and one rung} -body {
+    set element [test_element parallel 2 1 2000 5000]
+    set one [block::array one n VSS [list [list $element]] 0]
+    set two [block::array two n VSS [list [list $element] [list $element]] 0]
+    lassign [dict get $one footprint] - a0 - a1
+    lassign [dict get $two footprint] - b0 - b1
+    set rungs [llength [lsearch -all -index 0 [dict get $two instances] guard_segment_p_6p200x0p300]]
+    set edges [llength [lsearch -all -index 0 [dict get $two instances] guard_segment_p_6p800x0p300]]
+    list [expr {($b1 - $b0) - ($a1 - $a0)}] $rungs $edges
+} -result {8180 1 2}
+
+# By hand: the pMOS ring stands 1.0 um off and the well 0.62 um outside
+# it, so the element's 5.0 um by 6.68 um grow by 2 x 1.92 um each way.
+test block-array-3 {a pMOS array carries its well in the footprint} -body {
+    set element [dict replace [test_element parallel 2 1 2000 5000] type p]
+    set plan [block::array check p VDD [list [list $element]] 0]
+    lassign [dict get $plan footprint] x0 y0 x1 y1
+    list [expr {$x1 - $x0}] [expr {$y1 - $y0}]
+} -result {8840 10520}
+
+test block-array-4 {an element of the wrong type for its array is refused} -body {
+    lindex [refusal {block::array check p VDD [list [list [test_element parallel 2 1 2000 5000]]] 0}] 1
+} -result {check: D is of type n in an array of type p}
+
+test block-columns-1 {M1 of an odd series count does not split into two equal columns} -body {
+    list [lindex [refusal {block::two_columns M1 [floorplan::device n 1.5 83.385 -series 9]}] 1] \
+        [lindex [refusal {block::two_columns M2 [floorplan::device n 3 20 -series 2 -parallel 2]}] 1] \
+        [lindex [refusal {block::two_columns M1 [floorplan::device n 1.5 83.35 -series 10]}] 0]
+} -result {{M1 is 1 in parallel by 9 in series, which does not split into two equal columns} {M2 is 2 in parallel by 2 in series, which does not split into two equal columns} accepted}
+
+test block-elements-1 {a device becomes folded, paired or single elements} -body {
+    lmap shape [list [floorplan::device n 1 40 -series 4] [floorplan::device n 6 20 -series 2 -parallel 3] \
+            [floorplan::device n 2 30 -series 3]] {
+        lmap element [block::elements D $shape {source S drain D gate G}] {
+            list [dict get $element form] [dict get $element columns] [dict get $element rows]
+        }
+    }
+} -result {{{folded 2 2}} {{parallel 2 2} {parallel 1 2}} {{parallel 1 3}}}
+
+test block-interleave-1 {three devices of unequal counts interleave forward and back} -body {
+    list [block::interleave {{a1 a2 a3} {b1 b2 b3} {c1}}] [block::interleave {{c1} {a1 a2 a3} {b1 b2 b3}}]
+} -result {{a1 b1 c1 b2 a2 a3 b3} {c1 a1 b1 b2 a2 a3 b3}}
+
+# ROUTING
+
+test block-allocate-1 {columns keep a track apart, packed from the left in both orders} -body {
+    set first {{A 0 2000 100 5000} {B 0 600 200 5000}}
+    list [block::allocate $first] [block::allocate [lreverse $first]]
+} -result {{{B 0 200 5000} {A 600 100 5000}} {{B 0 200 5000} {A 600 100 5000}}}
+
+test block-allocate-2 {columns whose lengths do not meet share an x} -body {
+    block::allocate {{A 0 0 100 5000} {B 0 0 9000 6000}}
+} -result {{A 0 100 5000} {B 0 9000 6000}}
+
+test block-allocate-3 {two ports with room for one column are refused} -body {
+    lindex [refusal {block::allocate {{A 0 590 100 5000} {B 0 590 200 5000}}}] 1
+} -result {no free Metal2 column for the B port between 0 and 590 nm at 200 nm}
+
+test block-allocate-4 {a span just a track wide takes two columns} -body {
+    block::allocate {{A 0 600 100 5000} {B 0 600 200 5000}}
+} -result {{A 0 100 5000} {B 600 200 5000}}
+
+# TILER REFUSALS
+
+proc sizing_with {variant device changes} {
+    set loaded [sbcs::load_sizing [file join $::root design sbcs sizing.tcl]]
+    dict set loaded devices $variant $device [dict merge [dict get $loaded devices $variant $device] $changes]
+    return $loaded
+}
+
+test tiler-m3-1 {the tiler refuses a finger M3 of one finger and a stack M3 of one unit} -body {
+    list [lindex [refusal {sbcs::layout_plan [sizing_with finger M3 {parallel 1 w_um 4.85}] finger}] 1] \
+        [lindex [refusal {sbcs::layout_plan [sizing_with stack M3 {series 1 l_um 6.7}] stack}] 1]
+} -result {{layout of variant finger: M3 of the finger variant is 1 in parallel by 1 in series, it needs two or more fingers at one L} {layout of variant stack: M3 of the stack variant has 1 series unit, it needs two or more}}
+
+test tiler-m1-1 {the tiler refuses an M1 that does not split into two equal columns} -body {
+    lindex [refusal {sbcs::layout_plan [sizing_with finger M1 {series 17 l_um 157.505}] finger}] 1
+} -result {M1 is 1 in parallel by 17 in series, which does not split into two equal columns}

@@ -306,38 +306,20 @@ test corners-1 {a corner library without a section or with a garbled value fails
 
 # AREA ESTIMATE
 
-test area-1 {an nMOS array of one folded chain is the stack array's footprint} -body {
-    set device [floorplan::device n 3 187.2 -series 20]
-    set plan [floorplan::stack_array check $device]
-    lassign [dict get $plan footprint] x0 y0 x1 y1
-    set array [floorplan::nmos_array [list $device]]
-    list [expr {$x1 - $x0}] [expr {$y1 - $y0}] [dict get $array width] [dict get $array height] [dict get $array rows]
-} -result {9360 128140 9360 128140 10}
+test area-1 {the search's area estimate is the footprint of the tiler's plan} -body {
+    set loaded [sbcs::load_sizing [file join $root design sbcs sizing.tcl]]
+    lmap variant {finger stack} {
+        set plan [sbcs::layout_plan $loaded $variant]
+        expr {[dict get [sbcs::area_estimate $loaded $variant] area_um2] == [floorplan::area_um2 $plan]}
+    }
+} -result {1 1}
 
-test area-2 {a pMOS row of two devices of two series units is the pair array's footprint} -body {
-    set device [floorplan::device p 2 10 -series 2]
-    set plan [floorplan::pair_array check $device]
-    lassign [dict get $plan footprint] x0 y0 x1 y1
-    set row [floorplan::pmos_row [list $device $device]]
-    list [expr {$x1 - $x0}] [expr {$y1 - $y0}] [dict get $row width] [dict get $row height]
-} -result {20420 10720 20420 10720}
-
-# By hand: the nMOS array holds 12 slots of 2 um by 5 um units in 2 rows of
-# 3 facing pairs, 3 x 5.0 + 2 x 1.0 + 1.8 + 0.56 = 19.36 um wide and
-# 2 x 5.68 + 0.4 + 2 x 5.68 + 1.7 + 1.8 + 0.56 = 27.18 um high. The pMOS
-# row of 4 units of 2 um by 5 um is 3 x 2 + 2 x 0.86 + 3 x 2.64 + 4.78
-# = 20.42 um wide and 5.68 + 1.2 + 3.84 = 10.72 um high, with one track
-# per device. The block is 20.42 um by 27.18 + 6 + 10.72 = 43.90 um.
-test area-3 {the block estimate of a small case, beside a hand calculation} -body {
-    set block [floorplan::block [list small [list [floorplan::device n 24 5 -parallel 12]]] \
-        [list row [list [floorplan::device p 4 5 -parallel 2] [floorplan::device p 4 5 -parallel 2]]]]
-    list [dict get $block bbox] [format %.2f [dict get $block area_um2]]
-} -result {{0 0 20420 43900} 896.44}
-
-test area-4 {a device of the wrong type for its array is refused} -body {
-    list [lindex [refusal {floorplan::nmos_array [list [floorplan::device p 2 5]]}] 1] \
-        [lindex [refusal {floorplan::pmos_row [list [floorplan::device n 2 5]]}] 1]
-} -result {{an nMOS array takes nMOS devices only, got p} {a pMOS row takes pMOS devices only, got n}}
+test area-2 {the committed sizing lays out within the area row in both variants} -body {
+    set loaded [sbcs::load_sizing [file join $root design sbcs sizing.tcl]]
+    lmap variant {finger stack} {
+        expr {[dict get [sbcs::area_estimate $loaded $variant] area_um2] <= 50000}
+    }
+} -result {1 1}
 
 # CHOICE
 

@@ -1,0 +1,16 @@
+magic
+tech ihp-sg13g2
+magscale 1 2
+timestamp 0
+<< checkpaint >>
+rect -2036 -2000 2394 3863
+rect -1996 -2080 2384 -2000
+<< metal1 >>
+rect 4 -80 384 1859
+use hvn_unit_w1p500_l8p635  hvn_unit_w1p500_l8p635_0
+timestamp 0
+transform 1 0 0 0 1 0
+box -36 0 394 1863
+<< properties >>
+string generator layout/leaf.tcl
+<< end >>

@@ -1,0 +1,10 @@
+magic
+tech ihp-sg13g2
+timestamp 0
+<< checkpaint >>
+rect -998 -1028 1148 1068
+<< metal1 >>
+rect 2 -28 148 68
+<< properties >>
+string generator layout/leaf.tcl
+<< end >>
