@@ -4,7 +4,7 @@ SIGNOFF = signoff
 VARIANTS = finger stack
 LOG = build/log
 
-.PHONY: all leaf schematics arrays layout char char-check pareto pareto-random front size corners netlist signoff $(addprefix signoff-,$(VARIANTS)) test clean
+.PHONY: all leaf schematics arrays layout pictures char char-check pareto pareto-random front size corners netlist signoff $(addprefix signoff-,$(VARIANTS)) test clean
 
 all: leaf schematics arrays layout netlist signoff
 
@@ -29,6 +29,14 @@ layout: leaf
 	    OMERIS_VARIANT=$$variant $(MAGIC) layout/sbcs.tcl > $(LOG)/layout_$$variant.log 2>&1 || \
 	        { tail -20 $(LOG)/layout_$$variant.log; exit 1; }; \
 	    grep '^block ' $(LOG)/layout_$$variant.log; \
+	done
+
+# The pictures of both variants in doc/ are committed, and this rule
+# draws them afresh from the built layouts.
+pictures: layout
+	@for variant in $(VARIANTS); do \
+	    $${PYTHON_EXE:-python3} doc/layout_picture.py gds=build/gds/sbcs_$$variant.gds cell=sbcs \
+	        out=doc/sbcs_$${variant}_layout.png || exit 1; \
 	done
 
 # SCHEMATICS

@@ -328,3 +328,11 @@ test tiler-m3-1 {the tiler refuses a finger M3 of one finger and a stack M3 of o
 test tiler-m1-1 {the tiler refuses an M1 that does not split into two equal columns} -body {
     lindex [refusal {sbcs::layout_plan [sizing_with finger M1 {series 17 l_um 157.505}] finger}] 1
 } -result {M1 is 1 in parallel by 17 in series, which does not split into two equal columns}
+
+# LAYOUT PICTURE
+
+set python [expr {[info exists env(PYTHON)] ? $env(PYTHON) : "python3"}]
+
+test picture-1 {the layout picture of an array is drawn, and a missing file, cell or empty cell is refused} -body {
+    lindex [split [string trim [exec $python [file join $root tests layout_picture_test.py] 2>@1]] \n] end
+} -result {5 passed, 0 failed}
