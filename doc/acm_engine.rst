@@ -269,7 +269,7 @@ Test ``shorts-4`` compares a short in M1 (``finger``) and in M3 (``stack``)
 with ngspice. It removes the first unit of the device from the netlist, ties
 its drain node to its source and simulates both netlists from the same
 on-state as above. M3 is the largest predicted short of ``stack``. The
-largest of ``finger`` is now M7, whose short the test does not simulate. The
+largest of ``finger`` is now M7, whose short ``strap-3`` below simulates. The
 figures are from ``make test`` on the commit that adds the search.
 
 .. list-table::
@@ -287,6 +287,45 @@ figures are from ``make test`` on the commit that adds the search.
      - one of 2 in one of 2 columns of M3
      - −30.4 %
      - −29.7 %
+
+Test ``strap-3`` in ``tests/shorts.test`` simulates the unit that the layout
+fault shorts. It reads ``shorts_pct`` of each variant from the committed
+sizing and takes the device with the largest magnitude, as the fault does.
+The first unit of that device's first column stays in the netlist, and a
+zero-volt source ties its drain to its source, as a shorted strap would.
+The deck carries its own nodeset, so it does not depend on where the
+netlist keeps its on-state. It holds the core nodes from the forward
+solution and the starter's divider taps in equal steps. Without the taps,
+Newton misses the on-state of the shorted core. It then reaches 3.3 V the way
+the benches do, with ``optran`` and a DC sweep from 3.35 V. The clean and
+the shorted deck of each variant run side by side, each in a folder of its
+own with one thread.
+
+The simulated change must lie within a fifth of the prediction. That still
+fails a prediction off by a factor of two or of the wrong sign. The figures
+below are from ``tclsh tests/all.tcl`` on the change that adds the test.
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - shorted unit
+     - Iref clean and shorted
+     - change in ngspice
+     - predicted
+   * - ``finger``
+     - ``XM7_1_1``, one of 2 in one of 6 columns
+     - 4.4499 nA, 3.3086 nA
+     - −25.65 %
+     - −24.8 %
+   * - ``stack``
+     - ``XM3_1_1``, one of 2 in one of 2 columns
+     - 4.7588 nA, 3.3127 nA
+     - −30.39 %
+     - −29.7 %
+
+Both land within 3.4 % of the prediction. Shorting the second unit of
+M7's column instead gives the same Iref to six digits.
 
 Thesis cases
 ============
@@ -330,6 +369,14 @@ The tests in ``tests/sbcs.test`` cover the engine.
   stack from source to drain.
 - The ngspice checks above (``vs9-1``, ``vs9-2``, ``iref-1``, ``width-1``,
   ``shorts-4``).
+
+The tests in ``tests/shorts.test`` cover the fault's choice of unit.
+
+- The unit chosen belongs to the device of the larger change, for two
+  unequal changes of opposite sign given in both orders.
+- A sizing without ``shorts_pct``, with a garbled one or garbled as a whole
+  is refused.
+- The ngspice check above (``strap-3``).
 
 ``tests/acm_sympy.py`` derives gm/ID in saturation from the unified
 current-control model with sympy, by implicit differentiation, and compares

@@ -116,10 +116,10 @@ come later.
      - The two stack-short fault entries, caught by ``lvs`` and by
        ``spec:iref_target``. The engine's prediction of each stacked device's
        short exists (tests ``shorts-1`` to ``shorts-3``, and ``shorts-4``
-       against ngspice within 0.6 points), and for the
-       committed sizing the largest is M1 at +11.3 % (``finger``) and M3 at
-       −12.1 % (``stack``). Both fault entries come later with the SBCS
-       layout.
+       against ngspice within 0.6 points). For the committed sizing the
+       largest is M7 (``finger``) and M3 (``stack``), and ``strap-3``
+       simulates the unit the fault shorts in each. Both fault entries come
+       later with the SBCS layout.
    * - R7
      - A ``spec`` fault added before its row passes catches nothing, so the
        faults check fails. One LEF and one Verilog-A model cannot stand for
