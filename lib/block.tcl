@@ -215,6 +215,7 @@ proc block::draw_element {planName element x y} {
         foreach uy $ys {
             floorplan::place plan $cell $orient $cx $uy $w $h
             lappend pads {*}[pad_y $uy $h $unit_length $orient]
+            dict lappend plan unit_boxes [list $device $cx $uy [expr {$cx + $w}] [expr {$uy + $h}]]
         }
         foreach uy [lrange $ys 0 end-1] {
             dict lappend plan instances [list $strap 0 $cx [expr {$uy + $h}]]
@@ -443,7 +444,7 @@ proc block::array {name type ring_net tiers dummies} {
     }
     set gap [expr {$type eq "n" ? $ring_gap_n : $ring_gap_p}]
     set plan [dict create name $name type $type instances {} paint {} labels {} leaves {} \
-        ports {} plates {} units 0 dummies 0]
+        ports {} plates {} unit_boxes {} units 0 dummies 0]
 
     # tiers upward
     set y 0
@@ -518,9 +519,14 @@ proc block::moved {plan dx dy} {
         lassign $port net low high y
         list $net [expr {$low + $dx}] [expr {$high + $dx}] [expr {$y + $dy}]
     }]
+    set boxes [lmap box [dict get $plan unit_boxes] {
+        lassign $box device x0 y0 x1 y1
+        list $device [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]
+    }]
     dict set plan instances $instances
     dict set plan paint $paint
     dict set plan ports $ports
+    dict set plan unit_boxes $boxes
     foreach key {bbox footprint ring} {
         lassign [dict get $plan $key] x0 y0 x1 y1
         dict set plan $key [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
@@ -613,7 +619,7 @@ proc block::block {name low high nets pins} {
     variable wire
 
     set plan [dict create name $name ports $pins instances {} paint {} labels {} leaves {} \
-        arrays {} units 0 dummies 0]
+        arrays {} unit_boxes {} units 0 dummies 0]
 
     # rows
     set low_height [tcl::mathfunc::max {*}[lmap array $low {
@@ -647,6 +653,7 @@ proc block::block {name low high nets pins} {
     foreach array $placed {
         dict lappend plan instances {*}[dict get $array instances]
         dict lappend plan paint {*}[dict get $array paint]
+        dict lappend plan unit_boxes {*}[dict get $array unit_boxes]
         foreach leaf [dict get $array leaves] {
             floorplan::leaf plan $leaf
         }
