@@ -45,6 +45,15 @@ proc tile {plan gds folder} {
     }
     floorplan::check_pins $name [lmap pin [dict get $plan labels] {lindex $pin 0}] [dict get $plan ports]
 
+    # NET NAMES
+    if {[dict exists $plan names]} {
+        foreach net [dict get $plan names] {
+            lassign $net text layer x0 y0 x1 y1
+            rect $layer $x0 $y0 $x1 $y1
+            label $text c $layer
+        }
+    }
+
     # OUTLINE CHECK
     floorplan::check_outline $name [drawn_bbox] [dict get $plan bbox]
 

@@ -221,6 +221,19 @@ proc block::draw_element {planName element x y} {
             dict lappend plan instances [list $strap 0 $cx [expr {$uy + $h}]]
         }
         lappend strips [strip_x $cx $w $orient]
+
+        # Parallel chains are alike, so their inner nodes get the
+        # schematic's names here, which lets a bench's .ic reach them
+        if {$form eq "parallel" && $rows > 1} {
+            set index [expr {[dict exists $plan columns_named $device] ? [dict get $plan columns_named $device] + 1 : 1}]
+            dict set plan columns_named $device $index
+            set middle [expr {$cx + ($w / 2 / $::block::grid) * $::block::grid}]
+            for {set row 1} {$row < $rows} {incr row} {
+                set gap [expr {[lindex $ys $row] - $::block::strap_gap / 2}]
+                dict lappend plan names [list ${device}_${index}_$row m1 [expr {$middle - 100}] [expr {$gap - 100}] \
+                    [expr {$middle + 100}] [expr {$gap + 100}]]
+            }
+        }
     }
     dict incr plan units [expr {$rows * $columns}]
 
@@ -444,7 +457,7 @@ proc block::array {name type ring_net tiers dummies} {
     }
     set gap [expr {$type eq "n" ? $ring_gap_n : $ring_gap_p}]
     set plan [dict create name $name type $type instances {} paint {} labels {} leaves {} \
-        ports {} plates {} unit_boxes {} units 0 dummies 0]
+        ports {} plates {} unit_boxes {} names {} columns_named {} units 0 dummies 0]
 
     # tiers upward
     set y 0
@@ -519,6 +532,11 @@ proc block::moved {plan dx dy} {
         lassign $port net low high y
         list $net [expr {$low + $dx}] [expr {$high + $dx}] [expr {$y + $dy}]
     }]
+    set names [lmap name [dict get $plan names] {
+        lassign $name text layer x0 y0 x1 y1
+        list $text $layer [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]
+    }]
+    dict set plan names $names
     set boxes [lmap box [dict get $plan unit_boxes] {
         lassign $box device x0 y0 x1 y1
         list $device [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]
@@ -619,7 +637,7 @@ proc block::block {name low high nets pins} {
     variable wire
 
     set plan [dict create name $name ports $pins instances {} paint {} labels {} leaves {} \
-        arrays {} unit_boxes {} units 0 dummies 0]
+        arrays {} unit_boxes {} names {} units 0 dummies 0]
 
     # rows
     set low_height [tcl::mathfunc::max {*}[lmap array $low {
@@ -654,6 +672,7 @@ proc block::block {name low high nets pins} {
         dict lappend plan instances {*}[dict get $array instances]
         dict lappend plan paint {*}[dict get $array paint]
         dict lappend plan unit_boxes {*}[dict get $array unit_boxes]
+        dict lappend plan names {*}[dict get $array names]
         foreach leaf [dict get $array leaves] {
             floorplan::leaf plan $leaf
         }
@@ -689,6 +708,14 @@ proc block::block {name low high nets pins} {
         set x0 [expr {($net in $pins ? $left : [tcl::mathfunc::min {*}$xs]) - ($net in $pins ? 0 : $wire / 2)}]
         set x1 [expr {[tcl::mathfunc::max {*}$xs] + $wire / 2}]
         paint plan m1 $x0 [expr {$ty - $wire / 2}] $x1 [expr {$ty + $wire / 2}]
+    }
+    foreach net $trunks {
+        if {$net ni $pins} {
+            set x [tcl::mathfunc::min {*}[dict get $spans $net]]
+            set ty [dict get $trunk_y $net]
+            dict lappend plan names [list $net m1 [expr {$x - $wire / 2}] [expr {$ty - $wire / 2}] \
+                [expr {$x + $wire / 2}] [expr {$ty + $wire / 2}]]
+        }
     }
     foreach pin $pins {
         if {![dict exists $trunk_y $pin]} {
