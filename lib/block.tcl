@@ -459,11 +459,14 @@ proc block::array {name type ring_net tiers dummies} {
     set plan [dict create name $name type $type instances {} paint {} labels {} leaves {} \
         ports {} plates {} unit_boxes {} names {} columns_named {} units 0 dummies 0]
 
-    # tiers upward
+    # Tiers go upward, each a track further right than the one below, so
+    # that gate pads at a fixed x never meet in one Metal2 column
     set y 0
     set boxes {}
+    set shift 0
     foreach elements $tiers {
-        set box [tier plan $elements 0 $y $dummies]
+        set box [tier plan $elements $shift $y $dummies]
+        incr shift $::block::track
         lappend boxes $box
         set y [expr {[dict get $box top] + 2 * $gap + $ring_width + $link_high}]
     }

@@ -733,7 +733,7 @@ proc sbcs::starter_lines {} {
 }
 
 # The search scores the core alone, so it leaves the starter out
-proc sbcs::netlist_text {loaded variant source {name sbcs} {starter 1} {extra {}}} {
+proc sbcs::netlist_text {loaded variant source {name sbcs} {starter 1}} {
     variable ports
     set lines [list "* sbcs, variant $variant, written by omeris netlist from $source" \
         ".subckt $name [join $ports]"]
@@ -743,7 +743,7 @@ proc sbcs::netlist_text {loaded variant source {name sbcs} {starter 1} {extra {}
     if {$starter} {
         lappend lines {*}[starter_lines]
     }
-    lappend lines {*}$extra ".ends $name"
+    lappend lines ".ends $name"
     return [join $lines \n]\n
 }
 
@@ -759,50 +759,153 @@ proc sbcs::on_state {loaded variant} {
     return [dict create iref [dict get $state iref] nodes $values]
 }
 
-# On-state inside the subcircuit, so that every bench starts its DC
-# solutions there whatever it names its instance. Newton reached the
-# on-state at every corner only with the starter's nodes in the nodeset as
-# well, and with gmin and vntol relaxed in the bench. PG is left out, since
-# it moves with the supply.
-proc sbcs::nodeset_lines {loaded variant} {
-    set state [on_state $loaded $variant]
-    set settings {}
-    dict for {node value} [dict remove [dict get $state nodes] PG_DROP] {
-        lappend settings "v($node)=[format %.5f $value]"
+# ON-STATE GUESSES
+
+# Bench-level nodeset for an instance xsbcs at 3.3 V, where every bench
+# solves its first operating point, with one block of guesses per
+# temperature. The file's control lines set sbcs_celsius to the run's
+# temperature, and .if picks the nearest block. The guesses come from the
+# slow process, since from its slightly stronger on-state Newton came down
+# to the solution at every corner, while from the tt on-state it fell into
+# gmin stepping at ss_cold.
+proc sbcs::nodeset_lines {loaded variant table source} {
+    # Characterised temperatures and halfway between them
+    set points {}
+    set states {}
+    foreach celsius $char::temperatures {
+        set state [guess_state $loaded $variant [model $table $celsius]]
+        if {[llength $points] > 0} {
+            set previous [lindex $states end]
+            lappend points [expr {([lindex $points end] + $celsius) / 2.0}]
+            lappend states [dict map {node value} $state {expr {($value + [dict get $previous $node]) / 2.0}}]
+        }
+        lappend points $celsius
+        lappend states $state
     }
-    set lines [list "* on-state, Iref [format %.4g [dict get $state iref]] nA in the ACM" \
-        ".nodeset [join $settings]" "* starter at 3.3 V, the divider in equal steps"]
-    set guesses [lmap {node value} [divider_state] {string cat v($node)=[format %.4f $value]}]
-    for {set first 0} {$first < [llength $guesses]} {incr first 8} {
-        lappend lines ".nodeset [join [lrange $guesses $first [expr {$first + 7}]]]"
+
+    set lines [list \
+        "* on-state guesses of sbcs $variant at 3.3 V for an instance xsbcs, written by omeris netlist from $source" \
+        "* process [dict get $table process] at [join [lmap point $points {format %g $point}] {, }] C, each for the temperatures nearest to it" \
+        ".param sbcs_celsius=[lindex $char::temperatures 1]"]
+
+    # Plain numbers, since ngspice stops the run on a formula for a node
+    # that the netlist lacks but only warns of a number, and an extracted
+    # netlist may leave inner nodes unnamed
+    set last [expr {[llength $points] - 1}]
+    for {set index 0} {$index <= $last} {incr index} {
+        if {$index < $last} {
+            set bound [format %g [expr {([lindex $points $index] + [lindex $points $index+1]) / 2.0}]]
+            lappend lines [expr {$index == 0 ? ".if (sbcs_celsius < $bound)" : ".elseif (sbcs_celsius < $bound)"}]
+        } else {
+            lappend lines .else
+        }
+        set settings [lmap {node value} [lindex $states $index] {
+            string cat v(xsbcs.[string tolower $node])= [format %.5f $value]
+        }]
+        for {set first 0} {$first < [llength $settings]} {incr first 6} {
+            lappend lines ".nodeset [join [lrange $settings $first [expr {$first + 5}]]]"
+        }
     }
+    lappend lines .endif
+
+    # A new value of a parameter reaches the circuit only through a reset,
+    # which also restores the fallback that the benches turn off after it
+    lappend lines ".control" "alterparam sbcs_celsius=\$temp" "reset" ".endc"
     return $lines
 }
 
-# Every node of the starter's divider, inner nodes of its stacks too, at
-# its share of the supply, and KICK at VSS
+# Every node of the block but SENSE, which the solver finds from its
+# neighbours, at the ACM's on-state for the model and 3.3 V
+proc sbcs::guess_state {loaded variant model} {
+    variable devices
+    variable starter
+    variable supply
+    set state [solve $model [built_sizes $loaded $variant]]
+    set known [dict create]
+    dict for {node value} [dict get $state nodes] {
+        if {$node eq "PG_DROP"} {
+            dict set known PG [expr {$supply - $value}]
+        } else {
+            dict set known $node $value
+        }
+    }
+    set known [dict merge $known [divider_state]]
+    set values $known
+    dict set known VSS 0.0
+    dict set known VDD $supply
+
+    foreach device [device_names] {
+        set row [dict get $loaded devices $variant $device]
+        lassign [dict get $devices $device] type group drain gate source bulk
+        set values [dict merge $values [inner_nodes $model $known $device $type $drain $gate $source $bulk \
+            [dict get $row series] [dict get $row parallel]]]
+    }
+    dict for {device fields} $starter {
+        lassign $fields type drain gate source bulk unit_w unit_l series
+        set values [dict merge $values [inner_nodes $model $known $device $type $drain $gate $source $bulk $series 1]]
+    }
+    return $values
+}
+
+# The divider's taps at equal shares of the supply, since its diodes are
+# equal, and KICK at VSS
 proc sbcs::divider_state {} {
     variable starter
     variable supply
     set chain [dict filter $starter script {device fields} {expr {[lindex $fields 1] eq [lindex $fields 2]}}]
-    set total 0
-    dict for {device fields} $chain {
-        incr total [lindex $fields 7]
-    }
     set values [dict create]
     set step 0
     dict for {device fields} $chain {
-        set series [lindex $fields 7]
-        for {set unit 1} {$unit <= $series} {incr unit} {
-            incr step
-            set node [expr {$unit == $series ? [lindex $fields 1] : "${device}_1_$unit"}]
-            if {$node ne "VSS"} {
-                dict set values $node [expr {$supply * (1.0 - double($step) / $total)}]
-            }
+        incr step
+        set node [lindex $fields 1]
+        if {$node ne "VSS"} {
+            dict set values $node [expr {$supply * (1.0 - double($step) / [dict size $chain])}]
         }
     }
-    dict set values KICK 0
+    dict set values KICK 0.0
     return $values
+}
+
+# Inner nodes of a series stack from the UICM. The units of a column carry
+# one current, so the forward level falls in equal steps from the level at
+# the source to the level at the drain. The drain of M11 lies outside the
+# block and counts as saturated.
+proc sbcs::inner_nodes {model known device type drain gate source bulk series parallel} {
+    if {$series < 2} {
+        return [dict create]
+    }
+    set phit [dict get $model phit_v]
+    if {$type eq "n"} {
+        set sign 1.0
+        set slope [dict get $model n_n]
+        set threshold [dict get $model vt0_n_v]
+    } else {
+        set sign -1.0
+        set slope [dict get $model n_p]
+        set threshold [dict get $model vt0_p_v]
+    }
+
+    # Voltages from the bulk, upwards for nMOS and downwards for pMOS
+    set base [dict get $known $bulk]
+    set pinch [expr {($sign * ([dict get $known $gate] - $base) - $threshold) / $slope}]
+    set at_source [acm::level [expr {($pinch - $sign * ([dict get $known $source] - $base)) / $phit}]]
+    set at_drain 0.0
+    if {[dict exists $known $drain]} {
+        set at_drain [acm::level [expr {($pinch - $sign * ([dict get $known $drain] - $base)) / $phit}]]
+    }
+
+    set voltages {}
+    for {set unit 1} {$unit < $series} {incr unit} {
+        set level [expr {$at_source + ($at_drain - $at_source) * $unit / double($series)}]
+        lappend voltages [expr {$base + $sign * ($pinch - $phit * [acm::pinch_off $level])}]
+    }
+    set nodes [dict create]
+    for {set column 1} {$column <= $parallel} {incr column} {
+        for {set unit 1} {$unit < $series} {incr unit} {
+            dict set nodes ${device}_${column}_$unit [lindex $voltages [expr {$unit - 1}]]
+        }
+    }
+    return $nodes
 }
 
 # FORCED STARTS
@@ -897,7 +1000,8 @@ proc sbcs::tiers {elements} {
 }
 
 # The floorplan of one variant. The nMOS core arrays sit below the
-# channel, the pMOS mirrors and the starter above it. The search takes
+# channel, the starter and the pMOS mirrors above it, the starter's nMOS
+# over M1 and M2, whose arrays have the fewest ports. The search takes
 # its area estimate from the same plan.
 proc sbcs::layout_plan {loaded variant} {
     variable ports
@@ -932,7 +1036,7 @@ proc sbcs::layout_plan {loaded variant} {
     set starter_n [block::array starter_n n VSS [list [concat [dict get $elements MS8] [dict get $elements MS11] [dict get $elements MS9]]] 0]
 
     set nets {VSS VDD IREF PG G12 VX G34 VS9 NG KICK SENSE BIAS CHAIN1 CHAIN2 CHAIN3 CHAIN4}
-    set plan [block::block sbcs [list $m12 $m34 $mx] [list $mp $starter_p {*}$wells $starter_n] $nets $ports]
+    set plan [block::block sbcs [list $m12 $m34 $mx] [list $starter_n $mp $starter_p {*}$wells] $nets $ports]
     dict set plan variant $variant
     return $plan
 }
@@ -1106,7 +1210,10 @@ proc sbcs::run_netlist {root args} {
         dict set options $key $value
     }
     set loaded [load_sizing [dict get $options -sizing]]
+    set slow [file join $root tests cases char_ss.tcl]
+    set table [char::load_table $slow]
     set source [shown $root [dict get $options -sizing]]
+    set guesses "$source and [shown $root $slow]"
     set out [dict get $options -out]
     file mkdir $out
     set files {}
@@ -1114,10 +1221,12 @@ proc sbcs::run_netlist {root args} {
     foreach variant $variants {
         set netlist [file join $out sbcs_$variant.spice]
         set starts [file join $out sbcs_$variant.starts]
-        set text [netlist_text $loaded $variant $source sbcs 1 [nodeset_lines $loaded $variant]]
-        lappend files $netlist $text $starts [starts_text $text $variant $source]
+        set nodeset [file join $out sbcs_$variant.nodeset]
+        set text [netlist_text $loaded $variant $source]
+        lappend files $netlist $text $starts [starts_text $text $variant $source] \
+            $nodeset [join [nodeset_lines $loaded $variant $table $guesses] \n]\n
         set count [llength [regexp -all -inline -line {^X} $text]]
-        lappend lines "netlist [shown $root $netlist], $count transistors, forced starts in [file tail $starts]"
+        lappend lines "netlist [shown $root $netlist], $count transistors, forced starts in [file tail $starts], on-state guesses in [file tail $nodeset]"
     }
     char::write_file {*}$files
     return [join $lines \n]

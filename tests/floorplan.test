@@ -248,16 +248,16 @@ test block-array-1 {the footprint of one element, beside a hand calculation} -bo
 } -result {7360 9040 66.5344}
 
 # By hand: a second tier starts 0.5 + 0.6 + 0.3 + 0.6 + 0.5 = 2.5 um above
-# the first one's top, and the rung between them is a guard segment 1.2 um
-# shorter than the ring's top and bottom, which are 6.8 um across.
+# the first one's top and 0.6 um further right, so the ring's top and
+# bottom are 7.4 um across and the rung between the tiers is 6.8 um.
 test block-array-2 {a second tier adds its height, the gap and one rung} -body {
     set element [test_element parallel 2 1 2000 5000]
     set one [block::array one n VSS [list [list $element]] 0]
     set two [block::array two n VSS [list [list $element] [list $element]] 0]
     lassign [dict get $one footprint] - a0 - a1
     lassign [dict get $two footprint] - b0 - b1
-    set rungs [llength [lsearch -all -index 0 [dict get $two instances] guard_segment_p_6p200x0p300]]
-    set edges [llength [lsearch -all -index 0 [dict get $two instances] guard_segment_p_6p800x0p300]]
+    set rungs [llength [lsearch -all -index 0 [dict get $two instances] guard_segment_p_6p800x0p300]]
+    set edges [llength [lsearch -all -index 0 [dict get $two instances] guard_segment_p_7p400x0p300]]
     list [expr {($b1 - $b0) - ($a1 - $a0)}] $rungs $edges
 } -result {8180 1 2}
 
