@@ -1,7 +1,6 @@
 * OPERATING POINT BY WAY OF 3.3 V
-* The DC solver reaches the on-state from the netlist's nodeset at 3.3 V at
-* every corner, but not at 2.7 V at ss_cold, so the operating point at the
-* run's supply is the last point of a DC sweep of VSHIFT that walks the
+* The nodeset file holds its guesses for 3.3 V, so the operating point at
+* the run's supply is the last point of a DC sweep of VSHIFT that walks the
 * supply there from 3.3 V in twelve steps. Reads VSUPPLY's DC value and leaves
 * operating_last, the index of that point. At 3.3 V itself the sweep takes
 * two points, from 3.35 V, because a sweep of one point leaves scalars.

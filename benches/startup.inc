@@ -32,9 +32,9 @@ set iref_op = $&iref_na
 
 * RAMP
 * With uic, ngspice starts a node without .ic from its .nodeset, and the
-* netlist sets the on-state there. The starts file included by the wrapper
-* gives every node of the block an .ic of 0 V, so the ramp starts from
-* nothing, as a supply switched on does.
+* nodeset file sets the on-state there. The starts file included by the
+* wrapper gives every node of the block an .ic of 0 V, so the ramp starts
+* from nothing, as a supply switched on does.
 tran 10u 3m uic
 let iref_na = $iref_op
 let recovery_from = 0

@@ -156,3 +156,34 @@ test share-3 {a deck without supply_na prints no share} -body {
     set output [bench_run share_missing share_missing]
     list [printed $output starter_share_pct] [lsearch -inline [unavailable $output] starter_share_pct]
 } -result {{} starter_share_pct}
+
+# WRAPPERS
+
+proc text_of {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test wrapper-1 {each bench's deck for each variant reads the nodeset of its own variant once and one shared body} -body {
+    set decks [lsort -unique [regexp -all -inline {benches/\w+_\$variant\.sp} [text_of [file join $::root signoff sbcs.toml]]]]
+    set misses {}
+    set checked 0
+    foreach deck $decks {
+        foreach variant {finger stack} {
+            set path [file join $::root [string map [list {$variant} $variant] $deck]]
+            set includes [lmap {- name} [regexp -all -inline -line {^\.include\s+(\S+)\s*$} [text_of $path]] {set name}]
+            set built [lsearch -all -inline -glob $includes {$ROOT/build/netlist/*}]
+            set nodesets [lsearch -all -inline -glob $built *.nodeset]
+            set others [lsearch -all -inline -not -glob $built "\$ROOT/build/netlist/sbcs_$variant.*"]
+            set bodies [lsearch -all -inline -glob $includes *.inc]
+            if {$nodesets ne [list "\$ROOT/build/netlist/sbcs_$variant.nodeset"] || [llength $others] > 0
+                    || [llength $bodies] != 1} {
+                lappend misses [list [file tail $path] $includes]
+            }
+            incr checked
+        }
+    }
+    list $checked $misses
+} -result {14 {}}

@@ -124,7 +124,7 @@ test hand-power-1 {power_nw of the op bench is 3.3 V times the drain currents of
     lappend extra "print [lmap unit $units {string cat top_ ${unit}_na}]" .endc
 
     set figures [list supply_na power_nw {*}[lmap unit $units {string cat top_ ${unit}_na}]]
-    set values [hand_run power [hand_deck [hand_bench op.sp] $extra] $figures]
+    set values [hand_run power [hand_deck [hand_bench op_finger.sp] $extra] $figures]
 
     set sum 0.0
     foreach unit $units {
@@ -147,7 +147,7 @@ test hand-power-1 {power_nw of the op bench is 3.3 V times the drain currents of
 # The bench takes the spread of the upward sweep, which is the rise from
 # 2.7 V to 3.6 V only while Iref rises with VDD. The test checks that too.
 test hand-line-1 {line_pct_per_v of the line bench is the rise from 2.7 V to 3.6 V over 0.9 V of Iref at 3.3 V} -body {
-    set values [hand_run line [hand_deck [hand_bench line.sp]] \
+    set values [hand_run line [hand_deck [hand_bench line_finger.sp]] \
         {iref_2v7_na iref_3v0_na iref_3v3_na iref_3v6_na line_pct_per_v}]
     dict with values {}
     set hand_line [expr {100.0 * ($iref_3v6_na - $iref_2v7_na) / ($iref_3v3_na * 0.9)}]

@@ -337,9 +337,9 @@ test choose-2 {an archive with no point in the tolerance, or with garbled column
 
 # A second simulation beside the deck's first figures. The deck moves to
 # ss with alterparam and reset, the plain deck loads mos_ss itself.
-proc plain_deck {process celsius netlist} {
+proc plain_deck {process celsius netlist {nodeset {}}} {
     return [join [list "* sbcs in a plain deck" ".lib cornerMOShv.lib mos_$process" \
-        ".include $netlist" ".temp $celsius" \
+        ".include $netlist" {*}$nodeset ".temp $celsius" \
         ".option $pareto::spice_options" "VDD VDD 0 3.3" "xsbcs VDD 0 IREF sbcs" "VLOAD IREF LOAD 0" \
         "XLOAD LOAD LOAD 0 0 sg13_hv_nmos $pareto::load" ".control" "op" \
         "let iref_na = i(VLOAD) * 1e9" "print iref_na" ".endc" ".end"] \n]\n
@@ -359,14 +359,15 @@ test deck-1 {the deck's Iref at tt and ss_cold equals a plain deck of the core a
     set loaded [sbcs::load_sizing $committed]
     set netlists [file join $pareto_scratch netlist]
     file mkdir $netlists
-    char::write_file [file join $netlists sbcs_finger.spice] \
-        [sbcs::netlist_text $loaded finger $committed sbcs 0 [lrange [sbcs::nodeset_lines $loaded finger] 0 1]]
+    char::write_file [file join $netlists sbcs_finger.spice] [sbcs::netlist_text $loaded finger $committed sbcs 0]
+    set core [dict remove [dict get [sbcs::on_state $loaded finger] nodes] PG_DROP]
+    set nodeset [list ".nodeset [join [lmap {node value} $core {format v(xsbcs.%s)=%.5f [string tolower $node] $value}]]"]
     set parameters [pareto::corner_parameters [char::kit_root ihp-sg13g2]]
     lassign [pareto::deck "deck-1" $loaded $parameters $pareto::corners tt tt] text names
     set figures [pareto::figures [run_deck search $text] $names]
     set results {}
     foreach {corner process celsius} {tt tt 27 ss_cold ss -20} {
-        set output [run_deck plain_$corner [plain_deck $process $celsius [file join $netlists sbcs_finger.spice]]]
+        set output [run_deck plain_$corner [plain_deck $process $celsius [file join $netlists sbcs_finger.spice] $nodeset]]
         regexp -line {^iref_na = (\S+)$} $output -> plain
         lappend results [near [dict get $figures finger_${corner}_on_iref_na] $plain 1e-4]
     }

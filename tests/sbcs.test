@@ -19,6 +19,10 @@ proc kit_constants {} {
     sbcs::mismatch_constants [char::kit_root ihp-sg13g2]
 }
 
+proc slow_table {} {
+    char::load_table [file join $::cases char_ss.tcl]
+}
+
 # Sizes with the engine and reads the result back through the sizing file
 proc sized {name args} {
     set sizing [sbcs::size [tt_model] [kit_constants] {*}$args]
@@ -29,15 +33,20 @@ proc sized {name args} {
 
 # NGSPICE
 
-# Runs one deck in its own folder and returns the "name = value" lines
-# that the deck prints, failing on a missing or garbled figure.
-proc simulate {name deck figures} {
+# Runs one deck in its own folder and returns what ngspice printed
+proc ngspice_output {name deck} {
     set folder [file join $::sizing_scratch $name]
     file delete -force $folder
     file mkdir $folder
     file copy [file join [char::kit_root ihp-sg13g2] libs.tech ngspice .spiceinit] $folder
     char::write_file [file join $folder deck.cir] $deck
-    set output [exec env -C $folder PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.cir 2>@1]
+    exec env -C $folder PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.cir 2>@1
+}
+
+# The "name = value" lines that the deck prints, failing on a missing or
+# garbled figure
+proc simulate {name deck figures} {
+    set output [ngspice_output $name $deck]
     set values [dict create]
     foreach figure $figures {
         if {![regexp -line "^$figure = (\\S+)\$" $output -> value] || ![string is double -strict $value]} {
@@ -59,12 +68,12 @@ proc self_cascode_deck {loaded variant iref} {
     return [join $lines \n]\n
 }
 
-# The netlist carries its on-state as a nodeset, and the fallback of
-# ngspice to a short transient is off so that a failed solution fails
-proc sbcs_deck {netlist} {
-    return [join [list "* sbcs at tt, 27 C and 3.3 V from the sized on-state" \
-        ".lib cornerMOShv.lib mos_tt" ".include $netlist" \
-        ".temp 27" ".option abstol=1e-16 reltol=1e-5 gmin=1e-15" \
+# The nodeset file holds the on-state guesses, and the fallback of ngspice
+# to a short transient is off so that a failed solution fails
+proc sbcs_deck {netlist nodeset {process tt} {celsius 27}} {
+    return [join [list "* sbcs at $process, $celsius C and 3.3 V from the on-state guesses" \
+        ".lib cornerMOShv.lib mos_$process" ".include $netlist" ".include $nodeset" \
+        ".temp $celsius" ".option abstol=1e-16 reltol=1e-5 gmin=1e-15" \
         "VDD VDD 0 3.3" "xsbcs VDD 0 IREF sbcs" "VLOAD IREF LOAD 0" \
         "XLOAD LOAD LOAD 0 0 sg13_hv_nmos w=10u l=10u ng=1" \
         ".control" "optran 1 1 0 0 1u 0" "op" "let iref_na = i(VLOAD) * 1e9" "let supply_na = -i(VDD) * 1e9" \
@@ -368,7 +377,108 @@ test netlist-3 {omeris netlist writes both variants, and stops on a garbled sizi
     list [lindex [command netlist -out $out] 0] [lsort [glob -tails -directory $out *]] \
         [command netlist -sizing [file join $::cases sizing_garbled.tcl] -out [file join $::sizing_scratch none]] \
         [file exists [file join $::sizing_scratch none sbcs_finger.spice]]
-} -match glob -result {0 {sbcs_finger.spice sbcs_finger.starts sbcs_stack.spice sbcs_stack.starts} {1 {omeris netlist: sizing * does not read: *}} 0}
+} -match glob -result {0 {sbcs_finger.nodeset sbcs_finger.spice sbcs_finger.starts sbcs_stack.nodeset sbcs_stack.spice sbcs_stack.starts} {1 {omeris netlist: sizing * does not read: *}} 0}
+
+# NODESET
+
+test nodeset-1 {each block of the nodeset names every inner node of the netlist but SENSE once, and the netlist holds no nodeset} -body {
+    set out [file join $::sizing_scratch guesses]
+    exec tclsh $::omeris netlist -out $out
+    set results {}
+    foreach variant {finger stack} {
+        set netlist [char::read_text [file join $out sbcs_$variant.spice] netlist]
+        set inner {}
+        foreach {- line} [regexp -all -inline -line {^(X\S+ .*)$} $netlist] {
+            foreach node [lrange $line 1 4] {
+                if {$node ni $sbcs::ports} {
+                    lappend inner [string tolower $node]
+                }
+            }
+        }
+        set inner [lsort -unique $inner]
+
+        # One block of guesses per temperature, between .if, .elseif, .else and .endif
+        set blocks {}
+        set named {}
+        foreach line [split [char::read_text [file join $out sbcs_$variant.nodeset] nodeset] \n] {
+            if {[regexp {^\.(if|elseif|else|endif)\M} $line]} {
+                if {[llength $named] > 0} {
+                    lappend blocks $named
+                }
+                set named {}
+            } elseif {[string match .nodeset* $line]} {
+                lappend named {*}[lmap {- node} [regexp -all -inline {v\(xsbcs\.([^)]+)\)} $line] {set node}]
+            }
+        }
+        set checks {}
+        foreach named $blocks {
+            set absent {}
+            foreach node $named {
+                if {$node ni $inner} {
+                    lappend absent $node
+                }
+            }
+            set unnamed {}
+            foreach node $inner {
+                if {$node ni $named} {
+                    lappend unnamed $node
+                }
+            }
+            lappend checks [list [expr {[llength $named] == [llength [lsort -unique $named]]}] $absent $unnamed]
+        }
+        lappend results [regexp -line {^\.nodeset} $netlist] [llength $blocks] [lsort -unique $checks]
+    }
+    set results
+} -result {0 5 {{1 {} sense}} 0 5 {{1 {} sense}}}
+
+test nodeset-2 {a garbled or missing sizing stops omeris netlist before it writes a nodeset} -body {
+    set out [file join $::sizing_scratch refused]
+    file delete -force $out
+    list [command netlist -sizing [file join $::cases sizing_garbled.tcl] -out $out] \
+        [command netlist -sizing [file join $::cases sizing_absent.tcl] -out $out] \
+        [glob -nocomplain -directory $out *.nodeset]
+} -match glob -result {{1 {omeris netlist: sizing * does not read: *}} {1 {omeris netlist: sizing *sizing_absent.tcl is missing}} {}}
+
+# In weak inversion the UICM spaces the n units of a diode stack as
+# V_k = top - phit ln(n / (n - k)), and the divider at ss and 27 C is there
+test nodeset-3 {the divider's inner nodes lie within 0.5 mV of the weak-inversion spacing} -body {
+    set model [sbcs::model [slow_table] 27]
+    set state [sbcs::guess_state [sbcs::load_sizing $::committed] finger $model]
+    set phit [dict get $model phit_v]
+    set top $sbcs::supply
+    set misses {}
+    dict for {device fields} $sbcs::starter {
+        lassign $fields type drain gate source bulk unit_w unit_l series
+        if {$drain ne $gate} {
+            continue
+        }
+        for {set unit 1} {$unit < $series} {incr unit} {
+            set spacing [expr {$top - $phit * log(double($series) / ($series - $unit))}]
+            set guess [dict get $state ${device}_1_$unit]
+            if {abs($guess - $spacing) > 0.5e-3} {
+                lappend misses [list ${device}_1_$unit $guess $spacing]
+            }
+        }
+        set top [expr {$drain eq "VSS" ? 0.0 : [dict get $state $drain]}]
+    }
+    set misses
+} -result {}
+
+test nodeset-4 {from the guesses Newton reaches the on-state without gmin stepping at tt, ss_cold and ff_hot} -body {
+    set out [file join $::sizing_scratch guesses]
+    exec tclsh $::omeris netlist -out $out
+    set results {}
+    foreach variant {finger stack} {
+        foreach {process celsius} {tt 27 ss -20 ff 85} {
+            set output [ngspice_output guesses_${variant}_$process$celsius [sbcs_deck [file join $out sbcs_$variant.spice] \
+                [file join $out sbcs_$variant.nodeset] $process $celsius]]
+            regexp -line {^iref_na = (\S+)$} $output -> iref
+            puts "nodeset-4: $variant at $process and $celsius C, Iref [format %.3f $iref] nA"
+            lappend results [regexp {gmin stepping|source stepping} $output]
+        }
+    }
+    set results
+} -result {0 0 0 0 0 0}
 
 # NGSPICE CHECKS
 
@@ -405,8 +515,8 @@ test iref-1 {the committed SBCS in ngspice from its on-state gives Iref within 1
     exec tclsh $::omeris netlist -out $out
     set results {}
     foreach variant {finger stack} {
-        set values [simulate iref_$variant [sbcs_deck [file join $out sbcs_$variant.spice]] \
-            {iref_na supply_na vx_mv vs9_mv}]
+        set values [simulate iref_$variant [sbcs_deck [file join $out sbcs_$variant.spice] \
+            [file join $out sbcs_$variant.nodeset]] {iref_na supply_na vx_mv vs9_mv}]
         dict with values {}
         puts [format "iref-1: %s, Iref %.3f nA against 4.8 nA (%+.1f %%), supply %.2f nA, VX %.2f mV, VS9 %.2f mV" \
             $variant $iref_na [expr {100.0 * ($iref_na / 4.8 - 1)}] $supply_na $vx_mv $vs9_mv]
@@ -460,13 +570,15 @@ test shorts-4 {the predicted Iref change of a shorted unit against ngspice of th
     file mkdir $folder
     set results {}
     foreach {variant device} {finger M1 stack M3} {
-        set text [sbcs::netlist_text $loaded $variant sizing sbcs 1 [sbcs::nodeset_lines $loaded $variant]]
+        set text [sbcs::netlist_text $loaded $variant sizing]
+        set nodeset [file join $folder sbcs_$variant.nodeset]
         char::write_file [file join $folder sbcs_$variant.spice] $text \
-            [file join $folder sbcs_${variant}_shorted.spice] [shorted $text $device]
+            [file join $folder sbcs_${variant}_shorted.spice] [shorted $text $device] \
+            $nodeset [join [sbcs::nodeset_lines $loaded $variant [slow_table] sizing] \n]\n
         set currents {}
         foreach name [list sbcs_$variant sbcs_${variant}_shorted] {
             lappend currents [dict get [simulate shorts_$name \
-                [sbcs_deck [file join $folder $name.spice]] iref_na] iref_na]
+                [sbcs_deck [file join $folder $name.spice] $nodeset] iref_na] iref_na]
         }
         set measured [expr {100.0 * ([lindex $currents 1] / [lindex $currents 0] - 1)}]
         set predicted [dict get [sbcs::shorts $model [sbcs::built_sizes $loaded $variant]] $device]

@@ -1,4 +1,3 @@
-SBCS recovery after supply dips to 1.0 V and 0.5 V
 * A gmin of 1e-15 and a vntol of 0.1 mV let Newton reach the on-state past
 * the fA nodes of the starter's divider. At the default chgtol of 1e-14 C
 * the time step collapsed on an inner node of M1 when the starter fires.
@@ -66,4 +65,3 @@ let dip_t90_ms = recovery_ms
 let dip_0v5_lowest_na = dip_lowest * 1e9
 print dip_t90_ms dip_0v5_lowest_na
 .endc
-.end

@@ -1,4 +1,3 @@
-SBCS operating point, supply power and the share of the start-up circuit
 * A gmin of 1e-15 and a vntol of 0.1 mV let Newton reach the on-state past
 * the fA nodes of the starter's divider.
 .option reltol=1e-4 abstol=1e-15 gmin=1e-15 vntol=1e-4
@@ -20,7 +19,6 @@ set num_threads=1
 * takes its last point as the operating point, which for this block is
 * far from settled. The fallback is off, so such an operating point fails.
 optran 1 1 0 0 1u 0
-save all @n.xsbcs.xms1_1_1.nsg13_hv_pmos[ids] @n.xsbcs.xms10_1_1.nsg13_hv_pmos[ids] @n.xsbcs.xms7.nsg13_hv_pmos[ids] @n.xsbcs.xms9.nsg13_hv_nmos[ids]
 .endc
 
 .include operating.inc
@@ -32,15 +30,5 @@ let iref_na = i(vload)[operating_last] * 1e9
 let supply_na = i(vmeter)[operating_last] * 1e9
 let power_nw = v(vdd)[operating_last] * supply_na
 
-* STARTER SHARE
-* The starter takes supply current through the top of its divider MS1 and
-* its copy MS10, and from PG through MS7 and MS9, which M7 feeds.
-let starter_na = abs(@n.xsbcs.xms1_1_1.nsg13_hv_pmos[ids][operating_last]) + abs(@n.xsbcs.xms10_1_1.nsg13_hv_pmos[ids][operating_last])
-let starter_na = starter_na + abs(@n.xsbcs.xms7.nsg13_hv_pmos[ids][operating_last]) + abs(@n.xsbcs.xms9.nsg13_hv_nmos[ids][operating_last])
-let starter_na = starter_na * 1e9
-
-print iref_na supply_na power_nw starter_na
+print iref_na supply_na power_nw
 .endc
-
-.include share.inc
-.end

@@ -1,4 +1,3 @@
-SBCS line sensitivity, with the supply swept up and then down
 * A gmin of 1e-15 and a vntol of 0.1 mV let Newton reach the on-state past
 * the fA nodes of the starter's divider.
 .option reltol=1e-4 abstol=1e-15 gmin=1e-15 vntol=1e-4
@@ -48,4 +47,3 @@ let line_pct_per_v = 100 * (vecmax(up) - vecmin(up)) / (iref_3v3_na * 0.9)
 let sweep_difference_pct = 100 * vecmax(abs(up - down)) / vecmin(up)
 print iref_2v7_na iref_3v0_na iref_3v3_na iref_3v6_na line_pct_per_v sweep_difference_pct
 .endc
-.end
