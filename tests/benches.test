@@ -187,3 +187,52 @@ test wrapper-1 {each bench's deck for each variant reads the nodeset of its own 
     }
     list $checked $misses
 } -result {14 {}}
+
+# PROBES ON AN EXTRACTED NETLIST
+
+# Runs benches/probe.tcl as signoff would, on a case netlist, and returns
+# its exit status and output
+proc probe_run {label deck netlist {unset {}}} {
+    set folder [file join $::bench_scratch probe_$label]
+    file mkdir $folder
+    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    set header [file join $folder header.spice]
+    set channel [open $header w]
+    puts $channel "* tt\n.lib cornerMOShv.lib mos_tt\n.temp 27"
+    close $channel
+    set environment [dict create SIGNOFF_HEADER $header SIGNOFF_DIR $folder \
+        SIGNOFF_NETLIST [file join $::cases $netlist] SPICE_USERINIT_DIR $folder PDK ihp-sg13g2]
+    set environment [dict remove $environment {*}$unset]
+    set command [list env -u SIGNOFF_HEADER -u SIGNOFF_DIR -u SIGNOFF_NETLIST]
+    dict for {name value} $environment {
+        lappend command $name=$value
+    }
+    set status [catch {exec -ignorestderr {*}$command tclsh [file join $::root benches probe.tcl] \
+        [file join $::cases $deck] [file join $::cases probe_schematic.spice] 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output {} output
+    list $status $output
+}
+
+# The load also carries the drain junction's leakage, about 0.1 %.
+test probe-1 {a unit probed by its schematic name reads the same current on a renumbered, split netlist} -body {
+    lassign [probe_run schematic probe_deck.sp probe_schematic.spice] - schematic
+    lassign [probe_run extracted probe_deck.sp probe_extracted.spice] - extracted
+    set one [figure $schematic unit_na]
+    set two [figure $extracted unit_na]
+    puts [format "probe-1: XA carries %.6g nA in the schematic and %.6g nA as X1" $one $two]
+    list [expr {$one > 0}] [near $two $one 1e-3] [near $one [figure $schematic load_na] 5e-3]
+} -result {1 1 1}
+
+test probe-2 {two devices or none that could stand for the unit are refused} -body {
+    list [lindex [split [lindex [probe_run twins probe_deck.sp probe_twins.spice] 1] \n] end] \
+        [lindex [split [lindex [probe_run resized probe_deck.sp probe_resized.spice] 1] \n] end]
+} -result {{probe: 2 devices of the netlist stand for xa, which needs exactly one} {probe: 0 devices of the netlist stand for xa, which needs exactly one}}
+
+test probe-3 {a probe of a unit the schematic lacks, or a run without signoff's netlist, fails} -body {
+    list [lindex [probe_run unknown probe_unknown.sp probe_extracted.spice] 1] \
+        [lindex [probe_run unset probe_deck.sp probe_extracted.spice SIGNOFF_NETLIST] 1]
+} -result {{probe: the deck probes xc, which the schematic does not have} {probe: SIGNOFF_NETLIST is not set; signoff runs this command}}
+
+test probe-4 {a netlist without the subcircuit fails} -body {
+    lindex [probe_run missing probe_deck.sp probe_deck.sp] 1
+} -match glob -result {probe: */probe_deck.sp has no subcircuit sbcs}
