@@ -24,12 +24,7 @@ arrays: leaf
 # The block is tiled once per variant, each in a Magic run of its own,
 # since both top cells are named sbcs.
 layout: leaf
-	@mkdir -p $(LOG)
-	@for variant in $(VARIANTS); do \
-	    OMERIS_VARIANT=$$variant $(MAGIC) layout/sbcs.tcl > $(LOG)/layout_$$variant.log 2>&1 || \
-	        { tail -20 $(LOG)/layout_$$variant.log; exit 1; }; \
-	    grep '^block ' $(LOG)/layout_$$variant.log; \
-	done
+	bin/omeris layout
 
 # The pictures of both variants in doc/ are committed, and this rule
 # draws them afresh from the built layouts.

@@ -1051,6 +1051,49 @@ proc sbcs::area_estimate {loaded variant} {
 
 # COMMANDS
 
+# Magic tiles each variant in a run of its own, since both top cells are
+# named sbcs. The leaf cells must be built first (make leaf).
+proc sbcs::run_layout {root args} {
+    variable variants
+    if {[llength $args] % 2 != 0} {
+        fail "options come in pairs, got '$args'"
+    }
+    set options [dict create -sizing [file join $root design sbcs sizing.tcl] -variant $variants]
+    foreach {key value} $args {
+        if {![dict exists $options $key]} {
+            fail "unknown option '$key', expected one of [join [dict keys $options] {, }]"
+        }
+        dict set options $key $value
+    }
+    foreach variant [dict get $options -variant] {
+        if {$variant ni $variants} {
+            fail "unknown variant '$variant', expected one of [join $variants {, }]"
+        }
+    }
+    load_sizing [dict get $options -sizing]
+    if {![info exists ::env(PDK_ROOT)]} {
+        fail "PDK_ROOT is not set"
+    }
+    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    set logs [file join $root build log]
+    file mkdir $logs
+    set lines {}
+    foreach variant [dict get $options -variant] {
+        set log [file join $logs layout_$variant.log]
+        set sizing [file normalize [dict get $options -sizing]]
+        if {[catch {exec env OMERIS_VARIANT=$variant OMERIS_SIZING=$sizing magic -dnull -noconsole -rcfile $rc \
+                [file join $root layout sbcs.tcl] > $log 2>@1} message]} {
+            fail "Magic failed on variant $variant, see [shown $root $log]"
+        }
+        set text [char::read_text $log "Magic log"]
+        if {![regexp -line {^block sbcs .*$} $text line]} {
+            fail "Magic wrote no block for variant $variant, see [shown $root $log]"
+        }
+        lappend lines "$line, in build/gds/sbcs_$variant.gds"
+    }
+    return [join $lines \n]
+}
+
 proc sbcs::shown {root path} {
     set root [file normalize $root]
     set path [file normalize $path]

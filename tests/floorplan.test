@@ -336,3 +336,8 @@ set python [expr {[info exists env(PYTHON)] ? $env(PYTHON) : "python3"}]
 test picture-1 {the layout picture of an array is drawn, and a missing file, cell or empty cell is refused} -body {
     lindex [split [string trim [exec $python [file join $root tests layout_picture_test.py] 2>@1]] \n] end
 } -result {5 passed, 0 failed}
+
+test layout-command-1 {omeris layout refuses an unknown variant, option or sizing before Magic runs} -body {
+    list [command layout -variant round] [command layout -size x] \
+        [lindex [command layout -sizing [file join $cases sizing_garbled.tcl]] 0]
+} -result {{1 {omeris layout: unknown variant 'round', expected one of finger, stack}} {1 {omeris layout: unknown option '-size', expected one of -sizing, -variant}} 1}
