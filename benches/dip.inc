@@ -30,8 +30,10 @@ print iref_na
 
 * DIP TO 1.0 V
 * Each analysis opens a plot of its own, so the operating point is carried
-* as a variable, and each dip prints its figures in its own plot.
-tran 10u 2.22m
+* as a variable, and each dip prints its figures in its own plot. The step
+* is held to 1 us, since on the extracted layout at ss the step collapsed
+* on G34 as the supply fell.
+tran 10u 2.22m 0 1u
 let iref_na = $iref_op
 let recovery_from = 220u
 let recovery_to = 2.22m
@@ -50,7 +52,7 @@ print dip_t90_ms dip_1v0_lowest_na
 alterparam dip_level=0.5
 reset
 optran 1 1 0 0 1u 0
-tran 10u 2.22m
+tran 10u 2.22m 0 1u
 let iref_na = $iref_op
 let recovery_from = 220u
 let recovery_to = 2.22m

@@ -341,3 +341,44 @@ test layout-command-1 {omeris layout refuses an unknown variant, option or sizin
     list [command layout -variant round] [command layout -size x] \
         [lindex [command layout -sizing [file join $cases sizing_garbled.tcl]] 0]
 } -result {{1 {omeris layout: unknown variant 'round', expected one of finger, stack}} {1 {omeris layout: unknown option '-size', expected one of -sizing, -variant}} 1}
+
+# M3 STUDY TABLE
+
+proc m3_files {label iref {skip {}} {report {"sbcs.area_um2": {"value": 100}, "sbcs.wiring_fF": {"value": 10}, "spec.mismatch_spread": {"value": 0.02}}}} {
+    set folder [file join $::root build tests m3_table $label]
+    file mkdir $folder
+    set lines [list row,where,value,unit,netlist]
+    foreach row {iref line_sensitivity temperature_coefficient} {
+        foreach corner {tt tt_cold tt_hot ss_cold ss ss_hot ff_cold ff ff_hot} {
+            if {"$row $corner" ne $skip} {
+                lappend lines "$row,$corner,[expr {$row eq "iref" ? $iref : 1.0}],x,layout"
+            }
+        }
+    }
+    char::write_file [file join $folder values.csv] [join $lines \n]\n
+    char::write_file [file join $folder report.json] "{\"figures\": {$report}}\n"
+    list [file join $folder values.csv] [file join $folder report.json]
+}
+
+proc m3_table {finger stack} {
+    set out [file join $::root build tests m3_table out.rst]
+    set status [catch {exec $::python [file join $::root doc m3_table.py] --run test --finger {*}$finger \
+        --stack {*}$stack --out $out 2>@1} message]
+    if {$status} {
+        return [list 1 [lindex [split [string trim $message] \n] 0]]
+    }
+    list 0 [char::read_text $out table]
+}
+
+test m3-table-1 {the stack's change against the finger is by hand 5 over 4, and 4 over 5 the other way} -body {
+    set four [m3_files four 4.0]
+    set five [m3_files five 5.0]
+    list [regexp -all {\+25\.0 %} [lindex [m3_table $four $five] 1]] [regexp -all {\-20\.0 %} [lindex [m3_table $five $four] 1]]
+} -result {9 9}
+
+test m3-table-2 {a missing corner, a garbled value or a missing figure fails} -body {
+    set good [m3_files good 4.0]
+    list [m3_table $good [m3_files missing 4.0 {line_sensitivity ss}]] \
+        [m3_table $good [m3_files garbled 4.0x]] \
+        [m3_table $good [m3_files nofigure 4.0 {} {"sbcs.area_um2": {"value": 100}}]]
+} -match glob -result {{1 {m3_table: */missing/values.csv has no extracted line_sensitivity at ss}} {1 {m3_table: */garbled/values.csv: iref at tt is '4.0x', not a number}} {1 {m3_table: */nofigure/report.json has no figure sbcs.wiring_fF}}}
