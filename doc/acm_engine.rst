@@ -128,11 +128,14 @@ centre.
 
 ``omeris netlist`` reads the sizing and writes ``build/netlist/sbcs_finger.spice``
 and ``sbcs_stack.spice``, each a subcircuit ``sbcs`` with ports VDD, VSS and
-IREF. Series and parallel units are repeated instances, never ``m=``. Inside
-the subcircuit it writes a ``.nodeset`` at the sized on-state, so that a bench
-finds it whatever it names its instance. The on-state comes from the engine's
-forward solution of the sizing as read, so a patched sizing gets its own
-on-state. The subcircuit also holds the start-up circuit, which
+IREF. Series and parallel units are repeated instances, never ``m=``. Beside
+each it writes ``sbcs_<variant>.nodeset``, the sized on-state of every node
+of an instance ``xsbcs``, which the benches read. The guesses stay outside
+the subcircuit so that they also hold for the extracted netlist, which keeps
+the schematic's net names. The core's nodes come from the engine's forward
+solution of the sizing as read, so a patched sizing gets its own on-state.
+The inner nodes of every stack follow the inversion level in equal steps
+from source to drain. The subcircuit also holds the start-up circuit, which
 ``doc/sbcs_schematic.rst`` describes.
 
 The sized SBCS at 4.8 nA
@@ -195,7 +198,7 @@ The engine's forward solution of the built sizes gives 4.798 nA with
 VX = VS9 = 93.21 mV in both variants.
 
 We simulated the whole schematic from ``omeris netlist`` in ngspice at tt,
-27 °C and 3.3 V, from the ``.nodeset`` at the sized on-state, with IREF
+27 °C and 3.3 V, from the nodeset at the sized on-state, with IREF
 feeding a 10 um by 10 um hv nMOS diode. These are the figures of test
 ``iref-1`` in ``make test`` on the commit that adds the search.
 

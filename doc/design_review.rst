@@ -13,9 +13,9 @@ the tiler's floorplan arithmetic, the ``poly_spacing_cut`` fault caught by
 the kit's DRC, ``signoff run`` of ``signoff/sbcs.toml`` in both variants in
 CI, the characterisation tables of Isq, n and VT0 at the nine corners, and
 the ACM engine with its sizing of the SBCS and netlist writer, the PESA
-search that chose the committed sizing, and the start-up circuit with the six
-SBCS benches run on the schematic. The SBCS layout, audit and charge pump all
-come later.
+search that chose the committed sizing, the start-up circuit with the SBCS
+benches, and the SBCS layout in both M3 variants, signed off after
+extraction. The audit and the charge pump come later.
 
 .. list-table::
    :header-rows: 1
@@ -70,8 +70,8 @@ come later.
      - The plan's budget table sets the design centre at 4.8 nA at tt, the
        TC budget at 0.6 %/°C and the ff_hot bound above.
      - The nine-corner rows of the ``op`` and ``temp`` benches after
-       extraction. Not there yet. They come later with the SBCS layout and
-       its extraction.
+       extraction. Both variants meet them, with Iref from 3.21 to 6.30 nA
+       and the power at most 105 nW (``doc/sbcs_layout.rst``).
    * - R4
      - Equation 5.15 as printed gives S2/S1 with the opposite sign to
        equation 3.9. Equation 5.17 assumes deep weak inversion, and at
@@ -101,8 +101,9 @@ come later.
        sizing at 3.61 % (``finger``) and 3.38 % (``stack``), with gate areas
        of 562 um² for M1 and 311 um² for M2. The search rejects every
        candidate above 4.5 % in either variant (test ``feasible-7``). The
-       estimate's single comparison with the 40-sample Monte Carlo comes
-       later with the extracted SBCS.
+       40-sample Monte Carlo of the extracted SBCS gives 2.98 % (``finger``)
+       and 1.94 % (``stack``). The estimate's comparison with it comes later
+       with the audit.
    * - R6
      - Shorting one of three M1 units moves Iref from 5.5 to 17.6 nA, out of
        the window. With the eight or so units that R5 asks for, one short
@@ -118,8 +119,8 @@ come later.
        short exists (tests ``shorts-1`` to ``shorts-3``, and ``shorts-4``
        against ngspice within 0.6 points). For the committed sizing the
        largest is M7 (``finger``) and M3 (``stack``), and ``strap-3``
-       simulates the unit the fault shorts in each. Both fault entries come
-       later with the SBCS layout.
+       simulates the unit the fault shorts in each. Both fault entries catch
+       it in both variants (``doc/sbcs_layout.rst``).
    * - R7
      - A ``spec`` fault added before its row passes catches nothing, so the
        faults check fails. One LEF and one Verilog-A model cannot stand for
@@ -129,9 +130,10 @@ come later.
      - Each ``spec`` fault lands in the change in which its row first passes,
        on ``ROW/schematic`` before layout. LEF and Verilog-A are kept per
        variant, and the top cell is ``sbcs`` in both.
-     - The faults check already runs in both sign-off runs, so far with the
-       ``poly_spacing_cut`` fault only. The ``spec`` faults come later with
-       the benches, and ``[[rebuilt]]`` per variant with the views.
+     - The faults check runs in both sign-off runs. ``m1_aspect_x4`` landed
+       when its row passed on the schematic and now rebuilds the layout, and
+       the top cell is ``sbcs`` in both variants. ``[[rebuilt]]`` per
+       variant comes later with the views.
    * - R8
      - In weak inversion n φt gm/ID is 0.976 at if = 0.1 and 0.9988 at
        if = 0.005, so a 1 % error in n turns 0.1 into 0.058 or 0.144 and
@@ -254,7 +256,8 @@ says what is built and what the ``unique`` bench still misses.
      - M3 of ``finger`` has two or more fingers of equal width at one L, and
        M3 of ``stack`` two or more series units. Reading a sizing with less
        fails.
-     - Test ``sizing-5``. The tiler's refusal comes with the SBCS layout.
+     - Test ``sizing-5``, and test ``tiler-m3-1`` for the tiler, which the
+       search's area estimate shares.
    * - T5
      - The datasheet needs points that the benches did not print.
      - built

@@ -116,3 +116,115 @@ from the sizing's ``shorts_pct`` of each variant, which names M7 in
 ``finger`` and M3 in ``stack``. The entry ``stack_unit_short_lvs`` expects
 ``lvs`` to fail, and ``stack_unit_short_iref`` expects ``iref_target`` to.
 Test ``strap-3`` simulates the same short on the schematic.
+
+Worst corners
+-------------
+
+Every row holds after extraction in both variants. The table gives each
+row's worst corner and its margin to the limit, on the schematic and on the
+extracted layout. The extracted figures come from ``.ci/run`` on a clean clone of commit ``7d63421`` under ``taskset -c 0,1``, from ``spec/table.md`` of its two ``signoff run`` variants. The schematic
+figures come from ``signoff sim signoff/sbcs.toml BENCH --schematic`` of
+every bench and variant on commit ``7d63421``, whose benches and netlists
+are the same. A margin is the distance to the nearer limit, in the row's
+unit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - finger, schematic
+     - finger, extracted
+     - stack, schematic
+     - stack, extracted
+   * - ``iref`` (nA)
+     - 2.5 to 10
+     - 3.212 at ss_cold, 0.712
+     - 3.212 at ss_cold, 0.712
+     - 3.440 at ss_cold, 0.940
+     - 3.440 at ss_cold, 0.940
+   * - ``line_sensitivity`` (%/V)
+     - at most 10
+     - 5.19 at ff_hot, 4.81
+     - 4.12 at ff_hot, 5.88
+     - 4.79 at ff_hot, 5.21
+     - 3.81 at ff_hot, 6.19
+   * - ``temperature_coefficient`` (%/°C)
+     - at most 1
+     - 0.487 at ff_cold, 0.513
+     - 0.482 at ff_cold, 0.518
+     - 0.475 at ff_cold, 0.525
+     - 0.470 at ff_cold, 0.530
+   * - ``power`` (nW)
+     - at most 150
+     - 99.1 at ff_hot, 50.9
+     - 98.6 at ff_hot, 51.4
+     - 105.5 at ff_hot, 44.5
+     - 105.0 at ff_hot, 45.0
+   * - ``startup`` (ms)
+     - at most 2
+     - 0.066 at ss_cold and 2.7 V, 1.934
+     - 0.618 at ss_cold and 2.7 V, 1.382
+     - 0.066 at ss_cold and 2.7 V, 1.934
+     - 0.624 at ss_cold and 2.7 V, 1.376
+   * - ``unique_state`` (%)
+     - at most 1
+     - 0.0078 at ff_hot and 3.6 V, 0.992
+     - 0.0077 at ss_hot and 3.3 V, 0.992
+     - 0.0072 at ff_hot and 3.6 V, 0.993
+     - 0.0074 at ss_hot and 3.3 V, 0.993
+   * - ``area`` (um²)
+     - at most 50 000
+     - no layout
+     - 44 198, 5 802
+     - no layout
+     - 45 235, 4 765
+   * - ``iref_target`` (nA)
+     - 4.08 to 5.52
+     - 4.450 at tt, 0.370
+     - 4.449 at tt, 0.369
+     - 4.759 at tt, 0.679
+     - 4.758 at tt, 0.678
+   * - ``starter_share`` (%)
+     - at most 2
+     - 1.864 at ff_hot and 3.6 V, 0.136
+     - 1.882 at ff_hot and 3.6 V, 0.118
+     - 1.755 at ff_hot and 3.6 V, 0.245
+     - 1.770 at ff_hot and 3.6 V, 0.230
+   * - ``sweep_difference`` (%)
+     - at most 1
+     - 0.0088 at ss_cold, 0.991
+     - 0.0088 at ss, 0.991
+     - 0.0092 at ss, 0.991
+     - 0.0099 at ss_cold, 0.990
+   * - ``dip_recovery`` (ms)
+     - at most 2
+     - 0.183 at ss_hot, 1.817
+     - 0.167 at ss_cold, 1.833
+     - 0.209 at ss, 1.791
+     - 0.160 at ss_cold, 1.840
+   * - ``mismatch_spread``, stretch
+     - at most 5 %
+     - 2.94 % at tt
+     - 2.98 % at tt
+     - 2.63 % at tt
+     - 1.94 % at tt
+
+The thinnest margin is the starter's share in ``finger`` at ff_hot and
+3.6 V. Extraction moves most rows little, with two exceptions besides the
+stretch row. That row's two figures in ``stack`` lie further apart than the
+other rows' do, and we have not looked into why. Each of its 40 samples
+draws every device's mismatch afresh, and the extracted netlist orders the
+devices differently.
+
+- The start-up at ss_cold and 2.7 V takes about nine times as long, still
+  1.4 ms inside its row. The extracted netlist adds the capacitance of the
+  wiring and of every junction, which the starter has to charge. We have not
+  measured how much of the delay each part causes.
+- The line sensitivity falls where the process is fast or the corner hot.
+  In ``finger`` it goes from 5.19 to 4.12 %/V at ff_hot, 2.80 to 2.42 at ff,
+  2.40 to 2.24 at ff_cold and 2.48 to 2.37 at tt_hot, while the ss corners
+  and tt at 27 °C and below move by at most 0.01 %/V. The extracted netlist
+  gives every unit its source and drain areas and perimeters, which the
+  schematic's units lack, and it keeps the dummy units. We have not traced
+  which of these lowers it.

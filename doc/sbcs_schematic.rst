@@ -99,7 +99,10 @@ pump will see it.
      - row
    * - ``op``
      - the operating point
-     - ``iref``, ``power``, ``iref_target``, ``starter_share``
+     - ``iref``, ``power``, ``iref_target``
+   * - ``share``
+     - the operating point with the starter's units probed
+     - ``starter_share``
    * - ``line``
      - one DC sweep of VDD from 3.3 V down to 2.7 V, up to 3.6 V and down to 2.7 V in steps of 50 mV
      - ``line_sensitivity``, ``sweep_difference``
@@ -155,9 +158,11 @@ Simulator settings
   abstol 1e-15.
 - Newton did not reach the on-state at every corner with the default gmin and
   vntol, because the divider's nodes carry fA. The benches set gmin to 1e-15
-  and vntol to 0.1 mV, and the netlist carries a nodeset for the divider in
-  equal steps.
-- At 2.7 V and ss_cold Newton still failed from that nodeset, so the
+  and vntol to 0.1 mV. Every bench reads the variant's nodeset file, which
+  sets each inner node of a stack from the inversion level in equal steps and
+  holds one block of guesses per temperature band. From it Newton converges
+  without gmin stepping at every corner.
+- At 2.7 V and ss_cold Newton failed from an earlier nodeset, so the
   operating point at 2.7 and 3.6 V is the last point of a DC sweep that walks
   the supply from 3.3 V (``benches/operating.inc``). The ``line`` bench runs
   its whole path as one sweep for the same reason.
@@ -166,7 +171,7 @@ Simulator settings
   that point is far from settled, so the benches turn the fallback off and a
   failed operating point fails the run.
 - With ``uic`` ngspice starts a node that has no ``.ic`` from its
-  ``.nodeset``, and the netlist puts the on-state there. The ``startup``
+  ``.nodeset``, and the nodeset file puts the on-state there. The ``startup``
   bench therefore reads the starts file as ``unique`` does, so that every
   node of the block starts at 0 V. Before it did, its ramp began with the
   core at the on-state and the divider in its 3.3 V steps while VDD sat at
@@ -177,6 +182,8 @@ Simulator settings
   ``unique`` bench also holds an idle PWL source whose breakpoints keep the
   first time steps short, without which ngspice gave up on the first time
   point of the starts with KICK or every node at a rail.
+- On the extracted layout at ss the time step of the ``dip`` bench collapsed
+  on G34 as the supply fell, so its transients hold the step to 1 us.
 
 Checks of the benches
 =====================

@@ -2,7 +2,7 @@
 
 Omeris sizes and lays out nanoampere bias circuits on IHP SG13G2 with the ACM inversion-level method. It is a Tcl 8.6 tool for the hv devices `sg13_hv_nmos` and `sg13_hv_pmos` at 3.3 V, and its first blocks are a self-biased current source (SBCS) and the charge pump of a PLL fed from it.
 
-So far the project holds the characterisation of both hv devices at the nine corners, the ACM engine that sizes the SBCS and writes its schematic with its start-up circuit, the PESA search that chose the committed sizing, the SBCS benches, the leaf cells and the first arrays tiled from them. The SBCS layout and the charge pump come later, and `signoff/pending` lists every item that is still open.
+So far the project holds the characterisation of both hv devices at the nine corners, the ACM engine that sizes the SBCS and writes its schematic with its start-up circuit, the PESA search that chose the committed sizing, the SBCS benches, the leaf cells, and the SBCS layout in both M3 variants tiled from them. The charge pump comes later, and `signoff/pending` lists every item that is still open.
 
 ## Characterisation
 
@@ -22,14 +22,15 @@ A missing ngspice or kit, a kit name that is not installed, a failed run or a ga
 
 `bin/omeris size -archive design/sbcs/archive.tcl` writes the committed sizing from the point of the search's archive that the choice rule picks (see the Search section), and records that command and the reason in the file. With design options instead of `-archive`, `bin/omeris size` sizes the symmetric SBCS from Iref, the inversion levels if2, ifP, ifX and if4, the PTAT voltage VS, a unit W per device group and a stacking scheme, with Isq from the characterisation table at tt and 27 °C. It writes `design/sbcs/sizing.tcl` with S, if, W, L and the series and parallel unit counts of M1 to M11, and prints them with the engine's predicted Iref, its estimate of Iref sigma/mean from the kit's mismatch constants, and the predicted Iref change when one unit of each stacked device is shorted. M3 is sized twice, as two or more fingers of equal width at one L for the variant `finger` and as two or more series units for `stack`, and reading a sizing that has less fails. `make size` rewrites the committed sizing from the archive.
 
-`bin/omeris netlist` writes `build/netlist/sbcs_finger.spice` and `sbcs_stack.spice` from the sizing, each a subcircuit `sbcs` with ports VDD, VSS and IREF, every unit as its own instance, the start-up circuit, and a `.nodeset` at the sized on-state inside the subcircuit. Beside each it writes `sbcs_<variant>.starts`, the `.ic` of every node of an instance `xsbcs` with parameters that the `unique` bench moves between its forced starts. `make netlist` runs it, and `make` builds the netlists before sign-off. `doc/sbcs_schematic.rst` describes the start-up circuit and the benches.
+`bin/omeris netlist` writes `build/netlist/sbcs_finger.spice` and `sbcs_stack.spice` from the sizing, each a subcircuit `sbcs` with ports VDD, VSS and IREF, every unit as its own instance, and the start-up circuit. Beside each it writes `sbcs_<variant>.starts`, the `.ic` of every node of an instance `xsbcs` with parameters that the `unique` bench moves between its forced starts, and `sbcs_<variant>.nodeset`, the on-state of every node of `xsbcs` for the benches' operating points. The guesses sit outside the subcircuit, so they hold for the extracted netlist as well, which has the same net names. They come from the ss table at five temperatures, and the file picks the block nearest the deck's temperature. `make netlist` runs it, and `make` builds the netlists before sign-off. `doc/sbcs_schematic.rst` describes the start-up circuit and the benches.
 
 `bin/omeris thesis` re-solves the three design cases of the thesis at if2 = 3 and prints our if1 beside the thesis's 5.42, 10.15 and 13.75. `doc/acm_engine.rst` gives the equations, the sized SBCS with its ngspice Iref beside the target, the check of VS9 in ngspice and the thesis cases as printed.
 
 | command | writes | reads |
 |---|---|---|
 | `omeris size` | `design/sbcs/sizing.tcl` | `tests/cases/char_tt.tcl`, the kit's hv mismatch library, and with `-archive` the search's archive |
-| `omeris netlist` | `build/netlist/sbcs_<variant>.spice` and `.starts` | `design/sbcs/sizing.tcl` |
+| `omeris netlist` | `build/netlist/sbcs_<variant>.spice`, `.starts` and `.nodeset` | `design/sbcs/sizing.tcl`, `tests/cases/char_ss.tcl` |
+| `omeris layout` | `build/gds/sbcs_<variant>.gds` | `design/sbcs/sizing.tcl`, `layout/leaf/*.mag` |
 | `omeris thesis` | nothing, it prints | the thesis's inputs in `lib/sbcs.tcl` |
 
 ## Search
@@ -52,14 +53,17 @@ The benches in `benches/` are ngspice decks that `signoff` runs at every corner.
 
 | bench | what it runs | figures |
 |---|---|---|
-| `op.sp` | operating point | `iref_na`, `supply_na`, `power_nw`, `starter_na`, `starter_share_pct` |
-| `line.sp` | one DC sweep of VDD from 3.3 V down to 2.7 V, up to 3.6 V and down again | Iref at 2.7, 3.0, 3.3 and 3.6 V, `line_pct_per_v`, `sweep_difference_pct` |
-| `temp.sp` | operating points at −20, 5, 27, 55 and 85 °C | Iref at each temperature, `tc_pct_per_c` |
-| `startup_<variant>.sp` | 3 ms from a 100 us ramp of VDD with every node at 0 V | `t90_ms`, `iref_end_na`, Iref at 20 times |
-| `unique_<variant>.sp` | 2 ms at a steady supply from each forced start | the settled Iref of each start, `iref_spread_pct` |
-| `dip.sp` | VDD down to 1.0 V and to 0.5 V for 100 us | `dip_t90_ms` for each dip, the least Iref in each dip |
+| `op` | operating point | `iref_na`, `supply_na`, `power_nw` |
+| `share` | operating point with the starter's units probed | `starter_na`, `starter_share_pct` |
+| `line` | one DC sweep of VDD from 3.3 V down to 2.7 V, up to 3.6 V and down again | Iref at 2.7, 3.0, 3.3 and 3.6 V, `line_pct_per_v`, `sweep_difference_pct` |
+| `temp` | operating points at −20, 5, 27, 55 and 85 °C | Iref at each temperature, `tc_pct_per_c` |
+| `startup` | 3 ms from a 100 us ramp of VDD with every node at 0 V | `t90_ms`, `iref_end_na`, Iref at 20 times |
+| `unique` | 2 ms at a steady supply from each forced start | the settled Iref of each start, `iref_spread_pct` |
+| `dip` | VDD down to 1.0 V and to 0.5 V for 100 us | `dip_t90_ms` for each dip, the least Iref in each dip |
 
-The includes `operating.inc`, `recovery.inc`, `spread.inc` and `share.inc` hold the operating point, the last crossing below 90 %, the spread of the starts and the starter's share, so that the tests run the same lines on made-up currents. The per-variant decks `startup_<variant>.sp` and `unique_<variant>.sp` read the `.ic` lines of `build/netlist/sbcs_<variant>.starts` and then `startup.inc` or `unique.inc`.
+Each bench has a deck per variant, `<bench>_<variant>.sp`, which reads `build/netlist/sbcs_<variant>.nodeset` and then one shared body, `<bench>.inc` (`starter.inc` for `share`). The decks of `startup` and `unique` read the variant's `.starts` file too. The includes `operating.inc`, `recovery.inc`, `spread.inc` and `share.inc` hold the operating point, the last crossing below 90 %, the spread of the starts and the starter's share, so that the tests run the same lines on made-up currents.
+
+The `share` bench probes four units of the starter by their schematic names. An extracted netlist numbers its devices afresh, so signoff runs this bench through `benches/probe.tcl`, which finds each probed unit in the netlist that signoff gives by its model, size, gate and the named nets at its ends, renames the probes and runs the deck. It fails when a unit has no counterpart or more than one.
 
 ## Layout
 
@@ -92,6 +96,17 @@ Four more arrays hold the same leaf cells at the ends of the hv model's range, s
 
 Every port is a labelled pin on Metal1 in the top cell. The footprint includes the thick-oxide and NWell margins that Magic adds when it writes GDS, so it is the box that the sign-off area figure measures. The footprints above come from the floorplan arithmetic, and `signoff run` reported the same six areas to its printed precision.
 
+### SBCS
+
+`bin/omeris layout` (`make layout`) tiles the whole SBCS from the committed sizing into the top cell `sbcs`, once per M3 variant, and writes `build/gds/sbcs_finger.gds` and `build/gds/sbcs_stack.gds`. `sbcs::layout_plan` in `lib/sbcs.tcl` arranges the devices into arrays, `lib/block.tcl` places their units and routes the block on Metal1 and Metal2, and `layout/sbcs.tcl` draws the plan in Magic. The search's area estimate is the footprint of the same plan.
+
+The nMOS arrays of the core sit below a routing channel, the starter and the interdigitated pMOS mirrors above it. M1 and M2 are each folded into two columns between dummy columns, and M3/M4, M8/M9 and the starter's devices have arrays of their own. Every array is closed by a guard ring of its tap type, with a rung between its tiers. Every port drops on a Metal2 column of its own to a Metal1 trunk per net, and the pins VDD, VSS and IREF are the left ends of their trunks. `doc/sbcs_layout.rst` describes the floorplan and the routing, and shows both variants in pictures that `make pictures` draws from the built layouts with `doc/layout_picture.py`.
+
+| variant | M3 | footprint |
+|---|---|---|
+| `finger` | two fingers of 4.85 um at 9.995 um | 231.12 um x 191.24 um |
+| `stack` | two columns of two 6.5 um by 6.7 um units in series | 231.12 um x 195.72 um |
+
 ## Tools
 
 | tool | used for |
@@ -99,7 +114,9 @@ Every port is a labelled pin on Metal1 in the top cell. The footprint includes t
 | Tcl 8.6 with tcltest | `bin/omeris`, the floorplan arithmetic, generators and tests |
 | Python 3 with sympy | `tests/acm_sympy.py`, the symbolic check of gm/ID |
 | Python 3 with matplotlib | `doc/pareto_front.py`, the plot of the search's fronts, run by hand |
-| Magic 8.3 | drawing the leaf cells and tiling the arrays |
+| Python 3 | `doc/corner_table.py` and `doc/m3_table.py`, the generated tables of the documents |
+| Magic 8.3 | drawing the leaf cells and tiling the arrays and the SBCS |
+| KLayout's Python module | `doc/layout_picture.py`, the pictures of the layout, and its test |
 | ngspice 45 | the characterisation sweeps, and the benches that `signoff` simulates |
 | netgen, KLayout | called by `signoff` for LVS, DRC and extraction |
 | `signoff` | sign-off of every configuration in `signoff/` |
@@ -113,10 +130,10 @@ On a machine with the tools above and `PDK_ROOT` set, two commands from the proj
 
 | command | what it does |
 |---|---|
-| `make` | builds the leaf cells, schematics and arrays, and runs `signoff run signoff/sbcs.toml` for the variants `finger` and `stack` |
+| `make` | builds the leaf cells, schematics, arrays, both SBCS layouts and netlists, and runs `signoff run signoff/sbcs.toml` for the variants `finger` and `stack` |
 | `make test` | runs the tcltest tests, the sympy check among them, and ends on the line `N passed, N failed` |
 
-`make leaf`, `make schematics`, `make arrays` and `make netlist` run the build steps one at a time. Magic's output goes to `build/log/`.
+`make leaf`, `make schematics`, `make arrays`, `make layout` and `make netlist` run the build steps one at a time, and `make pictures` redraws the committed layout pictures. Magic's output goes to `build/log/`.
 
 The plot of the fronts needs matplotlib, which this machine's `python3` got from PyPI (`python3 -m pip install matplotlib`, 3.11.2). Neither `make` nor `make test` uses it.
 
@@ -124,25 +141,27 @@ The sympy check runs with the `python3` on the path, or with the interpreter nam
 
 ## Sign-off
 
-`signoff/sbcs.toml` includes the locked specification `signoff/sbcs.limits.toml` and names its runs `sbcs-finger` and `sbcs-stack`. It lists the six arrays as cells, the top cell `sbcs` with the schematic from `omeris netlist` and no layout yet, the six benches and four own rows (`iref_target`, `starter_share`, `sweep_difference` and `dip_recovery`). DRC, LVS and extraction pass on all six arrays. Every row is judged on the schematic as the item `ROW/schematic`, and `doc/sbcs_schematic.rst` gives the figures at every corner.
+`signoff/sbcs.toml` includes the locked specification `signoff/sbcs.limits.toml` and names its runs `sbcs-finger` and `sbcs-stack`. It lists the six arrays as cells, the top cell `sbcs` with the layout from `omeris layout` and the schematic from `omeris netlist` of its variant, the seven benches and four own rows (`iref_target`, `starter_share`, `sweep_difference` and `dip_recovery`). Extraction uses the default parasitics, capacitance only, and every row is judged on the extracted netlist at all nine corners.
 
-Both runs end in `SIGNOFF OPEN` for now, since all that fails is on the pending list. Every row is met on the schematic at every corner, and the binding rows stay in `signoff/pending` until the extracted layout exists. The own rows fail their layout item while `sbcs` has no layout, and stand in `signoff/pending` as `tool:` rows because the locked list cannot hold them. The `bistable_sizing` fault is not caught, because the patched sizing settles on one state from every start, and stands there as a `tool:` row too, since `signoff lock` refuses a fault row that the locked list lacks.
+Both runs end in `SIGNOFF OPEN`, since all that fails is on the pending list. DRC, LVS and extraction pass on `sbcs` and the six arrays, and every binding and own row is met after extraction in both variants. `doc/sbcs_layout.rst` gives the worst corner and margin of every row, beside the schematic's, and `doc/m3_study.rst` compares the two variants. The `bistable_sizing` fault is not caught, because the patched sizing settles on one state from every start, and stands on the pending list as a `tool:` row, since `signoff lock` refuses a fault row that the locked list lacks.
 
 | fault | planted by | caught by |
 |---|---|---|
 | `poly_spacing_cut` | `tests/faults/poly_spacing_cut.patch`, a loose poly bar 0.10 um from the gate end cap of `hvn_unit` | `drc`, the kit's Gat.b poly spacing |
-| `m1_aspect_x4` | `tests/faults/m1_aspect_x4.patch`, M1 four times as wide at the same length | `spec:iref` on the schematic |
-| `bistable_sizing` | `tests/faults/bistable_sizing.patch`, M1 and M2 at 10 um units and M8 and M9 at one unit of 1 um | not caught, one state from every start |
+| `m1_aspect_x4` | `tests/faults/m1_aspect_x4.patch`, M1 four times as wide at the same length, with the layout and netlist rebuilt | `spec:iref` |
+| `bistable_sizing` | `tests/faults/bistable_sizing.patch`, M1 and M2 at 10 um units and M8 and M9 at one unit of 1 um, with the layout and netlist rebuilt | not caught, one state from every start |
+| `stack_unit_short_lvs` | `tests/faults/stack_unit_short.patch`, the tiler shorts one unit of the device with the largest predicted short, M7 in `finger` and M3 in `stack` | `lvs` |
+| `stack_unit_short_iref` | the same patch | `spec:iref_target` |
 
 ## Tests
 
 The tests in `tests/` cover six parts.
 
-- The floorplan arithmetic: unit counts from W, L and the stacking scheme, unit and array footprints against hand calculations, the limits of the hv model's range (W from 0.3 um to 10 um, L from 0.45 um for nMOS or 0.40 um for pMOS to 10 um), and refusal of garbled arguments.
+- The floorplan arithmetic and the tiler: unit counts from W, L and the stacking scheme, unit and array footprints against hand calculations, the footprint of one element of the block against a hand calculation and the height that a second tier adds, the limits of the hv model's range (W from 0.3 um to 10 um, L from 0.45 um for nMOS or 0.40 um for pMOS to 10 um), refusal of garbled arguments, of an M1 or M2 that does not split into two equal columns, of a finger M3 of one finger and of a stack M3 of one unit, the Metal2 columns kept a track apart in both orders and refused where two ports have room for one, the search's area estimate equal to the plan's footprint, `omeris layout`'s refusals, the layout picture and its refusals, and the M3 study's table against a hand ratio and its refusals.
 - The characterisation: the UICM expressions, the extraction and the fit on sweeps made from the ACM expressions with known n and Isq, a case just past each sanity bound, hand calculations of Isq from IS, W and L and of the swing from n, missing, garbled and truncated sweep files and tables, and the command's refusals (the kit `nokit`, a missing ngspice, a failing run).
-- The ACM engine: a case just past each range limit, inputs at or below zero, a garbled table or mismatch library, a hand calculation of S1 and S2 for the 75 mV thesis case, the forward solution against the sizing and against equation 5.4, garbled and inconsistent sizing files, an M3 of one finger or one unit, the netlist's units, the sympy derivation of gm/ID, the fault's choice of the device with the larger predicted short from two given in both orders, a sizing without or with a garbled `shorts_pct`, and six ngspice checks: VS9 of M3 and M4 at if4 = 0.005 and 0.1, equation 5.17 at if4 = 0.1, the whole SBCS from its on-state, the current per square of the M2 unit, the Iref change of a shorted unit against the engine's prediction, and the same for the unit that the layout fault shorts in each variant.
+- The ACM engine: a case just past each range limit, inputs at or below zero, a garbled table or mismatch library, a hand calculation of S1 and S2 for the 75 mV thesis case, the forward solution against the sizing and against equation 5.4, garbled and inconsistent sizing files, an M3 of one finger or one unit, the netlist's units, the nodeset file (every inner node named, the divider at its weak-inversion spacing, and Newton without gmin stepping at tt, ss_cold and ff_hot), the sympy derivation of gm/ID, the fault's choice of the device with the larger predicted short from two given in both orders, a sizing without or with a garbled `shorts_pct`, and six ngspice checks: VS9 of M3 and M4 at if4 = 0.005 and 0.1, equation 5.17 at if4 = 0.1, the whole SBCS from its on-state, the current per square of the M2 unit, the Iref change of a shorted unit against the engine's prediction, and the same for the unit that the layout fault shorts in each variant.
 
-- The benches: the last crossing below 90 % on PWL currents (a monotone rise, a drop that recovers at 1.2 ms, a drop that never recovers and an end just below and just above the level), the spread of unequal starts in both orders, the starter's share just past its row's limit, missing inputs, `power_nw` against the drain currents of every pMOS at VDD, `line_pct_per_v` from the printed currents, and the start-up at the bench's tolerances against reltol 1e-4 and abstol 1e-15.
+- The benches: the probe script on a renumbered netlist with split nets, and its refusal of a unit with no counterpart or two, the last crossing below 90 % on PWL currents (a monotone rise, a drop that recovers at 1.2 ms, a drop that never recovers and an end just below and just above the level), the spread of unequal starts in both orders, the starter's share just past its row's limit, missing inputs, `power_nw` against the drain currents of every pMOS at VDD, `line_pct_per_v` from the printed currents, and the start-up at the bench's tolerances against reltol 1e-4 and abstol 1e-15.
 - The search: the random stream and the decoding of the genome, dominance with unequal pairs in both orders, equal points and points equal in one objective, the archive's limit of 100 with no dominated member, grid selection and truncation with two points in one box and one alone fed in both orders, hypervolume against hand calculations, the budget rule just above and below its 1 % gain and at its cap, a candidate just past and just inside each feasibility bound, the worst variant and corner picked in both orders, garbled, missing and repeated ngspice figures, the area estimate against the arrays' footprints and a hand calculation, the choice rule, the deck's tt and ss_cold Iref against plain decks of each corner, a search fed garbled and empty ngspice output, and the same archive from 1 and 4 workers over 24 evaluations.
 
 A test that is known to fail and is kept as a miss goes in `tests/misses`, and is printed as such without failing the run. Three are listed now. In `agreement-2` the two characterisation methods differ on Isq by more than 10 % in five of the eighteen rows. In `width-1` and `vs9-1` narrow units carry less current per square than the 10 um device that the engine's Isq comes from.
@@ -151,17 +170,17 @@ A test that is known to fail and is kept as a miss goes in `tests/misses`, and i
 
 `.ci/run` installs the Debian packages it uses, checks that magic, netgen, klayout, ngspice and signoff are on the path and that the kit is under `PDK_ROOT`, builds everything from source, runs `make test`, `make char-check` and both sign-off runs, and prints `signoff/pending`. It fails when any step fails, and runs the second sign-off variant even when the first has failed.
 
-We timed `.ci/run` on two cores with `taskset -c 0,1`, on a clean clone of commit `46cf88a` with an empty HOME. It exited with status 0, and both sign-off runs ended in `SIGNOFF OPEN` with every open item on `signoff/pending`. On two cores `nproc` gives one make job, so the two sign-off runs ran one after the other.
+We timed `.ci/run` on two cores with `taskset -c 0,1`, on a clean clone of commit `7d63421` with an empty HOME. It exited with status 0, and both sign-off runs ended in `SIGNOFF OPEN` with every open item on `signoff/pending`. On two cores `nproc` gives one make job, so the two sign-off runs ran one after the other.
 
 | stage | wall time |
 |---|---|
 | packages and tool checks | 1 s |
-| build of leaf cells, schematics, arrays and netlists | 1 s |
-| `make test` | 276 s |
-| `make char-check` | 6 s |
-| `signoff run`, `finger` and `stack` | 5355 s |
-| whole run | 5639 s |
+| build of leaf cells, schematics, arrays, both SBCS layouts and netlists | 2 s |
+| `make test` | 254 s |
+| `make char-check` | 4 s |
+| `signoff run`, `finger` and `stack` | 4272 s |
+| whole run | 4533 s |
 
-The whole run took 94 minutes, longer than the hour in which `.ci/run` has to end, so two cores are too few for it. On four cores or more `.ci/run` runs the two variants side by side. The benches took 1791 s in `finger` and 1664 s in `stack`, and the faults 964 s and 932 s. Nearly all of the fault time is the `bistable_sizing` fault, which is not caught and so reruns the `unique` bench at all 27 points, one at a time. DRC, LVS and extraction of the six arrays took 19 to 28 s each.
+The whole run took 76 minutes, longer than the hour in which `.ci/run` has to end, so two cores are still too few for it. On four cores or more `.ci/run` runs the two variants side by side. In `finger` the spec check took 843 s and the faults 1203 s, in `stack` 1096 s and 1126 s. DRC, LVS and extraction of `sbcs` and the six arrays took 12 to 18 s each.
 
-Much of the bench time goes into dynamic gmin stepping. The benches solve the operating point from the netlist's nodeset about 210 times per variant, and from there Newton does not converge. In a scratch copy of the `op` deck at tt, run alone on one core, the whole block took 3596 iterations and 8.4 s of gmin stepping, while Newton converged in 36 iterations from a nodeset of every node at its solved voltage. The guess is worst on the inner nodes of the divider's stacks. The nodeset spaces them equally, while in weak inversion most of each stage's drop falls across its bottom unit. With those nodes at the weak-inversion spacing and the inner nodes of MS10 added, the scratch deck converged without gmin stepping at tt and at ff_hot and 3.6 V, in 1.3 s each, but not at tt_cold, nor at ss_cold and 2.7 V. At tt_cold the core's nodes lie up to 51 mV from the on-state that the netlist gives for 27 °C, and with those and the divider's spacing set for −20 °C, Newton converged in 2.1 s. The netlist still carries the equal spacing.
+The operating points no longer need gmin stepping, since every bench reads a nodeset of every node (see the Sizing section). None of the 157 bench runs of `finger` in this run stepped gmin. The time now goes into transients. One `unique` run, four forced starts of 2 ms on the extracted `finger` netlist at tt and 3.3 V, took 34 s alone on one core, and the bench runs at 27 points per variant. The `bistable_sizing` fault is not caught, so it reruns the same bench at all 27 points, and it is most of the fault time. The same `unique` run at reltol 1e-3 instead of 1e-4 took 26 s and settled on the same four currents to 1e-6, so looser tolerances would not bring the run within the hour either.
