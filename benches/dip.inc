@@ -13,6 +13,14 @@ xsbcs VDD_BLOCK 0 IREF sbcs
 VLOAD IREF LOAD 0
 XLOAD LOAD LOAD 0 0 sg13_hv_nmos w=10u l=10u ng=1
 
+* PACING
+* A breakpoint every microsecond holds the step to 1 us while the supply
+* falls and rises. With a longer step on the extracted layout at ss, the
+* step collapsed on G34 as the supply fell. Holding it over the whole run
+* cost twice the time for the same figures.
+VPACE PACE 0 pwl(0 0 100u 0 101u 0 102u 0 103u 0 104u 0 105u 0 106u 0 107u 0 108u 0 109u 0 110u 0
++ 210u 0 211u 0 212u 0 213u 0 214u 0 215u 0 216u 0 217u 0 218u 0 219u 0 220u 0)
+
 .control
 set num_threads=1
 
@@ -30,10 +38,8 @@ print iref_na
 
 * DIP TO 1.0 V
 * Each analysis opens a plot of its own, so the operating point is carried
-* as a variable, and each dip prints its figures in its own plot. The step
-* is held to 1 us, since on the extracted layout at ss the step collapsed
-* on G34 as the supply fell.
-tran 10u 2.22m 0 1u
+* as a variable, and each dip prints its figures in its own plot.
+tran 10u 2.22m
 let iref_na = $iref_op
 let recovery_from = 220u
 let recovery_to = 2.22m
@@ -52,7 +58,7 @@ print dip_t90_ms dip_1v0_lowest_na
 alterparam dip_level=0.5
 reset
 optran 1 1 0 0 1u 0
-tran 10u 2.22m 0 1u
+tran 10u 2.22m
 let iref_na = $iref_op
 let recovery_from = 220u
 let recovery_to = 2.22m

@@ -1,7 +1,9 @@
 * A gmin of 1e-15 and a vntol of 0.1 mV let Newton reach the on-state past
 * the fA nodes of the starter's divider. At the default chgtol of 1e-14 C
 * the time step collapsed on an inner node of M1 when the starter fires.
-.option reltol=1e-4 abstol=1e-15 gmin=1e-15 vntol=1e-4 chgtol=1e-16 method=gear
+* This bench runs at 1e-15 C, which gave the same settled currents as
+* 1e-16 C at every corner in about a third fewer Newton iterations.
+.option reltol=1e-4 abstol=1e-15 gmin=1e-15 vntol=1e-4 chgtol=1e-15 method=gear
 
 * SUPPLY, METER AND LOAD
 VSUPPLY BASE 0 {vdd}
@@ -22,7 +24,8 @@ VPACE PACE 0 pwl(0 0 0.3u 0 1u 0 3u 0 10u 0 30u 0)
 * Each start is a 2 ms transient at a steady supply from the .ic values that
 * the included starts file gives every node of the block. uic would step the
 * supply at t = 0, which hides a state that a steady supply keeps, so the
-* transients solve their first point with the .ic nodes held.
+* transients solve their first point with the .ic nodes held. The print step
+* of 40 us lets the step grow once the block only settles.
 .control
 set num_threads=1
 
@@ -60,7 +63,7 @@ alterparam start_pmos = $supply_high
 alterparam start_kick = 0
 reset
 optran 1 1 0 0 1u 0
-tran 10u 2m
+tran 40u 2m
 meas tran settled avg i(vload) from=1.9m to=2m
 let settled_na = settled * 1e9
 set iref_pg_high = $&settled_na
@@ -69,7 +72,7 @@ set iref_pg_high = $&settled_na
 alterparam start_pg = $supply_low
 reset
 optran 1 1 0 0 1u 0
-tran 10u 2m
+tran 40u 2m
 meas tran settled avg i(vload) from=1.9m to=2m
 let settled_na = settled * 1e9
 set iref_pg_low = $&settled_na
@@ -82,7 +85,7 @@ alterparam start_pg = $supply_high
 alterparam start_kick = $supply_high
 reset
 optran 1 1 0 0 1u 0
-tran 10u 2m
+tran 40u 2m
 meas tran settled avg i(vload) from=1.9m to=2m
 let settled_na = settled * 1e9
 set iref_kick_high = $&settled_na
@@ -93,7 +96,7 @@ alterparam start_pmos = 0
 alterparam start_kick = 0
 reset
 optran 1 1 0 0 1u 0
-tran 10u 2m
+tran 40u 2m
 meas tran settled avg i(vload) from=1.9m to=2m
 let settled_na = settled * 1e9
 set iref_zero = $&settled_na

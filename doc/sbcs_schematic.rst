@@ -178,12 +178,17 @@ Simulator settings
   0 V, and the ``startup`` figures of commit ``e338e7b`` came from that
   start.
 - At the default chgtol the time step collapsed on an inner node of M1 when
-  the starter fires, so the transient benches set chgtol to 1e-16. The
-  ``unique`` bench also holds an idle PWL source whose breakpoints keep the
+  the starter fires, so the ``startup`` and ``dip`` benches set chgtol to
+  1e-16. The ``unique`` bench runs at 1e-15, where its four starts of 2 ms
+  took about a third fewer Newton iterations for the same settled currents,
+  and prints every 40 us so that the step can grow once the block only
+  settles. It also holds an idle PWL source whose breakpoints keep the
   first time steps short, without which ngspice gave up on the first time
   point of the starts with KICK or every node at a rail.
 - On the extracted layout at ss the time step of the ``dip`` bench collapsed
-  on G34 as the supply fell, so its transients hold the step to 1 us.
+  on G34 as the supply fell. An idle PWL source with a breakpoint every
+  microsecond now holds the step to 1 us while the supply falls and rises,
+  and the rest of each transient takes steps of up to 10 us.
 
 Checks of the benches
 =====================

@@ -150,7 +150,6 @@ proc block::paint {planName layer x0 y0 x1 y1} {
 proc block::port {planName net x0 x1 y} {
     upvar 1 $planName plan
     variable wire
-    variable via
     set low [expr {$x0 + $wire / 2}]
     set high [expr {$x1 - $wire / 2}]
     if {$high < $low} {
@@ -277,7 +276,6 @@ proc block::gate_port {planName element x y bus} {
 proc block::tier {planName elements x y dummies} {
     upvar 1 $planName plan
     variable pair_gap
-    variable endcap
     variable dummy_space
     variable strip_inset
     variable strip_height
