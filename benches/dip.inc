@@ -17,7 +17,7 @@ XLOAD LOAD LOAD 0 0 sg13_hv_nmos w=10u l=10u ng=1
 * A breakpoint every microsecond holds the step to 1 us while the supply
 * falls and rises. With a longer step on the extracted layout at ss, the
 * step collapsed on G34 as the supply fell. Holding it over the whole run
-* cost twice the time for the same figures.
+* took over twice the CPU time and moved the worst recovery by under 1 %.
 VPACE PACE 0 pwl(0 0 100u 0 101u 0 102u 0 103u 0 104u 0 105u 0 106u 0 107u 0 108u 0 109u 0 110u 0
 + 210u 0 211u 0 212u 0 213u 0 214u 0 215u 0 216u 0 217u 0 218u 0 219u 0 220u 0)
 

@@ -1,9 +1,9 @@
 * A gmin of 1e-15 and a vntol of 0.1 mV let Newton reach the on-state past
 * the fA nodes of the starter's divider. At the default chgtol of 1e-14 C
 * the time step collapsed on an inner node of M1 when the starter fires.
-* This bench runs at 1e-15 C, which gave the same settled currents as
-* 1e-16 C at every corner in about a third fewer Newton iterations.
-.option reltol=1e-4 abstol=1e-15 gmin=1e-15 vntol=1e-4 chgtol=1e-15 method=gear
+* At 1e-15 C the schematic's start with PG high still aborted at ss_cold
+* and 3.6 V, so this bench keeps 1e-16 C.
+.option reltol=1e-4 abstol=1e-15 gmin=1e-15 vntol=1e-4 chgtol=1e-16 method=gear
 
 * SUPPLY, METER AND LOAD
 VSUPPLY BASE 0 {vdd}

@@ -178,11 +178,12 @@ Simulator settings
   0 V, and the ``startup`` figures of commit ``e338e7b`` came from that
   start.
 - At the default chgtol the time step collapsed on an inner node of M1 when
-  the starter fires, so the ``startup`` and ``dip`` benches set chgtol to
-  1e-16. The ``unique`` bench runs at 1e-15, where its four starts of 2 ms
-  took about a third fewer Newton iterations for the same settled currents,
-  and prints every 40 us so that the step can grow once the block only
-  settles. It also holds an idle PWL source whose breakpoints keep the
+  the starter fires, so the transient benches set chgtol to 1e-16. At
+  1e-15, on commit ``0f7c826``, the ``unique`` bench ran at every point of
+  both extracted layouts, but its start with PG high on the schematic
+  aborted at ss_cold and 3.6 V in both variants, so the bench stays at
+  1e-16. It prints every 40 us so that the step can grow once the block
+  only settles. It also holds an idle PWL source whose breakpoints keep the
   first time steps short, without which ngspice gave up on the first time
   point of the starts with KICK or every node at a rail.
 - On the extracted layout at ss the time step of the ``dip`` bench collapsed
