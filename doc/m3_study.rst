@@ -44,9 +44,19 @@ Findings
   bench at tt with ``parasitics = "rc"`` on ``sbcs``, in a scratch copy of
   commit ``7d63421``, extracted 2827 resistors in ``finger`` and 2861
   in ``stack`` and gave 4.449644 nA and 4.758204 nA, within 0.01 % of the
-  capacitance-only figures. CI keeps the default, capacitance only, because
-  the same ``op`` run took 3.5 s with resistances against 2.4 s without, and
-  CI is already over its budget on two cores.
+  capacitance-only figures. The same ``op`` run took 3.5 s with
+  resistances against 2.4 s without.
+- CI keeps the default, capacitance only, because resistances would take it
+  past the hour. We ran ``.ci/run`` with ``parasitics = "rc"`` on ``sbcs``
+  in a scratch copy of commit ``e177af4`` under ``taskset -c 4,5``, while
+  the timed run of the same commit used cores 0 and 1. Summed over the
+  points of ``finger``, from the start of each run to the end of its log,
+  ``line`` took 158 s against 44 s without resistances, ``startup`` 1151 s
+  against 349 s, and ``unique`` 3553 s for 26 of its 27 points against
+  1478 s for all of them. We stopped the trial after 42 minutes of
+  sign-off, with its spec check not yet done, where the run without
+  resistances ended its spec check after 21 minutes and the whole of
+  ``.ci/run`` after 39.
 - Line sensitivity and temperature coefficient hardly depend on the
   variant. The worst line sensitivity is 4.12 %/V in ``finger`` and
   3.81 %/V in ``stack``, both at ff_hot, and the worst temperature

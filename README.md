@@ -141,7 +141,7 @@ The sympy check runs with the `python3` on the path, or with the interpreter nam
 
 ## Sign-off
 
-`signoff/sbcs.toml` includes the locked specification `signoff/sbcs.limits.toml` and names its runs `sbcs-finger` and `sbcs-stack`. It lists the six arrays as cells, the top cell `sbcs` with the layout from `omeris layout` and the schematic from `omeris netlist` of its variant, the seven benches and four own rows (`iref_target`, `starter_share`, `sweep_difference` and `dip_recovery`). Extraction uses the default parasitics, capacitance only, and every row is judged on the extracted netlist at all nine corners.
+`signoff/sbcs.toml` includes the locked specification `signoff/sbcs.limits.toml` and names its runs `sbcs-finger` and `sbcs-stack`. It lists the six arrays as cells, the top cell `sbcs` with the layout from `omeris layout` and the schematic from `omeris netlist` of its variant, the seven benches and four own rows (`iref_target`, `starter_share`, `sweep_difference` and `dip_recovery`). Extraction uses the default parasitics, capacitance only, since resistances would take CI past the hour (`doc/m3_study.rst`), and every row is judged on the extracted netlist at all nine corners.
 
 Both runs end in `SIGNOFF OPEN`, since all that fails is on the pending list. DRC, LVS and extraction pass on `sbcs` and the six arrays, and every binding and own row is met after extraction in both variants. `doc/sbcs_layout.rst` gives the worst corner and margin of every row, beside the schematic's, and `doc/m3_study.rst` compares the two variants. The `bistable_sizing` fault is not caught, because the patched sizing settles on one state from every start, and stands on the pending list as a `tool:` row, since `signoff lock` refuses a fault row that the locked list lacks.
 
@@ -170,17 +170,34 @@ A test that is known to fail and is kept as a miss goes in `tests/misses`, and i
 
 `.ci/run` installs the Debian packages it uses, checks that magic, netgen, klayout, ngspice and signoff are on the path and that the kit is under `PDK_ROOT`, builds everything from source, runs `make test`, `make char-check` and both sign-off runs, and prints `signoff/pending`. It fails when any step fails, and runs the second sign-off variant even when the first has failed.
 
-We timed `.ci/run` on two cores with `taskset -c 0,1`, on a clean clone of commit `7d63421` with an empty HOME. It exited with status 0, and both sign-off runs ended in `SIGNOFF OPEN` with every open item on `signoff/pending`. On two cores `nproc` gives one make job, so the two sign-off runs ran one after the other.
+We timed `.ci/run` on two cores with `taskset -c 0,1`, on a clean clone of commit `e177af4` with an empty HOME. It exited with status 0 after 39 minutes, and both sign-off runs ended in `SIGNOFF OPEN` with every open item on `signoff/pending`. A trial of resistive extraction ran on two other cores of the machine at the same time (see `doc/m3_study.rst`), so the figures may be a little high.
 
 | stage | wall time |
 |---|---|
-| packages and tool checks | 1 s |
+| packages and tool checks | 0 s |
 | build of leaf cells, schematics, arrays, both SBCS layouts and netlists | 2 s |
-| `make test` | 254 s |
+| `make test` | 210 s |
 | `make char-check` | 4 s |
-| `signoff run`, `finger` and `stack` | 4272 s |
-| whole run | 4533 s |
+| `signoff run`, `finger` and `stack` side by side | 2130 s |
+| whole run | 2346 s |
 
-The whole run took 76 minutes, longer than the hour in which `.ci/run` has to end, so two cores are still too few for it. On four cores or more `.ci/run` runs the two variants side by side. In `finger` the spec check took 843 s and the faults 1203 s, in `stack` 1096 s and 1126 s. DRC, LVS and extraction of `sbcs` and the six arrays took 12 to 18 s each.
+On a machine without python3-sympy the package stage installs it, which took 10 s in an earlier run of commit `0f7c826`.
 
-The operating points no longer need gmin stepping, since every bench reads a nodeset of every node (see the Sizing section). None of the 157 bench runs of `finger` in this run stepped gmin. The time now goes into transients. One `unique` run, four forced starts of 2 ms on the extracted `finger` netlist at tt and 3.3 V, took 34 s alone on one core, and the bench runs at 27 points per variant. The `bistable_sizing` fault is not caught, so it reruns the same bench at all 27 points, and it is most of the fault time. The same `unique` run at reltol 1e-3 instead of 1e-4 took 26 s and settled on the same four currents to 1e-6, so looser tolerances would not bring the run within the hour either.
+`.ci/run` starts one make job per two cores and never fewer than two, so the two variants always run side by side. Each variant ends on a long fault run of one thread, and on two cores the other variant keeps the second core busy meanwhile. The reports give the time of each check, with the two variants sharing the two cores.
+
+| check | `finger` | `stack` |
+|---|---|---|
+| DRC | 17 s | 22 s |
+| LVS | 18 s | 19 s |
+| extraction | 17 s | 19 s |
+| spec | 1280 s | 1304 s |
+| faults | 801 s | 825 s |
+
+The time goes into transients, since the operating points need no gmin stepping now that every bench reads a nodeset of every node (see the Sizing section). The whole run of commit `7d63421` took 76 minutes, with the variants one after the other. Two changes brought it within the hour.
+
+- The two variants run side by side, where two cores used to give one make job.
+- The `dip` bench holds its step to 1 us only while the supply falls and rises, by breakpoints of an idle source, where it used to hold it over the whole run. On the decks of the run of `0f7c826`, each alone on one core, its nine corners took 76 s of CPU time in `finger` and 79 s in `stack` against 207 s and 206 s with the step held throughout. The worst recovery moved by 0.4 % in either variant.
+
+The `unique` bench also prints every 40 us since `0f7c826`, so that its step can grow once the block only settles. We have not timed that change alone. The `bistable_sizing` fault is not caught, so it reruns the `unique` bench at all 27 points, and that is most of the fault time.
+
+We keep reltol at 1e-4 in every bench. At 1e-3 the `unique` bench on the extracted layout aborted with "Timestep too small" at 0.572 ms on the start with PG high, at ss_cold and 2.7 V in both variants, and gave 0 nA there.
