@@ -170,16 +170,16 @@ A test that is known to fail and is kept as a miss goes in `tests/misses`, and i
 
 `.ci/run` installs the Debian packages it uses, checks that magic, netgen, klayout, ngspice and signoff are on the path and that the kit is under `PDK_ROOT`, builds everything from source, runs `make test`, `make char-check` and both sign-off runs, and prints `signoff/pending`. It fails when any step fails, and runs the second sign-off variant even when the first has failed.
 
-We timed `.ci/run` on two cores with `taskset -c 0,1`, on a clean clone of commit `e177af4` with an empty HOME. It exited with status 0 after 39 minutes, and both sign-off runs ended in `SIGNOFF OPEN` with every open item on `signoff/pending`. A trial of resistive extraction ran on two other cores of the machine at the same time (see `doc/m3_study.rst`), so the figures may be a little high.
+We timed `.ci/run` on two cores with `taskset -c 0,1`, on a clean clone of commit `0c4161a` with an empty HOME and nothing else running on the machine. It exited with status 0 after 39 minutes, and both sign-off runs ended in `SIGNOFF OPEN` with every open item on `signoff/pending`.
 
 | stage | wall time |
 |---|---|
 | packages and tool checks | 0 s |
 | build of leaf cells, schematics, arrays, both SBCS layouts and netlists | 2 s |
-| `make test` | 210 s |
+| `make test` | 207 s |
 | `make char-check` | 4 s |
-| `signoff run`, `finger` and `stack` side by side | 2130 s |
-| whole run | 2346 s |
+| `signoff run`, `finger` and `stack` side by side | 2150 s |
+| whole run | 2363 s |
 
 On a machine without python3-sympy the package stage installs it, which took 10 s in an earlier run of commit `0f7c826`.
 
@@ -187,16 +187,16 @@ On a machine without python3-sympy the package stage installs it, which took 10 
 
 | check | `finger` | `stack` |
 |---|---|---|
-| DRC | 17 s | 22 s |
-| LVS | 18 s | 19 s |
-| extraction | 17 s | 19 s |
-| spec | 1280 s | 1304 s |
-| faults | 801 s | 825 s |
+| DRC | 21 s | 26 s |
+| LVS | 22 s | 27 s |
+| extraction | 22 s | 27 s |
+| spec | 1295 s | 1316 s |
+| faults | 840 s | 832 s |
 
 The time goes into transients, since the operating points need no gmin stepping now that every bench reads a nodeset of every node (see the Sizing section). The whole run of commit `7d63421` took 76 minutes, with the variants one after the other. Two changes brought it within the hour.
 
 - The two variants run side by side, where two cores used to give one make job.
-- The `dip` bench holds its step to 1 us only while the supply falls and rises, by breakpoints of an idle source, where it used to hold it over the whole run. On the decks of the run of `0f7c826`, each alone on one core, its nine corners took 76 s of CPU time in `finger` and 79 s in `stack` against 207 s and 206 s with the step held throughout. The worst recovery moved by 0.4 % in either variant.
+- The `dip` bench holds its step to 1 us only while the supply falls and rises, by breakpoints of an idle source, where it used to hold it over the whole run. On the decks of the run of `0f7c826`, run two at a time on two cores, its nine corners took 76 s of CPU time in `finger` and 79 s in `stack` against 207 s and 206 s with the step held throughout. The worst recovery moved by 0.4 % in either variant.
 
 The `unique` bench also prints every 40 us since `0f7c826`, so that its step can grow once the block only settles. We have not timed that change alone. The `bistable_sizing` fault is not caught, so it reruns the `unique` bench at all 27 points, and that is most of the fault time.
 
