@@ -198,6 +198,6 @@ The time goes into transients, since the operating points need no gmin stepping 
 - The two variants run side by side, where two cores used to give one make job.
 - The `dip` bench holds its step to 1 us only while the supply falls and rises, by breakpoints of an idle source, where it used to hold it over the whole run. On the decks of the run of `0f7c826`, run two at a time on two cores, its nine corners took 76 s of CPU time in `finger` and 79 s in `stack` against 207 s and 206 s with the step held throughout. The worst recovery moved by 0.4 % in either variant.
 
-The `unique` bench also prints every 40 us since `0f7c826`, so that its step can grow once the block only settles. We have not timed that change alone. The `bistable_sizing` fault is not caught, so it reruns the `unique` bench at all 27 points, and that is most of the fault time.
+The print step of the `unique` bench grew from 10 to 40 us in `0f7c826`, a change that we have not timed alone. The `bistable_sizing` fault is not caught, so it reruns the `unique` bench at all 27 points, and that is most of the fault time.
 
-We keep reltol at 1e-4 in every bench. At 1e-3 the `unique` bench on the extracted layout aborted with "Timestep too small" at 0.572 ms on the start with PG high, at ss_cold and 2.7 V in both variants, and gave 0 nA there.
+We keep reltol at 1e-4 in every bench. In `signoff sim signoff/sbcs.toml unique --corner ss_cold --at vdd=2.7` on a scratch copy of commit `2577a84` with reltol 1e-3 in the `unique` bench, the extracted layout's start with PG high aborted with "Timestep too small" in both variants, at 0.48 ms in `finger` and 0.51 ms in `stack`, and the start with PG low in `stack` aborted at 49 us. Each aborted start gave 0 nA.
