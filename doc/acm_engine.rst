@@ -200,7 +200,7 @@ VX = VS9 = 93.21 mV in both variants.
 We simulated the whole schematic from ``omeris netlist`` in ngspice at tt,
 27 °C and 3.3 V, from the nodeset at the sized on-state, with IREF
 feeding a 10 um by 10 um hv nMOS diode. These are the figures of test
-``iref-1`` in ``make test`` on the commit that adds the search.
+``sbcs-iref-1`` in ``make test`` on the commit that adds the search.
 
 .. list-table::
    :header-rows: 1
@@ -225,7 +225,7 @@ feeding a 10 um by 10 um hv nMOS diode. These are the figures of test
      - 95.92
 
 Both lie well inside the 15 % that the test allows, but not because the
-engine's Isq fits these units. Test ``width-1`` shows that the 1.5 um by
+engine's Isq fits these units. Test ``sbcs-width-1`` shows that the 1.5 um by
 8.635 um unit of M2 carries only 0.855 of the characterised current per
 square, 14.5 % below the 10 um by 10 um device, and that test is a listed
 miss. VX and VS9 sit about 3 mV above the engine's 93.2 mV, which raises Iref
@@ -241,7 +241,7 @@ from the hv mismatch library (7 mV·um and 0.5 %·um for the nMOS threshold and
 current factor, 4.5 mV·um and 0.4 %·um for the pMOS). Each composite device
 counts with its whole gate area. The weight of each device comes from the
 forward solution, by a threshold and a current-factor step of 1e-4 either
-side. Test ``solve-4`` checks the weight of VX from the forward solution
+side. Test ``sbcs-solve-4`` checks the weight of VX from the forward solution
 against equation 5.4 of the thesis for the committed sizing, within 1 %.
 
 For every stacked device the engine also predicts the Iref change when one
@@ -268,11 +268,11 @@ A short in M1 gives +11.6 % and one in M6 +19.9 % in both variants. The
 sigma/mean estimate has not been compared with a Monte Carlo run yet. That
 comparison comes with the stretch row on the extracted layout.
 
-Test ``shorts-4`` compares a short in M1 (``finger``) and in M3 (``stack``)
+Test ``sbcs-shorts-4`` compares a short in M1 (``finger``) and in M3 (``stack``)
 with ngspice. It removes the first unit of the device from the netlist, ties
 its drain node to its source and simulates both netlists from the same
 on-state as above. M3 is the largest predicted short of ``stack``. The
-largest of ``finger`` is now M7, whose short ``strap-3`` below simulates. The
+largest of ``finger`` is now M7, whose short ``shorts-strap-3`` below simulates. The
 figures are from ``make test`` on the commit that adds the search.
 
 .. list-table::
@@ -291,7 +291,7 @@ figures are from ``make test`` on the commit that adds the search.
      - −30.4 %
      - −29.7 %
 
-Test ``strap-3`` in ``tests/shorts.test`` simulates the unit that the layout
+Test ``shorts-strap-3`` in ``tests/shorts.test`` simulates the unit that the layout
 fault shorts. It reads ``shorts_pct`` of each variant from the committed
 sizing and takes the device with the largest magnitude, as the fault does.
 The first unit of that device's first column stays in the netlist, and a
@@ -370,8 +370,8 @@ The tests in ``tests/sbcs.test`` cover the engine.
   committed sizing is exactly what its recorded command writes.
 - The netlist holds every unit once, has no ``m=``, and chains each series
   stack from source to drain.
-- The ngspice checks above (``vs9-1``, ``vs9-2``, ``iref-1``, ``width-1``,
-  ``shorts-4``).
+- The ngspice checks above (``sbcs-vs9-1``, ``sbcs-vs9-2``, ``sbcs-iref-1``, ``sbcs-width-1``,
+  ``sbcs-shorts-4``).
 
 The tests in ``tests/shorts.test`` cover the fault's choice of unit.
 
@@ -379,7 +379,7 @@ The tests in ``tests/shorts.test`` cover the fault's choice of unit.
   unequal changes of opposite sign given in both orders.
 - A sizing without ``shorts_pct``, with a garbled one or garbled as a whole
   is refused.
-- The ngspice check above (``strap-3``).
+- The ngspice check above (``shorts-strap-3``).
 
 ``tests/acm_sympy.py`` derives gm/ID in saturation from the unified
 current-control model with sympy, by implicit differentiation, and compares

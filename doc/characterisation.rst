@@ -291,7 +291,7 @@ Misses
 ======
 
 Five rows differ on Isq by more than 10 %, and we list them as misses rather
-than move the fit window until they pass. The test ``agreement-2`` fails on
+than move the fit window until they pass. The test ``char-agreement-2`` fails on
 them and is kept in ``tests/misses``.
 
 - nMOS at tt_cold (10.2 %) and ff_cold (11.0 %)

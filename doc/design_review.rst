@@ -44,7 +44,7 @@ extraction. The audit and the charge pump come later.
        (``doc/sbcs_schematic.rst``). The search already scores every
        candidate from its on-state and from two forced starts at tt, ss_cold
        and ff_hot, and rejects one whose starts spread by more than 1 %
-       (test ``feasible-4``). These starts are operating points from
+       (test ``pareto-feasible-4``). These starts are operating points from
        nodesets, not the transient release of the ``unique`` bench.
    * - R2
      - The earlier feasibility bounds of 3 to 8 nA and 120 nW accept a point
@@ -57,8 +57,8 @@ extraction. The audit and the charge pump come later.
        line at most 9 %/V. A failed or zero-state run is infeasible and
        logged. The chosen point is rerun at all nine corners before it is
        committed.
-     - Tests ``feasible-2`` to ``feasible-7`` put a candidate just past and
-       just inside each bound, and ``search-1`` feeds the search garbled and
+     - Tests ``pareto-feasible-2`` to ``pareto-feasible-7`` put a candidate just past and
+       just inside each bound, and ``pareto-search-1`` feeds the search garbled and
        empty ngspice output. The chosen point's nine-corner rerun is
        ``design/sbcs/corners.md`` (``doc/pareto_search.rst``).
    * - R3
@@ -80,9 +80,9 @@ extraction. The audit and the charge pump come later.
      - medium
      - S2/S1 comes from equation 3.9 and S4/S3 from the full self-cascode
        relation.
-     - Test ``vs9-1`` sizes M3 and M4 at if4 = 0.005 and 0.1 and checks VS9
-       in ngspice within 1 mV, for both M3 variants, and test ``vs9-2`` shows
-       equation 5.17 missing by more than 2 mV at if4 = 0.1. Test ``solve-3``
+     - Test ``sbcs-vs9-1`` sizes M3 and M4 at if4 = 0.005 and 0.1 and checks VS9
+       in ngspice within 1 mV, for both M3 variants, and test ``sbcs-vs9-2`` shows
+       equation 5.17 missing by more than 2 mV at if4 = 0.1. Test ``sbcs-solve-3``
        checks the sign of S2/S1. All three pass (``doc/acm_engine.rst``).
    * - R5
      - With M1 and M2 at S = 1/30 in three 10 um units of about 30 um² each,
@@ -97,10 +97,10 @@ extraction. The audit and the charge pump come later.
        columns.
      - The tiler already builds its first nMOS stack this way, four units in
        two columns, and the engine gives M1 and M2 an even count (test
-       ``solve-2``). The engine's estimate exists and puts the committed
+       ``sbcs-solve-2``). The engine's estimate exists and puts the committed
        sizing at 3.61 % (``finger``) and 3.38 % (``stack``), with gate areas
        of 562 um² for M1 and 311 um² for M2. The search rejects every
-       candidate above 4.5 % in either variant (test ``feasible-7``). The
+       candidate above 4.5 % in either variant (test ``pareto-feasible-7``). The
        40-sample Monte Carlo of the extracted SBCS gives 2.98 % (``finger``)
        and 1.94 % (``stack``). The estimate's comparison with it comes later
        with the audit.
@@ -116,9 +116,9 @@ extraction. The audit and the charge pump come later.
        shorts the unit with the largest. The design is left unchanged.
      - The two stack-short fault entries, caught by ``lvs`` and by
        ``spec:iref_target``. The engine's prediction of each stacked device's
-       short exists (tests ``shorts-1`` to ``shorts-3``, and ``shorts-4``
+       short exists (tests ``sbcs-shorts-1`` to ``sbcs-shorts-3``, and ``sbcs-shorts-4``
        against ngspice within 0.6 points). For the committed sizing the
-       largest is M7 (``finger``) and M3 (``stack``), and ``strap-3``
+       largest is M7 (``finger``) and M3 (``stack``), and ``shorts-strap-3``
        simulates the unit the fault shorts in each. Both fault entries catch
        it in both variants (``doc/sbcs_layout.rst``).
    * - R7
@@ -174,7 +174,7 @@ extraction. The audit and the charge pump come later.
        per objective, and hypervolume is recorded at 200, 300 and 400
        evaluations.
      - The CI wall time per stage is measured and recorded in the CI section
-       of the README. Tests ``grid-1`` to ``grid-3`` feed two points in one
+       of the README. Tests ``pareto-grid-1`` to ``pareto-grid-3`` feed two points in one
        box and one alone in both orders, and the design run records
        hypervolume at 200, 300 and 400 evaluations
        (``doc/pareto_search.rst``).
@@ -202,7 +202,7 @@ row of its part in ``signoff/pending``, which holds it until that part exists.
      - built
      - ``t90_ms`` is the last time Iref is below 90 % of its operating point,
        and the measurement fails when Iref ends the transient below 90 %.
-     - none. Tests ``recovery-1`` to ``recovery-7`` hold the measure.
+     - none. Tests ``benches-recovery-1`` to ``benches-recovery-7`` hold the measure.
    * - S2
      - The charge pump is signed off with one SBCS variant. If ``finger``
        gives 5.5 nA and ``stack`` 4.1 nA at tt, the 26 % drop the thesis saw,
@@ -256,7 +256,7 @@ says what is built and what the ``unique`` bench still misses.
      - M3 of ``finger`` has two or more fingers of equal width at one L, and
        M3 of ``stack`` two or more series units. Reading a sizing with less
        fails.
-     - Test ``sizing-5``, and test ``tiler-m3-1`` for the tiler, which the
+     - Test ``sbcs-sizing-5``, and test ``floorplan-tiler-m3-1`` for the tiler, which the
        search's area estimate shares.
    * - T5
      - The datasheet needs points that the benches did not print.
@@ -287,5 +287,5 @@ says what is built and what the ``unique`` bench still misses.
      - Every transient uses ``method=gear``, and ``.ic`` names every node of
        the block, inner nodes of series stacks included.
      - The ``startup``, ``unique`` and ``dip`` benches, and test
-       ``tolerance-1``.
+       ``hand-tolerance-1``.
 

@@ -36,7 +36,7 @@ Findings
   ``finger`` and 4.7585 nA in ``stack``, and extraction moves Iref at tt by
   less than 0.01 % in either variant. The two M3s share their aspect ratio
   but not their unit W and L, and the hv model's current per square depends
-  on both, as test ``width-1`` shows for the M2 unit. We take that as the
+  on both, as test ``sbcs-width-1`` shows for the M2 unit. We take that as the
   cause of the difference, but we have not simulated M3 alone to confirm
   it.
 - Wire resistance cannot move a current of a few nanoamperes as the thesis

@@ -48,7 +48,7 @@ temperature coefficient and the line sensitivity, each the worse of the two
 M3 variants. The area estimate is ``floorplan::block``, the arithmetic that
 the tiler will place the SBCS by. It puts the three nMOS arrays (M1/M2, M3/M4,
 M8/M9) side by side with their rings, and the five pMOS mirrors in one
-interdigitated row above a routing channel. Tests ``area-1`` and ``area-2``
+interdigitated row above a routing channel. Tests ``pareto-area-1`` and ``pareto-area-2``
 check it against the footprints of the two arrays that the tiler already
 builds, and ``area-3`` against a hand calculation.
 
@@ -134,7 +134,7 @@ folder, and it is never scored.
 
 Candidates run in parallel, one ngspice process of one thread per worker and
 one folder per worker. Results merge into the archive in candidate order, so
-the archive does not depend on the number of workers (test ``search-2``).
+the archive does not depend on the number of workers (test ``pareto-search-2``).
 
 Hypervolume is the share of the box from the origin to the reference point
 (50 000 um², 0.6 %/°C, 9 %/V) that the archive dominates. It is recorded
@@ -234,7 +234,7 @@ table above replaced those.
 Wall time
 =========
 
-The 24-evaluation run of test ``search-2``, ``omeris pareto --seed 1
+The 24-evaluation run of test ``pareto-search-2``, ``omeris pareto --seed 1
 --evaluations 24``, took 82.5 s with one worker and 28.7 s with eight on this
 machine, a ratio of 2.87, and both wrote the same archive. The generations
 of 10 limit the gain, since each waits for its slowest deck and eight
@@ -313,7 +313,7 @@ Known limits
 - At the chosen point M3 of ``finger`` is one unit of 6.5 um by 6.7 um, so
   the ``finger`` variant has no multi-finger M3 at this sizing.
 - The narrow 1.5 um units of M1 and M2 carry 14.5 % less current per square
-  than the characterised device (test ``width-1``, a listed miss). The engine
+  than the characterised device (test ``sbcs-width-1``, a listed miss). The engine
   does not model it, and the ngspice Iref still lands within 1 % of 4.8 nA.
 - The forced starts are DC starts, and a candidate whose Newton solution
   needs gmin stepping is solved from ngspice's continuation rather than from

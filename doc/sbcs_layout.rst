@@ -115,7 +115,7 @@ strip of Metal1 from its source strip to its drain strip. The device is read
 from the sizing's ``shorts_pct`` of each variant, which names M7 in
 ``finger`` and M3 in ``stack``. The entry ``stack_unit_short_lvs`` expects
 ``lvs`` to fail, and ``stack_unit_short_iref`` expects ``iref_target`` to.
-Test ``strap-3`` simulates the same short on the schematic.
+Test ``shorts-strap-3`` simulates the same short on the schematic.
 
 Worst corners
 -------------

@@ -216,7 +216,7 @@ missing inputs. ``tests/hand.test`` holds the second calculations.
      - ``line_pct_per_v`` at tt, 2.03193 %/V
      - from the printed Iref at 2.7, 3.3 and 3.6 V, 2.03192 %/V
      - within 1e-3
-   * - ``tolerance-1``
+   * - ``hand-tolerance-1``
      - ``startup`` at tt, 3.3 V with the bench's tolerances, t90 0.0493 ms
      - the same deck at reltol 1e-4 and abstol 1e-15, t90 0.0493 ms
      - equal, since the bench already runs at these tolerances

@@ -324,7 +324,7 @@ proc pareto::area {points r1 r2} {
 # corners with alterparam and reset
 proc pareto::corner_parameters {kit_root} {
     set path [file join $kit_root libs.tech ngspice models cornerMOShv.lib]
-    set text [char::read_text $path "corner library"]
+    set text [files::read_text $path "corner library"]
     set result [dict create]
     foreach process $char::processes {
         if {![regexp -nocase "\n\\.LIB mos_$process\n(.*?)\n\\.ENDL mos_$process" $text -> body]} {
@@ -398,7 +398,7 @@ proc pareto::deck {title loaded parameters op_corners line_corners temp_processe
             "VMETER_$variant VDD VDD_$variant 0" \
             "x$variant VDD_$variant 0 IREF_$variant sbcs_$variant" \
             "VLOAD_$variant IREF_$variant LOAD_$variant 0" \
-            "XLOAD_$variant LOAD_$variant LOAD_$variant 0 0 sg13_hv_nmos $load" \
+            "XLOAD_$variant LOAD_$variant LOAD_$variant 0 0 [kit::model n] $load" \
             ".nodeset [join [lmap node $nodes {
                 set name ${variant}_[string tolower $node]
                 string cat v(x$variant.[string tolower $node])=\{$name\}
@@ -742,7 +742,7 @@ proc pareto::evaluate {context batch} {
         if {[catch {
             set sizing [sbcs::size $model $constants {*}$options]
             set path [file join $candidates $name.tcl]
-            char::write_file $path [sbcs::sizing_text $sizing "candidate $index of omeris pareto" \
+            files::write_file $path [sbcs::sizing_text $sizing "candidate $index of omeris pareto" \
                 [list omeris size {*}$options]]
             set loaded [sbcs::load_sizing $path]
             set estimates [dict create]
@@ -945,7 +945,7 @@ proc pareto::run {root args} {
     }
     set options [dict create --seed 1 --evaluations 400 --most {} --workers {} --search pesa \
         --out {} --rundir {} --table [file join $root tests cases char_tt.tcl] \
-        --kit $sbcs::kit --ngspice ngspice]
+        --kit $::kit::name --ngspice ngspice]
     foreach {key value} $args {
         if {![dict exists $options $key]} {
             fail "unknown option '$key', expected one of [join [dict keys $options] {, }]"
@@ -974,7 +974,7 @@ proc pareto::run {root args} {
     }
 
     # Kit, engine and workers
-    set kit_root [char::kit_root ${--kit}]
+    set kit_root [files::kit_root ${--kit}]
     set table [char::load_table ${--table}]
     set workers [ngspice::workers ${--workers}]
     set context [dict create model [sbcs::model $table $sbcs::temperature] \
@@ -996,7 +996,7 @@ proc pareto::run {root args} {
     }
     file mkdir [file dirname ${--out}]
     set log [file join ${--rundir} evaluations.txt]
-    char::write_file ${--out} [archive_text $command ${--search} ${--seed} [dict get $found evaluations] $found] \
+    files::write_file ${--out} [archive_text $command ${--search} ${--seed} [dict get $found evaluations] $found] \
         $log [log_text $found]
     set members [llength [dict get $found archive]]
     set lines [list [format "%s search, seed %s: %d evaluations on %d %s in %.1f s, %d points archived in %s" \
@@ -1023,7 +1023,7 @@ proc pareto::choose {path} {
     variable columns
     variable reference
     variable target_tolerance
-    lassign [char::read_values $path archive {columns points}] names points
+    lassign [files::read_values $path archive {columns points}] names points
     if {$names ne $columns} {
         fail "archive $path has columns '$names', expected '$columns'"
     }
@@ -1093,7 +1093,7 @@ proc pareto::run_corners {root args} {
     }
     set options [dict create -sizing [file join $root design sbcs sizing.tcl] \
         -out [file join $root design sbcs corners.md] -rundir [file join $root build corners] \
-        -workers {} -kit $sbcs::kit -ngspice ngspice]
+        -workers {} -kit $::kit::name -ngspice ngspice]
     foreach {key value} $args {
         if {![dict exists $options $key]} {
             fail "unknown option '$key', expected one of [join [dict keys $options] {, }]"
@@ -1101,7 +1101,7 @@ proc pareto::run_corners {root args} {
         dict set options $key $value
     }
     dict with options {}
-    set kit_root [char::kit_root ${-kit}]
+    set kit_root [files::kit_root ${-kit}]
     set loaded [sbcs::load_sizing ${-sizing}]
     set parameters [corner_parameters $kit_root]
     set simulator [ngspice::simulator ${-ngspice}]
@@ -1143,7 +1143,7 @@ proc pareto::run_corners {root args} {
     }
     set text [corners_text [sbcs::shown $root ${-sizing}] $rows $coefficients]
     file mkdir [file dirname ${-out}]
-    char::write_file ${-out} $text
+    files::write_file ${-out} $text
     return $text
 }
 

@@ -3,7 +3,6 @@ source [file join [file dirname [info script]] char.tcl]
 source [file join [file dirname [info script]] block.tcl]
 
 namespace eval sbcs {
-    variable kit ihp-sg13g2
     variable temperature 27
     variable supply 3.3
 
@@ -203,7 +202,7 @@ proc sbcs::model {table celsius} {
 # Pelgrom constants of the kit, in V um and um
 proc sbcs::mismatch_constants {kit_root} {
     set path [file join $kit_root libs.tech ngspice models sg13g2_moshv_mismatch.lib]
-    set text [char::read_text $path "mismatch library"]
+    set text [files::read_text $path "mismatch library"]
     set constants [dict create]
     foreach {type device} {n nmos p pmos} {
         foreach {key parameter} {vt delvto_mm beta factuo_mm} {
@@ -521,7 +520,7 @@ proc sbcs::largest_short {shorts} {
 # Predicted changes of one variant as the sizing file records them, in %,
 # or none where the forward solution was lost
 proc sbcs::recorded_shorts {path variant} {
-    lassign [char::read_values $path sizing predicted] predicted
+    lassign [files::read_values $path sizing predicted] predicted
     if {![dict exists $predicted $variant shorts_pct]} {
         fail "sizing $path has no shorts_pct for variant $variant"
     }
@@ -624,7 +623,7 @@ proc sbcs::record {where what columns fields} {
 proc sbcs::load_sizing {path} {
     variable columns
     variable variants
-    lassign [char::read_values $path sizing {model columns devices}] model names rows
+    lassign [files::read_values $path sizing {model columns devices}] model names rows
     if {$names ne $columns} {
         fail "sizing $path has columns '$names', expected '$columns'"
     }
@@ -706,7 +705,7 @@ proc sbcs::device_lines {loaded variant device} {
 
 # One instance per unit, inner nodes of a column named after the device
 proc sbcs::unit_lines {device type drain gate source bulk unit_w unit_l series parallel} {
-    set model [dict get {n sg13_hv_nmos p sg13_hv_pmos} $type]
+    set model [kit::model $type]
     set size "w=${unit_w}u l=${unit_l}u ng=1"
     set lines {}
     for {set column 1} {$column <= $parallel} {incr column} {
@@ -1071,10 +1070,7 @@ proc sbcs::run_layout {root args} {
         }
     }
     load_sizing [dict get $options -sizing]
-    if {![info exists ::env(PDK_ROOT)]} {
-        fail "PDK_ROOT is not set"
-    }
-    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    set rc [file join [files::kit_root] libs.tech magic $::kit::name.magicrc]
     set logs [file join $root build log]
     file mkdir $logs
     set lines {}
@@ -1085,7 +1081,7 @@ proc sbcs::run_layout {root args} {
                 [file join $root layout sbcs.tcl] > $log 2>@1} message]} {
             fail "Magic failed on variant $variant, see [shown $root $log]"
         }
-        set text [char::read_text $log "Magic log"]
+        set text [files::read_text $log "Magic log"]
         if {![regexp -line {^block sbcs .*$} $text line]} {
             fail "Magic wrote no block for variant $variant, see [shown $root $log]"
         }
@@ -1110,10 +1106,9 @@ proc sbcs::run_size {root args} {
 # The command recorded in the file is the one given, or else the design
 # options written out in full
 proc sbcs::write_sizing {root options {note {}} {command {}}} {
-    variable kit
     variable temperature
     variable defaults
-    foreach {key value} [list -kit $kit -table [file join $root tests cases char_tt.tcl] \
+    foreach {key value} [list -kit $::kit::name -table [file join $root tests cases char_tt.tcl] \
             -out [file join $root design sbcs sizing.tcl]] {
         if {[dict get $options $key] eq ""} {
             dict set options $key $value
@@ -1121,7 +1116,7 @@ proc sbcs::write_sizing {root options {note {}} {command {}}} {
     }
     set table [char::load_table [dict get $options -table]]
     set model [model $table $temperature]
-    set constants [mismatch_constants [char::kit_root [dict get $options -kit]]]
+    set constants [mismatch_constants [files::kit_root [dict get $options -kit]]]
     set sizing [size $model $constants {*}[dict filter $options key {*}[dict keys $defaults]]]
 
     set out [dict get $options -out]
@@ -1133,7 +1128,7 @@ proc sbcs::write_sizing {root options {note {}} {command {}}} {
         }
     }
     file mkdir [file dirname $out]
-    char::write_file $out [sizing_text $sizing "$source at $temperature C" $command $note]
+    files::write_file $out [sizing_text $sizing "$source at $temperature C" $command $note]
     return [size_report $sizing [shown $root $out]]
 }
 
@@ -1271,6 +1266,6 @@ proc sbcs::run_netlist {root args} {
         set count [llength [regexp -all -inline -line {^X} $text]]
         lappend lines "netlist [shown $root $netlist], $count transistors, forced starts in [file tail $starts], on-state guesses in [file tail $nodeset]"
     }
-    char::write_file {*}$files
+    files::write_file {*}$files
     return [join $lines \n]
 }

@@ -77,66 +77,66 @@ proc spec_max {name} {
 # Each deck reads a window from 0 to 3 ms at 90 % of a 5 nA operating point.
 # Times are checked to 1 us.
 
-test recovery-1 {a monotone rise gives its one crossing of 4.5 nA} -body {
+test benches-recovery-1 {a monotone rise gives its one crossing of 4.5 nA} -body {
     matched [figure [bench_run recovery_monotone recovery_monotone] recovery_ms] 1.08 1e-3
 } -result 1.08
 
-test recovery-2 {a rise that dips below 4.5 nA gives the return at 1.2 ms, not the first crossing at 0.18 ms} -body {
+test benches-recovery-2 {a rise that dips below 4.5 nA gives the return at 1.2 ms, not the first crossing at 0.18 ms} -body {
     matched [figure [bench_run recovery_late recovery_late] recovery_ms] 1.2 1e-3
 } -result 1.2
 
-test recovery-3 {a current that falls to 3 nA and stays there prints no time and fails the measure} -body {
+test benches-recovery-3 {a current that falls to 3 nA and stays there prints no time and fails the measure} -body {
     set output [bench_run recovery_lost recovery_lost]
     list [printed $output recovery_ms] [failed_measures $output]
 } -result {{} recovery_s}
 
 # The rising end crosses 4.5 nA at 1 ms + 2 ms * 0.5 / 0.5045.
-test recovery-4 {ending the window 0.1 % below the level fails, 0.1 % above gives the late crossing} -body {
+test benches-recovery-4 {ending the window 0.1 % below the level fails, 0.1 % above gives the late crossing} -body {
     set below [bench_run recovery_end_below recovery_end_below]
     set above [bench_run recovery_end_above recovery_end_above]
     list [printed $below recovery_ms] [failed_measures $below] \
         [matched [figure $above recovery_ms] 2.98216 1e-3] [failed_measures $above]
 } -result {{} recovery_s 2.98216 {}}
 
-test recovery-5 {a current that sags to 4.6 nA and never falls below 4.5 nA gives 0} -body {
+test benches-recovery-5 {a current that sags to 4.6 nA and never falls below 4.5 nA gives 0} -body {
     expr {double([figure [bench_run recovery_steady recovery_steady] recovery_ms])}
 } -result 0.0
 
-test recovery-6 {a deck without the VLOAD branch prints no time} -body {
+test benches-recovery-6 {a deck without the VLOAD branch prints no time} -body {
     set output [bench_run recovery_unloaded recovery_unloaded]
     list [printed $output recovery_ms] [failed_measures $output]
 } -result {{} {recovery_end recovery_s}}
 
-test recovery-7 {a failing second window leaves no time from the passing first one} -body {
+test benches-recovery-7 {a failing second window leaves no time from the passing first one} -body {
     set output [bench_run recovery_twice recovery_twice]
     list [matched [figure $output first_ms] 2.55 1e-3] [printed $output recovery_ms] [failed_measures $output]
 } -result {2.55 {} recovery_s}
 
 # SPREAD
 
-test spread-1 {the spread does not depend on the order of the starts and matches the hand value} -body {
+test benches-spread-1 {the spread does not depend on the order of the starts and matches the hand value} -body {
     set forward [figure [bench_run spread_forward spread {@SETTLED@ {4.4 4.3 4.45 4.41 4.42}}] iref_spread_pct]
     set reversed [figure [bench_run spread_reversed spread {@SETTLED@ {4.42 4.41 4.45 4.3 4.4}}] iref_spread_pct]
     list [expr {$forward eq $reversed}] [near $forward [expr {100 * (4.45 - 4.3) / 4.45}] 1e-6]
 } -result {1 1}
 
-test spread-2 {a start that stays at zero gives 100 %} -body {
+test benches-spread-2 {a start that stays at zero gives 100 %} -body {
     expr {double([figure [bench_run spread_zero_start spread {@SETTLED@ {4.4 4.3 0 4.41 4.42}}] iref_spread_pct])}
 } -result 100.0
 
-test spread-3 {starts that all stay at zero print no spread and fail the measure} -body {
+test benches-spread-3 {starts that all stay at zero print no spread and fail the measure} -body {
     set output [bench_run spread_all_zero spread {@SETTLED@ {0 0 0 0 0}}]
     list [printed $output iref_spread_pct] [failed_measures $output]
 } -result {{} iref_spread_pct}
 
-test spread-4 {a deck without unique_settled prints no spread} -body {
+test benches-spread-4 {a deck without unique_settled prints no spread} -body {
     set output [bench_run spread_missing spread_missing]
     list [printed $output iref_spread_pct] [lsearch -inline [unavailable $output] iref_spread_pct]
 } -result {{} iref_spread_pct}
 
 # STARTER SHARE
 
-test share-1 {a share 0.1 % past the starter_share limit prints above it, 0.1 % short prints below} -body {
+test benches-share-1 {a share 0.1 % past the starter_share limit prints above it, 0.1 % short prints below} -body {
     set limit [spec_max starter_share]
     set high [expr {$limit * 1.001}]
     set low [expr {$limit * 0.999}]
@@ -145,14 +145,14 @@ test share-1 {a share 0.1 % past the starter_share limit prints above it, 0.1 % 
     list [side $above $limit] [near $above $high 1e-6] [side $below $limit] [near $below $low 1e-6]
 } -result {above 1 below 1}
 
-test share-2 {a zero or negative supply current prints no share and fails the measure} -body {
+test benches-share-2 {a zero or negative supply current prints no share and fails the measure} -body {
     lmap {label supply} {zero 0 negative -100} {
         set output [bench_run share_supply_$label share [list @STARTER@ 0.2 @SUPPLY@ $supply]]
         list [printed $output starter_share_pct] [failed_measures $output]
     }
 } -result {{{} starter_share_pct} {{} starter_share_pct}}
 
-test share-3 {a deck without supply_na prints no share} -body {
+test benches-share-3 {a deck without supply_na prints no share} -body {
     set output [bench_run share_missing share_missing]
     list [printed $output starter_share_pct] [lsearch -inline [unavailable $output] starter_share_pct]
 } -result {{} starter_share_pct}
@@ -166,7 +166,7 @@ proc text_of {path} {
     return $text
 }
 
-test wrapper-1 {each bench's deck for each variant reads the nodeset of its own variant once and one shared body} -body {
+test benches-wrapper-1 {each bench's deck for each variant reads the nodeset of its own variant once and one shared body} -body {
     set decks [lsort -unique [regexp -all -inline {benches/\w+_\$variant\.sp} [text_of [file join $::root signoff sbcs.toml]]]]
     set misses {}
     set checked 0
@@ -214,7 +214,7 @@ proc probe_run {label deck netlist {unset {}}} {
 }
 
 # The load also carries the drain junction's leakage, about 0.1 %.
-test probe-1 {a unit probed by its schematic name reads the same current on a renumbered, split netlist} -body {
+test benches-probe-1 {a unit probed by its schematic name reads the same current on a renumbered, split netlist} -body {
     lassign [probe_run schematic probe_deck.sp probe_schematic.spice] - schematic
     lassign [probe_run extracted probe_deck.sp probe_extracted.spice] - extracted
     set one [figure $schematic unit_na]
@@ -223,16 +223,16 @@ test probe-1 {a unit probed by its schematic name reads the same current on a re
     list [expr {$one > 0}] [near $two $one 1e-3] [near $one [figure $schematic load_na] 5e-3]
 } -result {1 1 1}
 
-test probe-2 {two devices or none that could stand for the unit are refused} -body {
+test benches-probe-2 {two devices or none that could stand for the unit are refused} -body {
     list [lindex [split [lindex [probe_run twins probe_deck.sp probe_twins.spice] 1] \n] end] \
         [lindex [split [lindex [probe_run resized probe_deck.sp probe_resized.spice] 1] \n] end]
 } -result {{probe: 2 devices of the netlist stand for xa, which needs exactly one} {probe: 0 devices of the netlist stand for xa, which needs exactly one}}
 
-test probe-3 {a probe of a unit the schematic lacks, or a run without signoff's netlist, fails} -body {
+test benches-probe-3 {a probe of a unit the schematic lacks, or a run without signoff's netlist, fails} -body {
     list [lindex [probe_run unknown probe_unknown.sp probe_extracted.spice] 1] \
         [lindex [probe_run unset probe_deck.sp probe_extracted.spice SIGNOFF_NETLIST] 1]
 } -result {{probe: the deck probes xc, which the schematic does not have} {probe: SIGNOFF_NETLIST is not set; signoff runs this command}}
 
-test probe-4 {a netlist without the subcircuit fails} -body {
+test benches-probe-4 {a netlist without the subcircuit fails} -body {
     lindex [probe_run missing probe_deck.sp probe_deck.sp] 1
 } -match glob -result {probe: */probe_deck.sp has no subcircuit sbcs}

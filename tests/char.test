@@ -22,7 +22,7 @@ proc synthetic {name n isq width length vt0 celsius args} {
         lappend lines [format " %.12e  %.12e  %.12e " [expr {[dict get $options -sign] * $vgs}] $current $ratio]
     }
     set path [file join $::scratch $name.txt]
-    char::write_file $path [join $lines \n]\n
+    files::write_file $path [join $lines \n]\n
     return $path
 }
 
@@ -32,7 +32,7 @@ proc extracted {path celsius width length} {
 
 # DECK
 
-test deck-1 {the deck picks the process section, the temperature and both devices} -body {
+test char-deck-1 {the deck picks the process section, the temperature and both devices} -body {
     set text [char::deck ss -20]
     lmap line {{.lib cornerMOShv.lib mos_ss} {.temp -20} {Vdnmos dnmos 0 1.65} {Vdpmos dpmos 0 -1.65}
         {Xnmos dnmos gnmos snmos 0 sg13_hv_nmos w=10u l=10u ng=1}
@@ -44,19 +44,19 @@ test deck-1 {the deck picks the process section, the temperature and both device
     }
 } -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
-test deck-2 {the nine corners carry the names of the locked corner list} -body {
+test char-deck-2 {the nine corners carry the names of the locked corner list} -body {
     lmap corner [char::corners] {lindex $corner 0}
 } -result {tt_cold tt tt_hot ss_cold ss ss_hot ff_cold ff ff_hot}
 
 # FIRST METHOD
 
-test extract-1 {n and Isq come back within 0.1 % and VT0 within 0.1 mV from an ACM curve} -body {
+test char-extract-1 {n and Isq come back within 0.1 % and VT0 within 0.1 mV from an ACM curve} -body {
     set result [extracted [synthetic acm_1 1.4 50 10 10 0.6 27] 27 10 10]
     list [near [dict get $result n] 1.4 0.001] [near [dict get $result isq_na] 50 0.001] \
         [expr {abs([dict get $result vt0_v] - 0.6) < 1e-4}]
 } -result {1 1 1}
 
-test extract-2 {the same for a pMOS-like curve with the signs of the pMOS sweep} -body {
+test char-extract-2 {the same for a pMOS-like curve with the signs of the pMOS sweep} -body {
     set sweep [char::read_sweep [synthetic acm_2 1.55 25 10 10 0.7 -20 -sign -1] -1]
     set result [char::extract $sweep -20 10 10]
     list [near [dict get $result n] 1.55 0.001] [near [dict get $result isq_na] 25 0.001] \
@@ -68,7 +68,7 @@ test extract-2 {the same for a pMOS-like curve with the signs of the pMOS sweep}
 # near 5 pA, so the plateau runs from there to if = 0.083 (4.2 nA), about
 # three decades. n comes back 0.14 % high, and Isq, which follows n through
 # the two-thirds point, 0.6 % high.
-test extract-6 {a plateau inside the sweep is found from both sides} -body {
+test char-extract-6 {a plateau inside the sweep is found from both sides} -body {
     set result [extracted [synthetic acm_6 1.4 50 10 10 0.6 27 -leak 1e-13] 27 10 10]
     list [near [dict get $result n] 1.4 0.003] [format %.1f [dict get $result plateau_decades]] \
         [near [dict get $result isq_na] 50 0.01]
@@ -86,7 +86,7 @@ proc first_level {decades} {
     return $level
 }
 
-test extract-4 {a plateau of 0.95 decades fails, one of 1.05 decades passes} -body {
+test char-extract-4 {a plateau of 0.95 decades fails, one of 1.05 decades passes} -body {
     set phit [acm::thermal_voltage 27]
     lmap decades {0.95 1.05} {
         set vt0 [expr {-1.4 * $phit * [acm::pinch_off [first_level $decades]]}]
@@ -95,7 +95,7 @@ test extract-4 {a plateau of 0.95 decades fails, one of 1.05 decades passes} -bo
     }
 } -result {{gm/ID stays within 2 % of its peak over 0.94 decades of ID, no weak-inversion plateau} accepted}
 
-test extract-5 {a sweep that ends before if = 3 fails} -body {
+test char-extract-5 {a sweep that ends before if = 3 fails} -body {
     lindex [refusal {extracted [synthetic acm_5 1.4 50 10 10 3.35 27] 27 10 10}] 1
 } -result {the sweep ends before gm/ID falls to 2/3 of its peak (if = 3)}
 
@@ -104,7 +104,7 @@ test extract-5 {a sweep that ends before if = 3 fails} -body {
 # W 2.5 um and L 10 um give IS = 50 nA x 2.5 / 10 = 12.5 nA, so ID at if = 3
 # is 37.5 nA, and Isq = 12.5 nA x 10 / 2.5 = 50 nA. Swapping W and L gives
 # 3.1 nA, and reading ID instead of ID / 3 gives 150 nA.
-test hand-1 {Isq from the extracted IS, W and L} -body {
+test char-hand-1 {Isq from the extracted IS, W and L} -body {
     set result [extracted [synthetic hand_1 1.4 50 2.5 10 0.6 27] 27 2.5 10]
     list [format %.2f [dict get $result is_na]] [format %.2f [dict get $result isq_na]]
 } -result {12.50 50.00}
@@ -112,7 +112,7 @@ test hand-1 {Isq from the extracted IS, W and L} -body {
 # At 27 C phit is 25.865 mV, so the nMOS n of 1.3747 at tt gives
 # 1.3747 x 25.865 mV x ln 10 = 81.87 mV per decade. The table's swing is a
 # secant over one decade of the sweep, read apart from n.
-test hand-2 {the tt nMOS swing at 27 C against n} -body {
+test char-hand-2 {the tt nMOS swing at 27 C against n} -body {
     set table [char::load_table [file join $cases char_tt.tcl]]
     set row [dict get $table devices nmos 27]
     list [dict get $row n] [near [dict get $row swing_mv_dec] 81.87 0.01]
@@ -120,21 +120,21 @@ test hand-2 {the tt nMOS swing at 27 C against n} -body {
 
 # n = 1.4 at 27 C is 1.4 x 25.865 mV x ln 10 = 83.38 mV per decade. A swing
 # over two decades, or in log10 against ln, is off by a factor of 2 or 2.3.
-test hand-3 {the swing of an ACM curve with n = 1.4} -body {
+test char-hand-3 {the swing of an ACM curve with n = 1.4} -body {
     set result [extracted [synthetic hand_3 1.4 50 10 10 0.6 27] 27 10 10]
     near [dict get $result swing_mv_dec] 83.38 0.001
 } -result 1
 
 # SECOND METHOD
 
-test fit-1 {the UICM fit returns n, Isq and VT0 of an ACM curve within 0.1 %} -body {
+test char-fit-1 {the UICM fit returns n, Isq and VT0 of an ACM curve within 0.1 %} -body {
     set sweep [char::read_sweep [synthetic fit_1 1.4 50 10 10 0.6 27] 1]
     set result [char::fit $sweep 27 10 10 {n 1.2 is_na 60 vt0_v 0.55}]
     list [near [dict get $result n] 1.4 0.001] [near [dict get $result isq_na] 50 0.001] \
         [near [dict get $result vt0_v] 0.6 0.001]
 } -result {1 1 1}
 
-test fit-2 {the fit lands on the same values from seeds on either side} -body {
+test char-fit-2 {the fit lands on the same values from seeds on either side} -body {
     set sweep [char::read_sweep [synthetic fit_2 1.5 30 10 10 0.7 85] 1]
     set low [char::fit $sweep 85 10 10 {n 1.3 is_na 20 vt0_v 0.65}]
     set high [char::fit $sweep 85 10 10 {n 1.7 is_na 45 vt0_v 0.75}]
@@ -144,7 +144,7 @@ test fit-2 {the fit lands on the same values from seeds on either side} -body {
 # A seed IS just above ID / 0.01 of the 19th or 20th point from the top puts
 # 19 or 20 points in the window. Twenty points over 19 mV leave the three
 # parameters ill-determined, so the second case only has to pass the count.
-test fit-3 {a window of 19 points fails, one of 20 points passes the count} -body {
+test char-fit-3 {a window of 19 points fails, one of 20 points passes the count} -body {
     set sweep [char::read_sweep [synthetic fit_3 1.4 50 10 10 0.6 27] 1]
     lmap count {19 20} {
         set current [lindex [dict get $sweep id] end-[expr {$count - 1}]]
@@ -161,51 +161,51 @@ proc compared {rows} {
     list [lsearch -inline -glob $lines {largest*}] [lsearch -all -inline -glob $lines {miss*}]
 }
 
-test compare-1 {a difference of 10.1 % is a miss, 9.9 % is not} -body {
+test char-compare-1 {a difference of 10.1 % is a miss, 9.9 % is not} -body {
     compared {{tt {nmos 27 1.4 50 0.6 80 1.4 55.05 0.6}} {ss {pmos 27 1.5 30 0.7 90 1.5 32.97 0.7}}}
 } -result {{largest difference: 10.1 %, Isq of nmos at tt} {{miss: Isq of nmos at tt differs by 10.1 % between the methods}}}
 
-test compare-2 {the largest difference is found in either row order} -body {
+test char-compare-2 {the largest difference is found in either row order} -body {
     set a {tt {nmos 27 1.4 50 0.6 80 1.47 50 0.6}}
     set b {ff {pmos 85 1.5 30 0.7 90 1.5 31.2 0.7}}
     list [lindex [compared [list $a $b]] 0] [lindex [compared [list $b $a]] 0]
 } -result {{largest difference: 5.0 %, n of nmos at tt} {largest difference: 5.0 %, n of nmos at tt}}
 
-test compare-3 {a difference in n counts as much as one in Isq, in either sense} -body {
+test char-compare-3 {a difference in n counts as much as one in Isq, in either sense} -body {
     compared {{tt {nmos 27 1.4 50 0.6 80 1.25 50 0.6}}}
 } -result {{largest difference: 10.7 %, n of nmos at tt} {{miss: n of nmos at tt differs by 10.7 % between the methods}}}
 
 # SWEEP FILES
 
-test sweep-1 {a missing sweep file fails} -body {
+test char-sweep-1 {a missing sweep file fails} -body {
     lindex [refusal {char::read_sweep [file join $scratch none.txt] 1}] 1
 } -result "sweep file [file join $scratch none.txt] is missing"
 
-test sweep-2 {a garbled number, a wrong header or a short file fails} -body {
+test char-sweep-2 {a garbled number, a wrong header or a short file fails} -body {
     lmap name {sweep_garbled sweep_header sweep_short sweep_columns} {
         set path [file join $cases $name.txt]
         string map [list $path FILE] [lindex [refusal [list char::read_sweep $path 1]] 1]
     }
 } -result {{sweep file FILE, point 2: '2.7x6e-14' is not a number} {sweep file FILE has no 'v-sweep id gmid' header} {sweep file FILE holds 4 points, expected 3301} {sweep file FILE, point 1: ' 1.000000000000e-03  3.905926510964e-14 ' is not three numbers}}
 
-test sweep-3 {a file cut inside a line or after a line fails} -body {
+test char-sweep-3 {a file cut inside a line or after a line fails} -body {
     set path [synthetic sweep_3 1.4 50 10 10 0.6 27]
     set channel [open $path r]
     set text [read $channel]
     close $channel
     set inside [file join $scratch cut_inside.txt]
-    char::write_file $inside [string range $text 0 [expr {[string length $text] / 2}]]
+    files::write_file $inside [string range $text 0 [expr {[string length $text] / 2}]]
     set after [file join $scratch cut_after.txt]
-    char::write_file $after [join [lrange [split $text \n] 0 2000] \n]\n
+    files::write_file $after [join [lrange [split $text \n] 0 2000] \n]\n
     list [lindex [refusal {char::read_sweep $inside 1}] 1] [lindex [refusal {char::read_sweep $after 1}] 1]
 } -result [list "sweep file [file join $scratch cut_inside.txt] does not end with a full line" \
     "sweep file [file join $scratch cut_after.txt] holds 2000 points, expected 3301"]
 
-test sweep-4 {an nMOS sweep read with the pMOS sign fails} -body {
+test char-sweep-4 {an nMOS sweep read with the pMOS sign fails} -body {
     lindex [refusal {char::read_sweep [synthetic sweep_4 1.4 50 10 10 0.6 27] -1}] 1
 } -result "sweep file [file join $scratch sweep_4.txt], point 1: VGS 1.000000000000e-03 V is off the sweep"
 
-test sweep-5 {a current that falls as |VGS| rises fails} -body {
+test char-sweep-5 {a current that falls as |VGS| rises fails} -body {
     set path [file join $cases sweep_falling.txt]
     string map [list $path FILE] [lindex [refusal [list char::read_sweep $path 1]] 1]
 } -result {sweep file FILE, point 2: ID does not rise with |VGS|}
@@ -213,7 +213,7 @@ test sweep-5 {a current that falls as |VGS| rises fails} -body {
 # The analytic gm/ID of the synthetic curve lies within 2e-4 of the slope of
 # ln ID over two 1 mV steps, so the scales 1.0012 and 1.0008 fall either side
 # of the 1e-3 bound.
-test sweep-6 {gm/ID 0.12 % off the slope of ln ID fails, 0.08 % passes} -body {
+test char-sweep-6 {gm/ID 0.12 % off the slope of ln ID fails, 0.08 % passes} -body {
     lmap scale {1.0012 1.0008 1.08} {
         set path [synthetic sweep_6_$scale 1.4 50 10 10 0.6 27 -scale $scale]
         set result [refusal {char::read_sweep $path 1}]
@@ -223,7 +223,7 @@ test sweep-6 {gm/ID 0.12 % off the slope of ln ID fails, 0.08 % passes} -body {
 
 # TABLES
 
-test table-1 {a table reads back as written} -body {
+test char-table-1 {a table reads back as written} -body {
     set rows {}
     foreach device {nmos pmos} {
         foreach celsius {-20 27 85} {
@@ -231,12 +231,12 @@ test table-1 {a table reads back as written} -body {
         }
     }
     set path [file join $scratch char_tt.tcl]
-    char::write_file $path [char::table_text tt $rows]
+    files::write_file $path [char::table_text tt $rows]
     set table [char::load_table $path]
     list [dict get $table process] [dict get $table devices pmos 85 isq_fit_na]
 } -result {tt 51.000}
 
-test table-2 {a missing, garbled or incomplete table fails} -body {
+test char-table-2 {a missing, garbled or incomplete table fails} -body {
     set messages [list [lindex [refusal {char::load_table [file join $scratch none.tcl]}] 1]]
     foreach name {table_garbled table_columns table_missing_row table_zero table_twice table_process} {
         set path [file join $cases $name.tcl]
@@ -251,20 +251,20 @@ test table-2 {a missing, garbled or incomplete table fails} -body {
     {characterisation table FILE has two rows for nmos at 27 C} \
     {characterisation table FILE is for process 'sf', expected one of tt, ss, ff}]
 
-test table-3 {a table whose name and process differ fails} -body {
+test char-table-3 {a table whose name and process differ fails} -body {
     set path [file join $scratch char_ss.tcl]
-    char::write_file $path [char::table_text tt {}]
+    files::write_file $path [char::table_text tt {}]
     lindex [refusal {char::load_table $path}] 1
 } -result "characterisation table [file join $scratch char_ss.tcl] holds process 'tt'"
 
-test table-4 {the committed tables hold every device and temperature} -body {
+test char-table-4 {the committed tables hold every device and temperature} -body {
     lmap process {tt ss ff} {
         set table [char::load_table [file join $cases char_$process.tcl]]
         list [dict get $table process] [dict keys [dict get $table devices]] [dict keys [dict get $table devices nmos]]
     }
 } -result {{tt {nmos pmos} {-20 27 85}} {ss {nmos pmos} {-20 27 85}} {ff {nmos pmos} {-20 27 85}}}
 
-test agreement-1 {the two methods agree on n and Isq within 10 % at tt and 27 C} -body {
+test char-agreement-1 {the two methods agree on n and Isq within 10 % at tt and 27 C} -body {
     set table [char::load_table [file join $cases char_tt.tcl]]
     lmap device {nmos pmos} {
         set row [dict get $table devices $device 27]
@@ -272,7 +272,7 @@ test agreement-1 {the two methods agree on n and Isq within 10 % at tt and 27 C}
     }
 } -result {{1 1} {1 1}}
 
-test agreement-2 {the two methods agree on n and Isq within 10 % at every corner} -body {
+test char-agreement-2 {the two methods agree on n and Isq within 10 % at every corner} -body {
     set far {}
     foreach process {tt ss ff} {
         set table [char::load_table [file join $cases char_$process.tcl]]
@@ -291,15 +291,15 @@ test agreement-2 {the two methods agree on n and Isq within 10 % at every corner
 
 # COMMAND LINE
 
-test command-1 {the kit name nokit fails} -body {
+test char-command-1 {the kit name nokit fails} -body {
     command char -kit nokit -out $scratch/out_1 -rundir $scratch/run_1
 } -result [list 1 "omeris char: kit 'nokit' is not installed under PDK_ROOT ($::env(PDK_ROOT))"]
 
-test command-2 {a missing ngspice fails} -body {
+test char-command-2 {a missing ngspice fails} -body {
     command char -ngspice nongspice -out $scratch/out_2 -rundir $scratch/run_2
 } -result {1 {omeris char: ngspice 'nongspice' is not on PATH}}
 
-test command-3 {PDK_ROOT unset, or a kit without hv models, fails} -body {
+test char-command-3 {PDK_ROOT unset, or a kit without hv models, fails} -body {
     set saved $::env(PDK_ROOT)
     unset ::env(PDK_ROOT)
     set unset [command char -out $scratch/out_3 -rundir $scratch/run_3]
@@ -310,13 +310,13 @@ test command-3 {PDK_ROOT unset, or a kit without hv models, fails} -body {
     list $unset [string map [list $scratch SCRATCH] $bare]
 } -result {{1 {omeris char: PDK_ROOT is not set}} {1 {omeris char: kit 'ihp-sg13g2' has no .spiceinit (SCRATCH/ihp-sg13g2/libs.tech/ngspice/.spiceinit)}}}
 
-test command-4 {a sweep that fails writes no table} -body {
+test char-command-4 {a sweep that fails writes no table} -body {
     set result [command char -ngspice false -workers 2 -out $scratch/out_4 -rundir $scratch/run_4]
     list [lindex $result 0] [string match {ff_hot: ngspice exited with status 1 (log in *ff_hot.log)} [lindex $result 1]] \
         [file exists $scratch/out_4]
 } -result {1 1 0}
 
-test command-5 {ngspice that exits cleanly without a sweep, or writes a garbled one, fails} -body {
+test char-command-5 {ngspice that exits cleanly without a sweep, or writes a garbled one, fails} -body {
     set quiet [command char -ngspice true -out $scratch/out_5 -rundir $scratch/run_5]
     set garbled [command char -ngspice [file join $cases ngspice_garbled] -out $scratch/out_5 -rundir $scratch/run_5]
     list [lindex $quiet 0] [string match {ff_hot pmos: sweep file * is missing} [lindex $quiet 1]] \
@@ -324,6 +324,6 @@ test command-5 {ngspice that exits cleanly without a sweep, or writes a garbled 
         [file exists $scratch/out_5]
 } -result {1 1 1 1 0}
 
-test command-6 {an unknown option or a worker count of zero fails} -body {
+test char-command-6 {an unknown option or a worker count of zero fails} -body {
     list [command char -corner tt] [command char -workers 0 -out $scratch/out_6 -rundir $scratch/run_6]
 } -result {{1 {omeris char: unknown option '-corner', expected one of -kit, -workers, -ngspice, -out, -rundir}} {1 {omeris char: worker count '0' is not a positive whole number}}}

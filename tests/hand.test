@@ -17,7 +17,7 @@ proc hand_netlist {} {
 }
 
 proc hand_bench {name} {
-    char::read_text [file join $::root benches $name] bench
+    files::read_text [file join $::root benches $name] bench
 }
 
 # Wrapper with its include written out, so that the tolerances can be set
@@ -84,9 +84,9 @@ proc hand_run {label deck figures} {
     set folder [file join $::hand_scratch $label]
     file delete -force $folder
     file mkdir $folder
-    file copy [file join [char::kit_root $sbcs::kit] libs.tech ngspice .spiceinit] $folder
-    char::write_file [file join $folder deck.cir] $deck
-    set output [exec env -C $folder PDK=$sbcs::kit OMP_NUM_THREADS=1 ngspice -b deck.cir 2>@1]
+    file copy [file join [files::kit_root $kit::name] libs.tech ngspice .spiceinit] $folder
+    files::write_file [file join $folder deck.cir] $deck
+    set output [exec env -C $folder PDK=$kit::name OMP_NUM_THREADS=1 ngspice -b deck.cir 2>@1]
     set values [dict create]
     foreach figure $figures {
         set found [regexp -all -inline -line "^$figure = (\\S+)\$" $output]
@@ -104,7 +104,7 @@ proc hand_run {label deck figures} {
 proc hand_top_units {netlist} {
     set units {}
     foreach {-> name} [regexp -all -inline -line {^X(\S+) \S+ \S+ VDD VDD sg13_hv_pmos\M} \
-            [char::read_text $netlist netlist]] {
+            [files::read_text $netlist netlist]] {
         lappend units [string tolower $name]
     }
     return $units
@@ -162,13 +162,13 @@ test hand-line-1 {line_pct_per_v of the line bench is the rise from 2.7 V to 3.6
 
 # SIMULATOR TOLERANCE
 
-test inline-1 {writing out an include that the wrapper does not hold fails} -body {
+test hand-inline-1 {writing out an include that the wrapper does not hold fails} -body {
     list [catch {hand_inline startup_finger.sp absent.inc} message] $message
 } -result {1 {startup_finger.sp includes absent.inc 0 times, expected once}}
 
 # The reference run holds reltol=1e-4 and abstol=1e-15. A bench that
 # already uses them repeats the reference, which must then agree closely.
-test tolerance-1 {the start-up bench agrees within 1 % with a run at reltol 1e-4 and abstol 1e-15} -body {
+test hand-tolerance-1 {the start-up bench agrees within 1 % with a run at reltol 1e-4 and abstol 1e-15} -body {
     set bench [hand_inline startup_finger.sp startup.inc]
     set samples [lsort -unique [regexp -all -inline {\miref_\d+p\d+ms_na\M} $bench]]
     set currents [list iref_end_na {*}$samples]

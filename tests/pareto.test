@@ -53,7 +53,7 @@ proc hot_current {tc} {
 
 # RANDOM NUMBERS
 
-test random-1 {a seed gives one stream, another seed another, all in 0 to 1} -body {
+test pareto-random-1 {a seed gives one stream, another seed another, all in 0 to 1} -body {
     pareto::seed 7
     set first [lmap k {1 2 3 4 5} {pareto::uniform}]
     pareto::seed 7
@@ -69,13 +69,13 @@ test random-1 {a seed gives one stream, another seed another, all in 0 to 1} -bo
     list [expr {$first eq $again}] [expr {$first ne $other}] $inside
 } -result {1 1 1}
 
-test random-2 {a seed that is not a whole number is refused} -body {
+test pareto-random-2 {a seed that is not a whole number is refused} -body {
     lmap value {-3 1.5 seven {}} {lindex [refusal [list pareto::seed $value]] 1}
 } -result {{seed '-3' is not a whole number} {seed '1.5' is not a whole number} {seed 'seven' is not a whole number} {seed '' is not a whole number}}
 
 # GENOME
 
-test decode-1 {the ends of every gene decode to the ends of its range} -body {
+test pareto-decode-1 {the ends of every gene decode to the ends of its range} -body {
     set low [pareto::decode [lrepeat 10 0.0]]
     set high [pareto::decode [lrepeat 10 1.0]]
     list [dict values $low] [dict values $high] \
@@ -83,12 +83,12 @@ test decode-1 {the ends of every gene decode to the ends of its range} -body {
         [dict get [pareto::decode [lreplace [lrepeat 10 0.0] 9 9 0.5]] scheme]
 } -result {{1 50 0.03 0.005 0.002 1 1 1 1 long} {10 100 0.3 0.05 0.01 10 10 10 10 stack} long stack}
 
-test decode-2 {decoded options size with the engine and keep three figures} -body {
+test pareto-decode-2 {decoded options size with the engine and keep three figures} -body {
     set point [pareto::decode {0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.2}]
     list $point [pareto::size_options $point]
 } -result {{if2 3.16 vs 75 ifp 0.0949 ifx 0.0158 if4 0.00447 m12 5.5 m34 5.5 mx 5.5 mp 5.5 scheme long} {-if2 3.16 -vs 75 -ifp 0.0949 -ifx 0.0158 -if4 0.00447 -scheme long -width {m12 5.5 m34 5.5 mx 5.5 mp 5.5}}}
 
-test mutate-1 {a child stays inside 0 to 1 and differs from its parent in a gene} -body {
+test pareto-mutate-1 {a child stays inside 0 to 1 and differs from its parent in a gene} -body {
     pareto::seed 3
     set problems 0
     for {set k 0} {$k < 200} {incr k} {
@@ -108,24 +108,24 @@ test mutate-1 {a child stays inside 0 to 1 and differs from its parent in a gene
 
 # DOMINANCE
 
-test dominance-1 {of two unequal points the better dominates, in both orders} -body {
+test pareto-dominance-1 {of two unequal points the better dominates, in both orders} -body {
     list [pareto::dominates {1 2 3} {2 3 4}] [pareto::dominates {2 3 4} {1 2 3}] \
         [pareto::dominates {1 5 3} {2 3 4}] [pareto::dominates {2 3 4} {1 5 3}]
 } -result {1 0 0 0}
 
-test dominance-2 {equal points do not dominate, and an equal point does not enter the archive} -body {
+test pareto-dominance-2 {equal points do not dominate, and an equal point does not enter the archive} -body {
     set archive [pareto::insert {} [dict create index 1 objectives {1 2 3}]]
     set archive [pareto::insert $archive [dict create index 2 objectives {1 2 3}]]
     list [pareto::dominates {1 2 3} {1 2 3}] [lmap member $archive {dict get $member index}]
 } -result {0 1}
 
-test dominance-3 {points equal in one objective, in both orders} -body {
+test pareto-dominance-3 {points equal in one objective, in both orders} -body {
     list [pareto::dominates {1 2 3} {1 3 4}] [pareto::dominates {1 3 4} {1 2 3}] \
         [pareto::dominates {1 2 5} {1 3 4}] [pareto::dominates {1 3 4} {1 2 5}] \
         [pareto::dominates {1 2 4} {1 2 3}] [pareto::dominates {1 2 3} {1 2 4}]
 } -result {1 0 0 0 0 1}
 
-test dominance-4 {a dominating point pushes out what it dominates, in both orders} -body {
+test pareto-dominance-4 {a dominating point pushes out what it dominates, in both orders} -body {
     set results {}
     foreach order {{{2 3 4} {1 2 3}} {{1 2 3} {2 3 4}}} {
         set archive {}
@@ -139,7 +139,7 @@ test dominance-4 {a dominating point pushes out what it dominates, in both order
 
 # The first points lie on a plane where none dominates another, the later
 # ones above it, where none can push a point of the plane out
-test archive-1 {no archived point is dominated, and the archive stops at 100} -body {
+test pareto-archive-1 {no archived point is dominated, and the archive stops at 100} -body {
     pareto::seed 11
     set archive {}
     for {set k 0} {$k < 150} {incr k} {
@@ -169,11 +169,11 @@ set crowded_a [dict create index a objectives {0.0 1.0 1.0}]
 set crowded_b [dict create index b objectives {0.01 0.99 0.99}]
 set lone [dict create index c objectives {1.0 0.0 0.0}]
 
-test grid-1 {two points in one box have squeeze 2, the lone point 1, in both orders} -body {
+test pareto-grid-1 {two points in one box have squeeze 2, the lone point 1, in both orders} -body {
     list [pareto::squeeze [list $crowded_a $crowded_b $lone]] [pareto::squeeze [list $lone $crowded_b $crowded_a]]
 } -result {{2 2 1} {1 2 2}}
 
-test grid-2 {the tournament takes the lone point against a crowded one, in both orders} -body {
+test pareto-grid-2 {the tournament takes the lone point against a crowded one, in both orders} -body {
     set forward [list $crowded_a $crowded_b $lone]
     set backward [list $lone $crowded_b $crowded_a]
     list [dict get [lindex $forward [pareto::tournament $forward 0 2]] index] \
@@ -182,7 +182,7 @@ test grid-2 {the tournament takes the lone point against a crowded one, in both 
         [dict get [lindex $backward [pareto::tournament $backward 1 0]] index]
 } -result {c c c c}
 
-test grid-3 {truncation removes a point of the crowded box and keeps the lone one, in both orders} -body {
+test pareto-grid-3 {truncation removes a point of the crowded box and keeps the lone one, in both orders} -body {
     pareto::seed 5
     set results {}
     foreach archive [list [list $crowded_a $crowded_b $lone] [list $lone $crowded_b $crowded_a]] {
@@ -192,30 +192,30 @@ test grid-3 {truncation removes a point of the crowded box and keeps the lone on
     set results
 } -result {1 1}
 
-test grid-4 {eight divisions per objective split a range into eight boxes} -body {
+test pareto-grid-4 {eight divisions per objective split a range into eight boxes} -body {
     set archive [lmap value {0.0 0.124 0.126 0.5 0.99 1.0} {dict create objectives [list $value 0 0]}]
     lmap box [pareto::boxes $archive] {lindex $box 0}
 } -result {0 0 1 4 7 7}
 
 # HYPERVOLUME
 
-test hypervolume-1 {one point at half the reference holds an eighth of the box} -body {
+test pareto-hypervolume-1 {one point at half the reference holds an eighth of the box} -body {
     pareto::hypervolume {{0.5 0.3 4.5}} {1 0.6 9}
 } -result 0.125
 
-test hypervolume-2 {two overlapping boxes by hand, fed in both orders} -body {
+test pareto-hypervolume-2 {two overlapping boxes by hand, fed in both orders} -body {
     list [pareto::hypervolume {{0.5 0.5 0.5} {0.25 0.75 0.25}} {1 1 1}] \
         [pareto::hypervolume {{0.25 0.75 0.25} {0.5 0.5 0.5}} {1 1 1}]
 } -result {0.203125 0.203125}
 
-test hypervolume-3 {a point past the reference or dominated by another adds nothing} -body {
+test pareto-hypervolume-3 {a point past the reference or dominated by another adds nothing} -body {
     list [pareto::hypervolume {{0.5 0.5 0.5} {1.2 0.1 0.1}} {1 1 1}] \
         [pareto::hypervolume {{0.5 0.5 0.5} {0.6 0.6 0.6}} {1 1 1}] [pareto::hypervolume {} {1 1 1}]
 } -result {0.125 0.125 0.0}
 
 # BUDGET
 
-test budget-1 {the budget grows while the last 100 gained more than 1 %, up to the most allowed} -body {
+test pareto-budget-1 {the budget grows while the last 100 gained more than 1 %, up to the most allowed} -body {
     list [pareto::extend {300 0.1 400 0.10101} 400 2000] [pareto::extend {300 0.1 400 0.10099} 400 2000] \
         [pareto::extend {300 0 400 0} 400 2000] [pareto::extend {300 0.1 400 0.2} 400 450] \
         [pareto::extend {300 0.1 400 0.2} 400 500] [pareto::extend {24 0.05} 24 120]
@@ -223,45 +223,45 @@ test budget-1 {the budget grows while the last 100 gained more than 1 %, up to t
 
 # FEASIBILITY
 
-test feasible-1 {the base figures pass, with line, TC and power as computed by hand} -body {
+test pareto-feasible-1 {the base figures pass, with line, TC and power as computed by hand} -body {
     set verdict [pareto::judge [dict merge [base_figures] [dict create \
         finger_tt_line3_iref_na 4.6 finger_tt_temp4_iref_na 5.0]] [estimates]]
     list [dict get $verdict feasible] [format %.4f [dict get $verdict summary line_pct_per_v]] \
         [format %.4f [dict get $verdict summary tc_pct_per_c]] [dict get $verdict summary power_nw]
 } -result {1 2.4691 0.1035 74.25}
 
-test feasible-2 {Iref just outside 2.75 to 9 nA is rejected, just inside passes} -body {
+test pareto-feasible-2 {Iref just outside 2.75 to 9 nA is rejected, just inside passes} -body {
     list [verdict {finger_ss_cold_on_iref_na 2.749 finger_ss_cold_zero_iref_na 2.749 finger_ss_cold_pg_iref_na 2.749}] \
         [lindex [verdict {finger_ss_cold_on_iref_na 2.751 finger_ss_cold_zero_iref_na 2.751 finger_ss_cold_pg_iref_na 2.751}] 0] \
         [verdict {stack_ff_hot_on_iref_na 9.001 stack_ff_hot_zero_iref_na 9.001 stack_ff_hot_pg_iref_na 9.001}] \
         [lindex [verdict {stack_ff_hot_on_iref_na 8.999 stack_ff_hot_zero_iref_na 8.999 stack_ff_hot_pg_iref_na 8.999}] 0]
 } -result {{0 {finger at ss_cold: Iref 2.749 nA outside 2.75 to 9 nA}} 1 {0 {stack at ff_hot: Iref 9.001 nA outside 2.75 to 9 nA}} 1}
 
-test feasible-3 {power just above 135 nW is rejected, just below passes} -body {
+test pareto-feasible-3 {power just above 135 nW is rejected, just below passes} -body {
     list [verdict [list finger_tt_on_supply_na [expr {135.01 / 3.3}]]] \
         [lindex [verdict [list finger_tt_on_supply_na [expr {134.99 / 3.3}]]] 0]
 } -result {{0 {finger at tt: power 135 nW above 135 nW}} 1}
 
-test feasible-4 {starts that spread just over 1 % are rejected, just under pass} -body {
+test pareto-feasible-4 {starts that spread just over 1 % are rejected, just under pass} -body {
     list [verdict {stack_ss_cold_pg_iref_na 4.5452}] [lindex [verdict {stack_ss_cold_pg_iref_na 4.5448}] 0]
 } -result {{0 {stack at ss_cold: the starts reach 4.5 to 4.545 nA, a spread of 1 % above 1 %}} 1}
 
-test feasible-5 {a start in the zero state or out of the load is rejected} -body {
+test pareto-feasible-5 {a start in the zero state or out of the load is rejected} -body {
     list [verdict {finger_tt_zero_iref_na 0.2}] [lindex [verdict {finger_tt_zero_iref_na -3}] 1]
 } -result {{0 {finger at tt: the zero start lands in the zero state (0.2 nA); finger at tt: the starts reach 0.2 to 4.5 nA, a spread of 140 % above 1 %}} {finger at tt: the zero start ends at a current out of the load, -3 nA, which is no physical state; finger at tt: the starts reach -3 to 4.5 nA, a spread of 375 % above 1 %}}
 
-test feasible-6 {TC just above 0.6 %/C and line just above 9 %/V are rejected, just below pass} -body {
+test pareto-feasible-6 {TC just above 0.6 %/C and line just above 9 %/V are rejected, just below pass} -body {
     list [verdict [list finger_tt_temp4_iref_na [hot_current 0.6001]]] \
         [lindex [verdict [list finger_tt_temp4_iref_na [hot_current 0.5999]]] 0] \
         [verdict [list stack_tt_line3_iref_na [expr {4.5 * (1 + 0.09001 * 0.9)}]]] \
         [lindex [verdict [list stack_tt_line3_iref_na [expr {4.5 * (1 + 0.08999 * 0.9)}]]] 0]
 } -result {{0 {finger: temperature coefficient 0.6001 %/C above 0.6 %/C}} 1 {0 {stack: line sensitivity 9.001 %/V above 9 %/V}} 1}
 
-test feasible-7 {sigma/mean just above 4.5 % is rejected, just below passes} -body {
+test pareto-feasible-7 {sigma/mean just above 4.5 % is rejected, just below passes} -body {
     list [verdict {} 4.501] [lindex [verdict {} 4.499] 0]
 } -result {{0 {finger: sigma/mean 4.501 % above 4.5 %; stack: sigma/mean 4.501 % above 4.5 %}} 1}
 
-test feasible-8 {objectives take the worse variant, whichever it is} -body {
+test pareto-feasible-8 {objectives take the worse variant, whichever it is} -body {
     set results {}
     foreach {finger stack} {30000 20000 20000 30000} {
         set figures [dict merge [base_figures] [dict create finger_tt_line3_iref_na 4.6 stack_tt_temp4_iref_na 5.0]]
@@ -274,7 +274,7 @@ test feasible-8 {objectives take the worse variant, whichever it is} -body {
     set results
 } -result {{3e+04 0.1035 2.469} {2e+04 0.1035 2.469} {3e+04 0.1035 2.469} {2e+04 0.1035 2.469}}
 
-test feasible-9 {the lowest and highest Iref are found over corners and variants in both orders} -body {
+test pareto-feasible-9 {the lowest and highest Iref are found over corners and variants in both orders} -body {
     set results {}
     foreach {a b} {3.0 3.2 3.2 3.0} {
         set verdict [pareto::judge [dict merge [base_figures] [dict create finger_ss_cold_on_iref_na $a \
@@ -286,7 +286,7 @@ test feasible-9 {the lowest and highest Iref are found over corners and variants
 
 # RESULTS
 
-test figures-1 {a garbled, missing or repeated figure fails, a failed analysis is named} -body {
+test pareto-figures-1 {a garbled, missing or repeated figure fails, a failed analysis is named} -body {
     set names {a_iref_na b_iref_na}
     list [lindex [refusal {pareto::figures "a_iref_na = 4.5\nb_iref_na = nan\n" $names}] 1] \
         [lindex [refusal {pareto::figures "a_iref_na = 4.5\n" $names}] 1] \
@@ -295,18 +295,18 @@ test figures-1 {a garbled, missing or repeated figure fails, a failed analysis i
         [pareto::figures " a_iref_na = 4.5e+00\nb_iref_na = -1.25e-01\nother = x\n" $names]
 } -result {{ngspice printed b_iref_na as 'nan'} {ngspice printed no b_iref_na} {ngspice printed a_iref_na twice} {the tt_zero analysis did not converge} {a_iref_na 4.5 b_iref_na -0.125}}
 
-test figures-2 {a sweep point printed away from where the deck put it fails} -body {
+test pareto-figures-2 {a sweep point printed away from where the deck put it fails} -body {
     lindex [refusal {pareto::judge [dict merge [base_figures] {tt_line2_vdd 2.8}] [estimates]}] 1
 } -result {the line sweep at tt printed point 2 at 2.8 V, not 2.7 V}
 
-test corners-1 {a corner library without a section or with a garbled value fails} -body {
+test pareto-corners-1 {a corner library without a section or with a garbled value fails} -body {
     list [lindex [refusal [list pareto::corner_parameters [file join $cases corners_missing]]] 1] \
         [lindex [refusal [list pareto::corner_parameters [file join $cases corners_garbled]]] 1]
 } -match regexp -result {{corner library .*/corners_missing/libs.tech/ngspice/models/cornerMOShv.lib has no section mos_ss} {corner library .*/corners_garbled/libs.tech/ngspice/models/cornerMOShv.lib: sg13g2_hv_nmos_vfbo in mos_ff is '1.0x'}}
 
 # AREA ESTIMATE
 
-test area-1 {the search's area estimate is the footprint of the tiler's plan} -body {
+test pareto-area-1 {the search's area estimate is the footprint of the tiler's plan} -body {
     set loaded [sbcs::load_sizing [file join $root design sbcs sizing.tcl]]
     lmap variant {finger stack} {
         set plan [sbcs::layout_plan $loaded $variant]
@@ -314,7 +314,7 @@ test area-1 {the search's area estimate is the footprint of the tiler's plan} -b
     }
 } -result {1 1}
 
-test area-2 {the committed sizing lays out within the area row in both variants} -body {
+test pareto-area-2 {the committed sizing lays out within the area row in both variants} -body {
     set loaded [sbcs::load_sizing [file join $root design sbcs sizing.tcl]]
     lmap variant {finger stack} {
         expr {[dict get [sbcs::area_estimate $loaded $variant] area_um2] <= 50000}
@@ -323,12 +323,12 @@ test area-2 {the committed sizing lays out within the area row in both variants}
 
 # CHOICE
 
-test choose-1 {the nearest point inside the Iref tolerance is chosen, fed in both orders} -body {
+test pareto-choose-1 {the nearest point inside the Iref tolerance is chosen, fed in both orders} -body {
     list [dict get [pareto::choose [file join $cases archive_forward.tcl]] point index] \
         [dict get [pareto::choose [file join $cases archive_backward.tcl]] point index]
 } -result {7 7}
 
-test choose-2 {an archive with no point in the tolerance, or with garbled columns, fails} -body {
+test pareto-choose-2 {an archive with no point in the tolerance, or with garbled columns, fails} -body {
     list [lindex [refusal [list pareto::choose [file join $cases archive_outside.tcl]]] 1] \
         [lindex [refusal [list pareto::choose [file join $cases archive_columns.tcl]]] 1]
 } -match regexp -result {{archive .*/archive_outside.tcl holds no point whose tt Iref lies within 15 % of 4.8 nA in both variants} {archive .*/archive_columns.tcl has columns .*}}
@@ -349,20 +349,20 @@ proc run_deck {name text} {
     set folder [file join $::pareto_scratch $name]
     file delete -force $folder
     file mkdir $folder
-    file copy [file join [char::kit_root ihp-sg13g2] libs.tech ngspice .spiceinit] $folder
-    char::write_file [file join $folder deck.cir] $text
+    file copy [file join [files::kit_root ihp-sg13g2] libs.tech ngspice .spiceinit] $folder
+    files::write_file [file join $folder deck.cir] $text
     exec env -C $folder PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.cir 2>@1
 }
 
-test deck-1 {the deck's Iref at tt and ss_cold equals a plain deck of the core at each corner} -body {
+test pareto-deck-1 {the deck's Iref at tt and ss_cold equals a plain deck of the core at each corner} -body {
     set committed [file join $root design sbcs sizing.tcl]
     set loaded [sbcs::load_sizing $committed]
     set netlists [file join $pareto_scratch netlist]
     file mkdir $netlists
-    char::write_file [file join $netlists sbcs_finger.spice] [sbcs::netlist_text $loaded finger $committed sbcs 0]
+    files::write_file [file join $netlists sbcs_finger.spice] [sbcs::netlist_text $loaded finger $committed sbcs 0]
     set core [dict remove [dict get [sbcs::on_state $loaded finger] nodes] PG_DROP]
     set nodeset [list ".nodeset [join [lmap {node value} $core {format v(xsbcs.%s)=%.5f [string tolower $node] $value}]]"]
-    set parameters [pareto::corner_parameters [char::kit_root ihp-sg13g2]]
+    set parameters [pareto::corner_parameters [files::kit_root ihp-sg13g2]]
     lassign [pareto::deck "deck-1" $loaded $parameters $pareto::corners tt tt] text names
     set figures [pareto::figures [run_deck search $text] $names]
     set results {}
@@ -378,29 +378,29 @@ test deck-1 {the deck's Iref at tt and ss_cold equals a plain deck of the core a
 
 # A search whose ngspice prints garbage or nothing: every candidate that
 # reaches ngspice fails with a reason, and the search itself ends
-test search-1 {a garbled or missing ngspice result fails the candidate, not the search} -body {
+test pareto-search-1 {a garbled or missing ngspice result fails the candidate, not the search} -body {
     set results {}
     foreach fake {ngspice_pareto_garbled ngspice_pareto_silent} {
         set rundir [file join $pareto_scratch $fake]
         set status [lindex [command pareto --seed 1 --evaluations 10 --workers 2 \
             --ngspice [file join $cases $fake] --rundir $rundir --out [file join $rundir archive.tcl]] 0]
-        set log [char::read_text [file join $rundir evaluations.txt] log]
+        set log [files::read_text [file join $rundir evaluations.txt] log]
         set simulated [regexp -all -line {ngspice printed} $log]
         lappend results $status [regexp -all -line {feasible  } $log] [expr {$simulated > 0}] \
-            [llength [lindex [char::read_values [file join $rundir archive.tcl] archive points] 0]]
+            [llength [lindex [files::read_values [file join $rundir archive.tcl] archive points] 0]]
     }
     set results
 } -result {0 0 1 0 0 0 1 0}
 
-test search-2 {the same seed gives the same archive with 1 and with 4 workers} -body {
+test pareto-search-2 {the same seed gives the same archive with 1 and with 4 workers} -body {
     set archives {}
     foreach workers {1 4} {
         set rundir [file join $pareto_scratch workers$workers]
         set out [file join $rundir archive.tcl]
         lassign [command pareto --seed 1 --evaluations 24 --workers $workers --rundir $rundir --out $out] status
-        lappend archives [regsub -line {^set command .*$} [char::read_text $out archive] {}]
+        lappend archives [regsub -line {^set command .*$} [files::read_text $out archive] {}]
     }
-    set points [lindex [char::read_values [file join $pareto_scratch workers1 archive.tcl] archive points] 0]
+    set points [lindex [files::read_values [file join $pareto_scratch workers1 archive.tcl] archive points] 0]
     set dominated 0
     foreach first $points {
         foreach second $points {

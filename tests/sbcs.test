@@ -16,7 +16,7 @@ proc tt_model {} {
 }
 
 proc kit_constants {} {
-    sbcs::mismatch_constants [char::kit_root ihp-sg13g2]
+    sbcs::mismatch_constants [files::kit_root ihp-sg13g2]
 }
 
 proc slow_table {} {
@@ -27,7 +27,7 @@ proc slow_table {} {
 proc sized {name args} {
     set sizing [sbcs::size [tt_model] [kit_constants] {*}$args]
     set path [file join $::sizing_scratch $name.tcl]
-    char::write_file $path [sbcs::sizing_text $sizing test "omeris size $args"]
+    files::write_file $path [sbcs::sizing_text $sizing test "omeris size $args"]
     return [sbcs::load_sizing $path]
 }
 
@@ -38,8 +38,8 @@ proc ngspice_output {name deck} {
     set folder [file join $::sizing_scratch $name]
     file delete -force $folder
     file mkdir $folder
-    file copy [file join [char::kit_root ihp-sg13g2] libs.tech ngspice .spiceinit] $folder
-    char::write_file [file join $folder deck.cir] $deck
+    file copy [file join [files::kit_root ihp-sg13g2] libs.tech ngspice .spiceinit] $folder
+    files::write_file [file join $folder deck.cir] $deck
     exec env -C $folder PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.cir 2>@1
 }
 
@@ -83,37 +83,37 @@ proc sbcs_deck {netlist nodeset {process tt} {celsius 27}} {
 
 # GEOMETRY
 
-test geometry-1 {one long device needing L just above 10 um is refused, 10 um is built} -body {
+test sbcs-geometry-1 {one long device needing L just above 10 um is refused, 10 um is built} -body {
     list [lindex [refusal {sbcs::geometry n [expr {1.0 / 10.001}] 1 long}] 1] \
         [dict get [sbcs::geometry n 0.1 1 long] l_um] [dict get [sbcs::geometry n 0.1 1 long] series]
 } -result {{S = 0.09999 at unit W 1 um needs L 10.0010 um, above the hv model's 10 um for one long device} 10 1}
 
-test geometry-2 {a unit W just below 0.3 um or just above 10 um is refused} -body {
+test sbcs-geometry-2 {a unit W just below 0.3 um or just above 10 um is refused} -body {
     list [lindex [refusal {sbcs::geometry n 0.1 0.295 long}] 1] \
         [lindex [refusal {sbcs::geometry p 1 10.005 long}] 1] \
         [dict get [sbcs::geometry n 0.1 0.3 long] unit_w_um]
 } -result {{unit W 0.295 um is below the hv model's 0.3 um} {unit W 10.005 um is above the hv model's 10 um} 0.3}
 
-test geometry-3 {a pair gets an even series count, a stack the least above 10 um per unit} -body {
+test sbcs-geometry-3 {a pair gets an even series count, a stack the least above 10 um per unit} -body {
     lmap form {pair stack} {
         set shape [sbcs::geometry n [expr {1.0 / 20.5}] 1 $form]
         list [dict get $shape series] [dict get $shape unit_l_um]
     }
 } -result {{4 5.125} {3 6.835}}
 
-test geometry-6 {a pair keeps one column with shorter units, and refuses units just below 0.45 um} -body {
+test sbcs-geometry-6 {a pair keeps one column with shorter units, and refuses units just below 0.45 um} -body {
     set shape [sbcs::geometry n 0.06 0.3 pair]
     list [dict get $shape parallel] [dict get $shape series] [dict get $shape unit_l_um] \
         [lindex [refusal {sbcs::geometry n [expr {0.3 / 0.899}] 0.3 pair}] 1] \
         [dict get [sbcs::geometry n [expr {0.3 / 0.9}] 0.3 pair] unit_l_um]
 } -result {1 2 2.5 {S = 0.3337 at unit W 0.3 um needs units of L 0.4495 um, below the hv model's 0.45 um} 0.45}
 
-test geometry-4 {units are as long as 10 um allows, with fingers in parallel} -body {
+test sbcs-geometry-4 {units are as long as 10 um allows, with fingers in parallel} -body {
     set shape [sbcs::geometry n 2.5 5 long]
     list [dict get $shape parallel] [dict get $shape unit_l_um] [format %.4f [dict get $shape s]]
 } -result {5 10 2.5000}
 
-test geometry-5 {an unknown form, a unit W off the grid or a zero aspect ratio is refused} -body {
+test sbcs-geometry-5 {an unknown form, a unit W off the grid or a zero aspect ratio is refused} -body {
     list [lindex [refusal {sbcs::geometry n 1 1 spiral}] 1] \
         [lindex [refusal {sbcs::geometry n 1 0.3001 long}] 1] \
         [lindex [refusal {sbcs::geometry n 0 1 long}] 1]
@@ -121,7 +121,7 @@ test geometry-5 {an unknown form, a unit W off the grid or a zero aspect ratio i
 
 # ENGINE INPUTS
 
-test inputs-1 {if2 at or below zero, and other levels that are not above zero, are refused} -body {
+test sbcs-inputs-1 {if2 at or below zero, and other levels that are not above zero, are refused} -body {
     set model [tt_model]
     set constants [kit_constants]
     lmap option {{-if2 0} {-if2 -1} {-vs 0} {-iref -4.8} {-if4 abc} {-ifx {}}} {
@@ -129,7 +129,7 @@ test inputs-1 {if2 at or below zero, and other levels that are not above zero, a
     }
 } -result {{if2 '0' is not above zero} {if2 '-1' is not above zero} {VS '0' is not above zero} {Iref '-4.8' is not above zero} {if4 'abc' is not above zero} {ifX '' is not above zero}}
 
-test inputs-2 {a wrong scheme, a width list without a group or with an unknown group is refused} -body {
+test sbcs-inputs-2 {a wrong scheme, a width list without a group or with an unknown group is refused} -body {
     set model [tt_model]
     set constants [kit_constants]
     lmap option {{-scheme spiral} {-width {m12 3 m34 5 mx 10}} {-width {m12 3 m34 5 mx 10 mp 5 m56 5}} {-depth 3}} {
@@ -137,7 +137,7 @@ test inputs-2 {a wrong scheme, a width list without a group or with an unknown g
     }
 } -result {{unknown stacking scheme 'spiral', expected long or stack} {unit W 'm12 3 m34 5 mx 10' has no width for group mp} {unit W names group 'm56', expected m12, m34, mx, mp} {unknown option '-depth', expected one of -iref, -if2, -vs, -ifp, -ifx, -if4, -scheme, -width, -kit, -table, -out}}
 
-test inputs-3 {an ifX whose MX needs L just above 10 um as one long device is refused, 10 um is built} -body {
+test sbcs-inputs-3 {an ifX whose MX needs L just above 10 um as one long device is refused, 10 um is built} -body {
     set model [tt_model]
     set constants [kit_constants]
     set isq [dict get $model isq_n_na]
@@ -151,7 +151,7 @@ test inputs-3 {an ifX whose MX needs L just above 10 um as one long device is re
         }]
 } -result {1 {{10 1}}}
 
-test inputs-4 {the same device is accepted as a stack of two units of 5 um} -body {
+test sbcs-inputs-4 {the same device is accepted as a stack of two units of 5 um} -body {
     set model [tt_model]
     set past [expr {10.001 * 4.8 / ([dict get $model isq_n_na] * 10)}]
     set sizing [sbcs::size $model [kit_constants] -ifx $past -scheme stack]
@@ -161,7 +161,7 @@ test inputs-4 {the same device is accepted as a stack of two units of 5 um} -bod
     }
 } -result {{2 5}}
 
-test inputs-5 {a garbled table, the kit nokit or a unit W below range stops omeris size} -body {
+test sbcs-inputs-5 {a garbled table, the kit nokit or a unit W below range stops omeris size} -body {
     set out [file join $::sizing_scratch refused.tcl]
     list [command size -table [file join $::cases table_garbled.tcl] -out $out] \
         [command size -kit nokit -out $out] \
@@ -177,7 +177,7 @@ test inputs-5 {a garbled table, the kit nokit or a unit W below range stops omer
 # s = 3.84884 and if1 = s^2 - 1 = 13.8136.
 # S2 = 0.25 / (58.929 x 3) = 1.41413e-3
 # S1 = 2 x 0.25 / (58.929 x (13.8136 - 3)) = 7.84642e-4, so S2/S1 = 1.80226
-test hand-1 {S1 and S2 of the 75 mV thesis case against a hand calculation} -body {
+test sbcs-hand-1 {S1 and S2 of the 75 mV thesis case against a hand calculation} -body {
     set case [sbcs::thesis_case 75]
     set ratios [dict get $case ratios]
     list [near [dict get $case if1] 13.8136 1e-5] \
@@ -186,21 +186,21 @@ test hand-1 {S1 and S2 of the 75 mV thesis case against a hand calculation} -bod
         [near [expr {[dict get $ratios M2] / [dict get $ratios M1]}] 1.80226 1e-5]
 } -result {1 1 1 1}
 
-test thesis-1 {omeris thesis prints our if1 beside the thesis's with the difference} -body {
+test sbcs-thesis-1 {omeris thesis prints our if1 beside the thesis's with the difference} -body {
     set text [exec tclsh $::omeris thesis]
     lmap vs {25 50 75} {
         lindex [regexp -line -inline "^$vs +\\S+ +\\S+ +\\S+ \\(\\S+ %\\)\$" $text] 0
     }
 } -result {{25       5.432      5.42        +0.012 (+0.2 %)} {50       8.987      10.15       -1.163 (-11.5 %)} {75       13.814     13.75       +0.064 (+0.5 %)}}
 
-test thesis-2 {omeris thesis takes no options} -body {
+test sbcs-thesis-2 {omeris thesis takes no options} -body {
     catch {exec tclsh $::omeris thesis -vs 50 2>@1} output options
     lindex [dict get $options -errorcode] 2
 } -result 2
 
 # FORWARD SOLUTION
 
-test solve-1 {the sized circuit solves back to its Iref within the grid rounding, and VX to VS} -body {
+test sbcs-solve-1 {the sized circuit solves back to its Iref within the grid rounding, and VX to VS} -body {
     set model [tt_model]
     set constants [kit_constants]
     set misses {}
@@ -218,7 +218,7 @@ test solve-1 {the sized circuit solves back to its Iref within the grid rounding
     set misses
 } -result {}
 
-test solve-2 {M1 and M2 get an even series count at every unit W} -body {
+test sbcs-solve-2 {M1 and M2 get an even series count at every unit W} -body {
     set model [tt_model]
     set constants [kit_constants]
     set odd {}
@@ -232,7 +232,7 @@ test solve-2 {M1 and M2 get an even series count at every unit W} -body {
     set odd
 } -result {}
 
-test solve-3 {S2/S1 follows equation 3.9, positive for if1 above if2} -body {
+test sbcs-solve-3 {S2/S1 follows equation 3.9, positive for if1 above if2} -body {
     set sizing [sbcs::size [tt_model] [kit_constants] -vs 50]
     foreach row [dict get $sizing rows] {
         set level([dict get $row device]) [dict get $row if]
@@ -244,7 +244,7 @@ test solve-3 {S2/S1 follows equation 3.9, positive for if1 above if2} -body {
 
 # The weight of VX in Iref is the thesis's equation 5.4. An M8 threshold
 # shift moves VX by -dVT / n at fixed currents.
-test solve-4 {the Iref weight of VX from the forward solution against equation 5.4} -body {
+test sbcs-solve-4 {the Iref weight of VX from the forward solution against equation 5.4} -body {
     set loaded [sbcs::load_sizing $::committed]
     set model [dict get $loaded model]
     set sizes [sbcs::built_sizes $loaded finger]
@@ -259,7 +259,7 @@ test solve-4 {the Iref weight of VX from the forward solution against equation 5
     near $weight $equation 0.01
 } -result 1
 
-test solve-5 {a circuit with no operating point, or a device without a size, fails} -body {
+test sbcs-solve-5 {a circuit with no operating point, or a device without a size, fails} -body {
     set loaded [sbcs::load_sizing $::committed]
     set model [dict get $loaded model]
     set sizes [sbcs::built_sizes $loaded finger]
@@ -270,18 +270,18 @@ test solve-5 {a circuit with no operating point, or a device without a size, fai
 
 # MISMATCH AND SHORTS
 
-test mismatch-1 {the kit's Pelgrom constants} -body {
+test sbcs-mismatch-1 {the kit's Pelgrom constants} -body {
     kit_constants
 } -result {n {vt 0.007 beta 0.005} p {vt 0.0045 beta 0.004}}
 
-test mismatch-2 {a garbled or missing constant fails} -body {
+test sbcs-mismatch-2 {a garbled or missing constant fails} -body {
     list [lindex [refusal {sbcs::mismatch_constants [file join $::cases kit_garbled]}] 1] \
         [lindex [refusal {sbcs::mismatch_constants [file join $::cases kit_missing]}] 1] \
         [lindex [refusal {sbcs::mismatch_constants [file join $::cases nokit]}] 1]
 } -match glob -result {{mismatch library */kit_garbled/* has no readable sg13g2_hv_pmos_factuo_mm} {mismatch library */kit_missing/* has no readable sg13g2_hv_pmos_delvto_mm} {mismatch library */nokit/* is missing}}
 
 # Quadrupling every gate area halves every sigma
-test mismatch-3 {sigma/mean scales with one over the square root of the gate area} -body {
+test sbcs-mismatch-3 {sigma/mean scales with one over the square root of the gate area} -body {
     set loaded [sbcs::load_sizing $::committed]
     set model [dict get $loaded model]
     set sizes [sbcs::built_sizes $loaded finger]
@@ -291,13 +291,13 @@ test mismatch-3 {sigma/mean scales with one over the square root of the gate are
         [expr {2 * [dict get [sbcs::mismatch $model $larger $constants] sigma_mean_pct]}] 1e-9
 } -result 1
 
-test shorts-1 {a short in M1 raises Iref and one in M2 lowers it, as in the planning run} -body {
+test sbcs-shorts-1 {a short in M1 raises Iref and one in M2 lowers it, as in the planning run} -body {
     set loaded [sbcs::load_sizing $::centre]
     set shorts [sbcs::shorts [dict get $loaded model] [sbcs::built_sizes $loaded finger]]
     list [expr {[dict get $shorts M1] > 0}] [expr {[dict get $shorts M2] < 0}] [dict exists $shorts M4]
 } -result {1 1 0}
 
-test shorts-2 {a short of one unit of twenty is the forward solution at 20/19 of S1} -body {
+test sbcs-shorts-2 {a short of one unit of twenty is the forward solution at 20/19 of S1} -body {
     set loaded [sbcs::load_sizing $::centre]
     set model [dict get $loaded model]
     set sizes [sbcs::built_sizes $loaded finger]
@@ -308,7 +308,7 @@ test shorts-2 {a short of one unit of twenty is the forward solution at 20/19 of
     list $series [near [dict get [sbcs::shorts $model $sizes] M1] $expected 1e-9]
 } -result {20 1}
 
-test shorts-3 {the largest short is found in either order, and a lost solution counts as largest} -body {
+test sbcs-shorts-3 {the largest short is found in either order, and a lost solution counts as largest} -body {
     list [sbcs::largest_short {M1 11.3 M2 -12.1}] [sbcs::largest_short {M2 -12.1 M1 11.3}] \
         [sbcs::largest_short {M1 12.1 M2 -11.3}] [sbcs::largest_short {M1 40 M3 none M2 -9}] \
         [sbcs::largest_short {}]
@@ -316,38 +316,38 @@ test shorts-3 {the largest short is found in either order, and a lost solution c
 
 # SIZING FILE
 
-test sizing-1 {the committed sizing reads back with both variants of M3} -body {
+test sbcs-sizing-1 {the committed sizing reads back with both variants of M3} -body {
     set loaded [sbcs::load_sizing $::committed]
     list [dict get $loaded devices finger M3 series] [dict get $loaded devices stack M3 series] \
         [dict size [dict get $loaded devices finger]] [dict size [dict get $loaded devices stack]]
 } -result {1 2 11 11}
 
-test sizing-2 {a garbled, incomplete or inconsistent sizing fails} -body {
+test sbcs-sizing-2 {a garbled, incomplete or inconsistent sizing fails} -body {
     lmap name {garbled columns missing_row ratio range twice type units} {
         regsub {^sizing \S+ } [lindex [refusal [list sbcs::load_sizing [file join $::cases sizing_$name.tcl]]] 1] {}
     }
 } -result {{does not read: missing close-brace} {has columns 'device variant type ratio if w_um l_um series parallel unit_w_um unit_l_um', expected 'device variant type s if w_um l_um series parallel unit_w_um unit_l_um'} {has no row for M11 in variant finger} {M2 aspect ratio 0.0299519 is not W / L = 3 / 103.62} {M8: unit L 10.005 um is above the hv model's 10 um, use more series units} {has two rows for M5 in variant finger} {M7 is type 'n', the circuit has p} {M4 units 4 by 9.79 um do not make 170 by 9.79 um in 1 by 34}}
 
-test sizing-5 {M3 as one finger in the finger variant, or as one unit in the stack variant, is refused} -body {
+test sbcs-sizing-5 {M3 as one finger in the finger variant, or as one unit in the stack variant, is refused} -body {
     lmap name {one_finger one_unit} {
         regsub {^sizing \S+: } [lindex [refusal [list sbcs::load_sizing [file join $::cases sizing_$name.tcl]]] 1] {}
     }
 } -result {{M3 of the finger variant is 1 in parallel by 1 in series, it needs two or more fingers at one L} {M3 of the stack variant has 1 series unit, it needs two or more}}
 
-test sizing-3 {a missing sizing fails} -body {
+test sbcs-sizing-3 {a missing sizing fails} -body {
     regsub {sizing \S+} [lindex [refusal {sbcs::load_sizing [file join $::cases sizing_none.tcl]}] 1] {sizing FILE}
 } -result {sizing FILE is missing}
 
-test sizing-4 {the committed sizing is what omeris size writes from its own command} -body {
-    set recorded [lindex [char::read_values $::committed sizing command] 0]
+test sbcs-sizing-4 {the committed sizing is what omeris size writes from its own command} -body {
+    set recorded [lindex [files::read_values $::committed sizing command] 0]
     set out [file join $::sizing_scratch again.tcl]
     exec tclsh $::omeris {*}[lrange $recorded 1 end] -out $out
-    string equal [char::read_text $::committed sizing] [char::read_text $out sizing]
+    string equal [files::read_text $::committed sizing] [files::read_text $out sizing]
 } -result 1
 
 # NETLIST
 
-test netlist-1 {the netlist repeats units, has no m= and holds every unit and starter unit once} -body {
+test sbcs-netlist-1 {the netlist repeats units, has no m= and holds every unit and starter unit once} -body {
     set loaded [sbcs::load_sizing $::committed]
     set results {}
     foreach variant {finger stack} {
@@ -365,13 +365,13 @@ test netlist-1 {the netlist repeats units, has no m= and holds every unit and st
     set results
 } -result {1 0 1 1 0 1}
 
-test netlist-2 {a series stack runs from its source to its drain through its own nodes} -body {
+test sbcs-netlist-2 {a series stack runs from its source to its drain through its own nodes} -body {
     set loaded [sbcs::load_sizing $::centre]
     set lines [sbcs::device_lines $loaded stack M3]
     list [lindex $lines 1] [lindex $lines 2] [lindex $lines end]
 } -result {{XM3_1_1 M3_1_1 G34 VSS VSS sg13_hv_nmos w=5u l=9.67u ng=1} {XM3_1_2 VS9 G34 M3_1_1 VSS sg13_hv_nmos w=5u l=9.67u ng=1} {XM3_8_2 VS9 G34 M3_8_1 VSS sg13_hv_nmos w=5u l=9.67u ng=1}}
 
-test netlist-3 {omeris netlist writes both variants, and stops on a garbled sizing} -body {
+test sbcs-netlist-3 {omeris netlist writes both variants, and stops on a garbled sizing} -body {
     set out [file join $::sizing_scratch netlist]
     file delete -force $out
     list [lindex [command netlist -out $out] 0] [lsort [glob -tails -directory $out *]] \
@@ -381,12 +381,12 @@ test netlist-3 {omeris netlist writes both variants, and stops on a garbled sizi
 
 # NODESET
 
-test nodeset-1 {each block of the nodeset names every inner node of the netlist but SENSE once, and the netlist holds no nodeset} -body {
+test sbcs-nodeset-1 {each block of the nodeset names every inner node of the netlist but SENSE once, and the netlist holds no nodeset} -body {
     set out [file join $::sizing_scratch guesses]
     exec tclsh $::omeris netlist -out $out
     set results {}
     foreach variant {finger stack} {
-        set netlist [char::read_text [file join $out sbcs_$variant.spice] netlist]
+        set netlist [files::read_text [file join $out sbcs_$variant.spice] netlist]
         set inner {}
         foreach {- line} [regexp -all -inline -line {^(X\S+ .*)$} $netlist] {
             foreach node [lrange $line 1 4] {
@@ -400,7 +400,7 @@ test nodeset-1 {each block of the nodeset names every inner node of the netlist 
         # One block of guesses per temperature, between .if, .elseif, .else and .endif
         set blocks {}
         set named {}
-        foreach line [split [char::read_text [file join $out sbcs_$variant.nodeset] nodeset] \n] {
+        foreach line [split [files::read_text [file join $out sbcs_$variant.nodeset] nodeset] \n] {
             if {[regexp {^\.(if|elseif|else|endif)\M} $line]} {
                 if {[llength $named] > 0} {
                     lappend blocks $named
@@ -431,7 +431,7 @@ test nodeset-1 {each block of the nodeset names every inner node of the netlist 
     set results
 } -result {0 5 {{1 {} sense}} 0 5 {{1 {} sense}}}
 
-test nodeset-2 {a garbled or missing sizing stops omeris netlist before it writes a nodeset} -body {
+test sbcs-nodeset-2 {a garbled or missing sizing stops omeris netlist before it writes a nodeset} -body {
     set out [file join $::sizing_scratch refused]
     file delete -force $out
     list [command netlist -sizing [file join $::cases sizing_garbled.tcl] -out $out] \
@@ -441,7 +441,7 @@ test nodeset-2 {a garbled or missing sizing stops omeris netlist before it write
 
 # In weak inversion the UICM spaces the n units of a diode stack as
 # V_k = top - phit ln(n / (n - k)), and the divider at ss and 27 C is there
-test nodeset-3 {the divider's inner nodes lie within 0.5 mV of the weak-inversion spacing} -body {
+test sbcs-nodeset-3 {the divider's inner nodes lie within 0.5 mV of the weak-inversion spacing} -body {
     set model [sbcs::model [slow_table] 27]
     set state [sbcs::guess_state [sbcs::load_sizing $::committed] finger $model]
     set phit [dict get $model phit_v]
@@ -464,7 +464,7 @@ test nodeset-3 {the divider's inner nodes lie within 0.5 mV of the weak-inversio
     set misses
 } -result {}
 
-test nodeset-4 {from the guesses Newton reaches the on-state without gmin stepping at tt, ss_cold and ff_hot} -body {
+test sbcs-nodeset-4 {from the guesses Newton reaches the on-state without gmin stepping at tt, ss_cold and ff_hot} -body {
     set out [file join $::sizing_scratch guesses]
     exec tclsh $::omeris netlist -out $out
     set results {}
@@ -482,7 +482,7 @@ test nodeset-4 {from the guesses Newton reaches the on-state without gmin steppi
 
 # NGSPICE CHECKS
 
-test vs9-1 {VS9 of the M3/M4 self-cascode in ngspice within 1 mV of 50 mV at if4 = 0.005 and 0.1} -body {
+test sbcs-vs9-1 {VS9 of the M3/M4 self-cascode in ngspice within 1 mV of 50 mV at if4 = 0.005 and 0.1} -body {
     set results {}
     foreach if4 {0.005 0.1} {
         set loaded [sized vs9_$if4 -vs 50 -if4 $if4 -scheme stack -width {m12 3 m34 3 mx 10 mp 5}]
@@ -497,7 +497,7 @@ test vs9-1 {VS9 of the M3/M4 self-cascode in ngspice within 1 mV of 50 mV at if4
 
 # Equation 5.17 assumes weak inversion. At if4 = 0.1 its S4/S3 puts VS9
 # several mV above the target, which is why the engine does not use it.
-test vs9-2 {S4/S3 from equation 5.17 at if4 = 0.1 misses 50 mV by more than 2 mV in ngspice} -body {
+test sbcs-vs9-2 {S4/S3 from equation 5.17 at if4 = 0.1 misses 50 mV by more than 2 mV in ngspice} -body {
     set model [tt_model]
     set phit [dict get $model phit_v]
     set s4 [expr {4.8 / ([dict get $model isq_n_na] * 0.1)}]
@@ -510,7 +510,7 @@ test vs9-2 {S4/S3 from equation 5.17 at if4 = 0.1 misses 50 mV by more than 2 mV
     expr {$vs9 - 50.0 > 2.0}
 } -result 1
 
-test iref-1 {the committed SBCS in ngspice from its on-state gives Iref within 15 % of 4.8 nA} -body {
+test sbcs-iref-1 {the committed SBCS in ngspice from its on-state gives Iref within 15 % of 4.8 nA} -body {
     set out [file join $::sizing_scratch iref]
     exec tclsh $::omeris netlist -out $out
     set results {}
@@ -528,7 +528,7 @@ test iref-1 {the committed SBCS in ngspice from its on-state gives Iref within 1
 # The engine takes Isq from 10 um wide devices. M1 and M2 are built of
 # narrower units, whose current per square is measured here at the
 # characterisation's bias point, VGS = VT0 and VDS = 1.65 V.
-test width-1 {the M2 unit carries within 10 % of the characterised current per square} -body {
+test sbcs-width-1 {the M2 unit carries within 10 % of the characterised current per square} -body {
     set loaded [sbcs::load_sizing $::committed]
     set row [dict get $loaded devices finger M2]
     set w [dict get $row unit_w_um]
@@ -563,7 +563,7 @@ proc shorted {text device} {
     return [regsub -all "\\m${device}_1_1\\M" [join $lines \n] $source]
 }
 
-test shorts-4 {the predicted Iref change of a shorted unit against ngspice of the shorted schematic} -body {
+test sbcs-shorts-4 {the predicted Iref change of a shorted unit against ngspice of the shorted schematic} -body {
     set loaded [sbcs::load_sizing $::committed]
     set model [dict get $loaded model]
     set folder [file join $::sizing_scratch shorts]
@@ -572,7 +572,7 @@ test shorts-4 {the predicted Iref change of a shorted unit against ngspice of th
     foreach {variant device} {finger M1 stack M3} {
         set text [sbcs::netlist_text $loaded $variant sizing]
         set nodeset [file join $folder sbcs_$variant.nodeset]
-        char::write_file [file join $folder sbcs_$variant.spice] $text \
+        files::write_file [file join $folder sbcs_$variant.spice] $text \
             [file join $folder sbcs_${variant}_shorted.spice] [shorted $text $device] \
             $nodeset [join [sbcs::nodeset_lines $loaded $variant [slow_table] sizing] \n]\n
         set currents {}

@@ -96,9 +96,9 @@ proc strap_run {decks} {
         set folder [file join $::strap_scratch $label]
         file delete -force $folder
         file mkdir $folder
-        file copy [file join [char::kit_root $sbcs::kit] libs.tech ngspice .spiceinit] $folder
-        char::write_file [file join $folder deck.cir] $deck\n
-        dict set runs $label [list $folder [open |[list env -C $folder PDK=$sbcs::kit \
+        file copy [file join [files::kit_root $kit::name] libs.tech ngspice .spiceinit] $folder
+        files::write_file [file join $folder deck.cir] $deck\n
+        dict set runs $label [list $folder [open |[list env -C $folder PDK=$kit::name \
             OMP_NUM_THREADS=1 ngspice -b deck.cir 2>@1] r]]
     }
 
@@ -107,7 +107,7 @@ proc strap_run {decks} {
     dict for {label run} $runs {
         lassign $run folder channel
         set output [read $channel]
-        char::write_file [file join $folder ngspice.out] $output
+        files::write_file [file join $folder ngspice.out] $output
         if {[catch {close $channel} message]} {
             lappend problems "$label: ngspice failed: [lindex [split $message \n] end]"
             continue
@@ -127,13 +127,13 @@ proc strap_run {decks} {
 
 # CHOICE
 
-test strap-1 {the fault shorts a unit of the device with the larger change, in either order and of either sign} -body {
+test shorts-strap-1 {the fault shorts a unit of the device with the larger change, in either order and of either sign} -body {
     lmap {name variant} {forward finger backward finger forward stack backward stack} {
         dict get [strap_choice [file join $::cases sizing_shorts_$name.tcl] $variant] unit
     }
 } -result {XM2_1_1 XM2_1_1 XM1_1_1 XM1_1_1}
 
-test strap-2 {a sizing without shorts_pct, with a garbled one or garbled as a whole fails} -body {
+test shorts-strap-2 {a sizing without shorts_pct, with a garbled one or garbled as a whole fails} -body {
     lmap {name variant} {shorts_missing finger shorts_garbled finger shorts_garbled stack garbled finger} {
         regsub {^sizing \S+:? } [lindex [refusal [list strap_choice [file join $::cases sizing_$name.tcl] $variant]] 1] {}
     }
@@ -141,7 +141,7 @@ test strap-2 {a sizing without shorts_pct, with a garbled one or garbled as a wh
 
 # SHORTED SCHEMATIC
 
-test strap-3 {the shorted unit of each variant moves Iref in ngspice as the committed sizing predicts} -body {
+test shorts-strap-3 {the shorted unit of each variant moves Iref in ngspice as the committed sizing predicts} -body {
     set loaded [sbcs::load_sizing $::committed]
     set results {}
     foreach variant $sbcs::variants {

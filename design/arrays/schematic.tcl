@@ -1,7 +1,8 @@
 source [file join [file dirname [info script]] arrays.tcl]
+source [file join [file dirname [info script]] .. .. lib files.tcl]
 
 proc device_line {name drain gate source bulk type unit_w unit_l} {
-    set model [dict get {n sg13_hv_nmos p sg13_hv_pmos} $type]
+    set model [kit::model $type]
     return "$name $drain $gate $source $bulk $model w=[floorplan::um $unit_w]u l=[floorplan::um $unit_l]u ng=1"
 }
 

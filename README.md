@@ -164,7 +164,7 @@ The tests in `tests/` cover six parts.
 - The benches: the probe script on a renumbered netlist with split nets, and its refusal of a unit with no counterpart or two, the last crossing below 90 % on PWL currents (a monotone rise, a drop that recovers at 1.2 ms, a drop that never recovers and an end just below and just above the level), the spread of unequal starts in both orders, the starter's share just past its row's limit, missing inputs, `power_nw` against the drain currents of every pMOS at VDD, `line_pct_per_v` from the printed currents, and the start-up at the bench's tolerances against reltol 1e-4 and abstol 1e-15.
 - The search: the random stream and the decoding of the genome, dominance with unequal pairs in both orders, equal points and points equal in one objective, the archive's limit of 100 with no dominated member, grid selection and truncation with two points in one box and one alone fed in both orders, hypervolume against hand calculations, the budget rule just above and below its 1 % gain and at its cap, a candidate just past and just inside each feasibility bound, the worst variant and corner picked in both orders, garbled, missing and repeated ngspice figures, the area estimate against the arrays' footprints and a hand calculation, the choice rule, the deck's tt and ss_cold Iref against plain decks of each corner, a search fed garbled and empty ngspice output, and the same archive from 1 and 4 workers over 24 evaluations.
 
-A test that is known to fail and is kept as a miss goes in `tests/misses`, and is printed as such without failing the run. Three are listed now. In `agreement-2` the two characterisation methods differ on Isq by more than 10 % in five of the eighteen rows. In `width-1` and `vs9-1` narrow units carry less current per square than the 10 um device that the engine's Isq comes from.
+A test that is known to fail and is kept as a miss goes in `tests/misses`, and is printed as such without failing the run. Three are listed now. In `char-agreement-2` the two characterisation methods differ on Isq by more than 10 % in five of the eighteen rows. In `sbcs-width-1` and `sbcs-vs9-1` narrow units carry less current per square than the 10 um device that the engine's Isq comes from.
 
 ## CI
 
