@@ -39,10 +39,11 @@ schematics:
 	$(TCLSH) design/arrays/schematic.tcl
 
 # CHARACTERISATION
-# The tables in tests/cases are committed. The check writes them afresh into
-# build/ and fails on any difference, so a changed kit or simulator shows.
+# The tables in tests/cases are committed, and omeris char writes them only
+# when told to. The check writes them afresh into build/ and fails on any
+# difference, so a changed kit or simulator shows.
 char:
-	bin/omeris char
+	bin/omeris char -out tests/cases
 
 char-check:
 	bin/omeris char -out build/char/tables
@@ -53,15 +54,17 @@ char-check:
 
 # SEARCH
 # The searches take minutes and are run by hand. Their archives, the plot of
-# both fronts and the nine-corner table of the chosen point are committed.
+# both fronts and the nine-corner table of the chosen point are committed,
+# and each rule names the committed file, since the commands write under
+# build/ by default.
 SEED = 1
 EVALUATIONS = 400
 
 pareto:
-	bin/omeris pareto --seed $(SEED) --evaluations $(EVALUATIONS)
+	bin/omeris pareto -seed $(SEED) -evaluations $(EVALUATIONS) -out design/sbcs/archive.tcl
 
 pareto-random:
-	bin/omeris pareto --seed $(SEED) --evaluations $(EVALUATIONS) --search random --out design/sbcs/archive_random.tcl
+	bin/omeris pareto -seed $(SEED) -evaluations $(EVALUATIONS) -search random -out design/sbcs/archive_random.tcl
 
 front:
 	python3 doc/pareto_front.py design/sbcs/archive.tcl design/sbcs/archive_random.tcl doc/pareto_front.png
@@ -70,10 +73,10 @@ front:
 # The sizing is committed, and make size rewrites it from the point that the
 # archive's choice rule picks. The netlists are built from it.
 size:
-	bin/omeris size -archive design/sbcs/archive.tcl
+	bin/omeris size -archive design/sbcs/archive.tcl -out design/sbcs/sizing.tcl
 
 corners:
-	bin/omeris corners
+	bin/omeris corners -out design/sbcs/corners.md
 
 netlist:
 	bin/omeris netlist

@@ -87,8 +87,9 @@ every run.
 Results at tt and 27 °C
 =======================
 
-These come from ``bin/omeris char`` as committed, and ``make char-check`` in
-CI reruns it and compares the tables byte for byte.
+These are the tables that ``bin/omeris char`` wrote in commit ``69d036b``.
+``make char-check`` writes them afresh in every CI run and compares them
+byte for byte, and they were equal in the ``.ci/run`` of ``9a55ab5``.
 
 .. list-table::
    :header-rows: 1
@@ -125,8 +126,8 @@ For the nMOS, n φt ln 10 is 81.87 mV per decade against a swing of 82.14 mV.
 Both methods side by side
 =========================
 
-The command prints the comparison below for every row. The difference is
-that of the fit from the gm/ID reading.
+The command prints the comparison below for every row, here from the same
+tables. The difference is that of the fit from the gm/ID reading.
 
 .. list-table::
    :header-rows: 1
@@ -301,15 +302,23 @@ The fit gives the nMOS a larger Isq and the pMOS a smaller one at every
 corner, and the gap grows toward the cold end for the nMOS and the hot end
 for the pMOS. The gm/ID reading takes n at a single point, the plateau's
 peak, while the fit spreads the curve's bend over four decades of if with
-one n. We have not found out which of the two lies nearer to the current that the
-SBCS will draw, and the engine reads the gm/ID columns. The SBCS benches
-settle it, because the iref_target row holds Iref at tt within 15 % of the
-sizing's target.
+one n. We have not found out which of the two lies nearer to the current
+that the SBCS draws, and the engine reads the gm/ID columns. The
+``iref_target`` row holds Iref at tt within 15 % of the sizing's target,
+and after extraction Iref at tt lay 7.3 % (``finger``) and 0.9 %
+(``stack``) below the target of 4.8 nA in the ``.ci/run`` of ``7d63421``.
+The narrow units of the sizing depart from the characterised device by more
+than the two methods differ, as the next section says.
 
 Limits of the tables
 ====================
 
 - Every figure belongs to a 10 um by 10 um device. Isq of a shorter or
-  narrower unit differs, which the engine's sizing must allow for.
+  narrower unit differs, which the engine's sizing must allow for. The
+  1.5 um by 8.635 um unit of M2 carries 0.855 of the table's Isq at tt
+  (test ``sbcs-width-1``, a listed miss, in the run of ``tests/sbcs.test``
+  on commit ``dc60bd0`` that ``doc/acm_engine.rst`` names). A table over a
+  grid of unit W and L is listed as ``omeris:char:unit_grid`` on
+  ``signoff/pending``.
 - The tables hold tt, ss and ff only. The kit's sf and fs sections and its
   mismatch sections are not swept.

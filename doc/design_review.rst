@@ -2,9 +2,13 @@
 Design review
 =============
 
-We keep the findings of the design review of the plan in the table below.
-They came from reading the plan and from hand calculation. Every fix has been
-taken into the plan, and no limit was eased to close a finding.
+We keep the findings of the design reviews of the plan in the tables below.
+The first came from reading the plan and from hand calculation, the later
+ones also from runs of the tool as it stood. Every fix has been taken into
+the plan, and no limit was eased to close a finding. Equations and sections
+named here are those of the thesis *Design of an ultra-low-power
+self-biased current source, independent of supply voltage and temperature,
+for analog integrated circuits* (translated title).
 
 Each row names the test or sign-off run that covers it and says whether that
 test exists yet. So far the project holds the leaf cells, the first tiled
@@ -14,8 +18,14 @@ the kit's DRC, ``signoff run`` of ``signoff/sbcs.toml`` in both variants in
 CI, the characterisation tables of Isq, n and VT0 at the nine corners, and
 the ACM engine with its sizing of the SBCS and netlist writer, the PESA
 search that chose the committed sizing, the start-up circuit with the SBCS
-benches, and the SBCS layout in both M3 variants, signed off after
-extraction. The audit and the charge pump come later.
+benches, and the SBCS layout in both M3 variants, judged by ``signoff run``
+after extraction. The audit and the charge pump come later.
+
+Every sign-off figure below comes from the run that its row names. The
+engine's figures of the committed sizing come from ``bin/omeris size
+-archive design/sbcs/archive.tcl -out /tmp/doc-helper/sizing.tcl`` on a
+clean clone of commit ``dc60bd0``, which writes a file equal to the
+committed ``design/sbcs/sizing.tcl``.
 
 .. list-table::
    :header-rows: 1
@@ -38,14 +48,14 @@ extraction. The audit and the charge pump come later.
        differ, and a fault restores the bistable sizing.
      - The ``unique`` bench at every corner and supply, and the
        ``bistable_sizing`` fault against ``spec:unique_state``. Both run in
-       every sign-off run. The row is met on the schematic at all 27 points
-       of both variants, but the fault is not caught, since the patched
-       sizing settles on one state from every start
-       (``doc/sbcs_schematic.rst``). The search already scores every
-       candidate from its on-state and from two forced starts at tt, ss_cold
-       and ff_hot, and rejects one whose starts spread by more than 1 %
-       (test ``pareto-feasible-4``). These starts are operating points from
-       nodesets, not the transient release of the ``unique`` bench.
+       every sign-off run. In the ``.ci/run`` of ``9a55ab5`` the row is met
+       after extraction at all 27 points of both variants, but the fault is
+       not caught, since the patched sizing settles on one state from every
+       start (F1 below). The search scores every candidate from its on-state
+       and from two forced starts at tt, ss_cold and ff_hot, and rejects one
+       whose starts spread by more than 1 % (test ``pareto-feasible-4``).
+       These starts are operating points from nodesets, not the transient
+       release of the ``unique`` bench, so they only screen (T8).
    * - R2
      - The earlier feasibility bounds of 3 to 8 nA and 120 nW accept a point
        at 7.0 nA and 115 nW at tt that reaches about 155 nW at ff_hot, and one
@@ -57,10 +67,13 @@ extraction. The audit and the charge pump come later.
        line at most 9 %/V. A failed or zero-state run is infeasible and
        logged. The chosen point is rerun at all nine corners before it is
        committed.
-     - Tests ``pareto-feasible-2`` to ``pareto-feasible-7`` put a candidate just past and
-       just inside each bound, and ``pareto-search-1`` feeds the search garbled and
-       empty ngspice output. The chosen point's nine-corner rerun is
-       ``design/sbcs/corners.md`` (``doc/pareto_search.rst``).
+     - Tests ``pareto-feasible-2`` to ``pareto-feasible-7`` put a candidate
+       just past and just inside each bound, and ``pareto-search-1`` and
+       ``pareto-search-3`` to ``pareto-search-5`` feed the search failing
+       ngspice runs (T6). The chosen point's
+       nine-corner rerun is ``design/sbcs/corners.md``, a table of margins to
+       the search's bounds that gives no verdict on a sign-off row
+       (``doc/pareto_search.rst``).
    * - R3
      - The power row allows 45.5 nA from 3.3 V, so Iref must stay below
        8.9 nA at ff_hot. With the corner spread of 0.72 to 1.33 of typical,
@@ -70,8 +83,9 @@ extraction. The audit and the charge pump come later.
      - The plan's budget table sets the design centre at 4.8 nA at tt, the
        TC budget at 0.6 %/°C and the ff_hot bound above.
      - The nine-corner rows of the ``op`` and ``temp`` benches after
-       extraction. Both variants meet them, with Iref from 3.21 to 6.30 nA
-       and the power at most 105 nW (``doc/sbcs_layout.rst``).
+       extraction. Both variants meet them in the ``.ci/run`` of
+       ``7d63421``, with Iref from 3.212 to 6.305 nA and the power at
+       most 105.0 nW (``doc/sbcs_layout.rst``).
    * - R4
      - Equation 5.15 as printed gives S2/S1 with the opposite sign to
        equation 3.9. Equation 5.17 assumes deep weak inversion, and at
@@ -80,10 +94,13 @@ extraction. The audit and the charge pump come later.
      - medium
      - S2/S1 comes from equation 3.9 and S4/S3 from the full self-cascode
        relation.
-     - Test ``sbcs-vs9-1`` sizes M3 and M4 at if4 = 0.005 and 0.1 and checks VS9
-       in ngspice within 1 mV, for both M3 variants, and test ``sbcs-vs9-2`` shows
-       equation 5.17 missing by more than 2 mV at if4 = 0.1. Test ``sbcs-solve-3``
-       checks the sign of S2/S1. All three pass (``doc/acm_engine.rst``).
+     - Test ``sbcs-vs9-1`` sizes M3 and M4 at if4 = 0.005 and 0.1 and checks
+       VS9 in ngspice within 1 mV, for both M3 variants, and test
+       ``sbcs-vs9-2`` shows equation 5.17 missing by more than 2 mV at
+       if4 = 0.1. Test ``sbcs-solve-3`` checks the sign of S2/S1.
+       ``sbcs-vs9-2`` and ``sbcs-solve-3`` pass. ``sbcs-vs9-1`` is a listed
+       miss, since the finger form of M3 at if4 = 0.1 puts VS9 at 51.83 mV
+       in a run of the test on commit ``dc60bd0`` (``doc/acm_engine.rst``).
    * - R5
      - With M1 and M2 at S = 1/30 in three 10 um units of about 30 um² each,
        the kit's 7 mV·um gives about 1.3 mV of VT mismatch per device and
@@ -97,13 +114,14 @@ extraction. The audit and the charge pump come later.
        columns.
      - The tiler already builds its first nMOS stack this way, four units in
        two columns, and the engine gives M1 and M2 an even count (test
-       ``sbcs-solve-2``). The engine's estimate exists and puts the committed
-       sizing at 3.61 % (``finger``) and 3.38 % (``stack``), with gate areas
-       of 562 um² for M1 and 311 um² for M2. The search rejects every
-       candidate above 4.5 % in either variant (test ``pareto-feasible-7``). The
-       40-sample Monte Carlo of the extracted SBCS gives 2.98 % (``finger``)
-       and 1.94 % (``stack``). The estimate's comparison with it comes later
-       with the audit.
+       ``sbcs-solve-2``). The engine puts the committed sizing (search point
+       1130) at 2.51 % (``finger``) and 2.29 % (``stack``), with gate areas
+       of 250 um² for M1 and 130 um² for M2. The search rejects every
+       candidate above 4.5 % in either variant (test
+       ``pareto-feasible-7``). The 40-sample Monte Carlo of the extracted
+       SBCS gives 2.98 % (``finger``) and 1.94 % (``stack``) in the
+       ``.ci/run`` of ``7d63421``. The estimate is not yet compared with it
+       (``omeris:study:mismatch_estimate``).
    * - R6
      - Shorting one of three M1 units moves Iref from 5.5 to 17.6 nA, out of
        the window. With the eight or so units that R5 asks for, one short
@@ -116,11 +134,14 @@ extraction. The audit and the charge pump come later.
        shorts the unit with the largest. The design is left unchanged.
      - The two stack-short fault entries, caught by ``lvs`` and by
        ``spec:iref_target``. The engine's prediction of each stacked device's
-       short exists (tests ``sbcs-shorts-1`` to ``sbcs-shorts-3``, and ``sbcs-shorts-4``
-       against ngspice within 0.6 points). For the committed sizing the
-       largest is M7 (``finger``) and M3 (``stack``), and ``shorts-strap-3``
-       simulates the unit the fault shorts in each. Both fault entries catch
-       it in both variants (``doc/sbcs_layout.rst``).
+       short exists (tests ``sbcs-shorts-1`` to ``sbcs-shorts-3``, and
+       ``sbcs-shorts-4`` against ngspice within 0.8 points on commit
+       ``dc60bd0``). For the
+       committed sizing the largest is M7 at −24.8 % (``finger``) and M3 at
+       −29.7 % (``stack``), and ``shorts-strap-3`` simulates the unit the
+       fault shorts in each. Both fault entries catch it in both variants in
+       the ``.ci/run`` of ``0c4161a``, the Iref entry at 3.31 nA
+       (``doc/sbcs_layout.rst``).
    * - R7
      - A ``spec`` fault added before its row passes catches nothing, so the
        faults check fails. One LEF and one Verilog-A model cannot stand for
@@ -174,17 +195,17 @@ extraction. The audit and the charge pump come later.
        per objective, and hypervolume is recorded at 200, 300 and 400
        evaluations.
      - The CI wall time per stage is measured and recorded in the CI section
-       of the README. Tests ``pareto-grid-1`` to ``pareto-grid-3`` feed two points in one
-       box and one alone in both orders, and the design run records
-       hypervolume at 200, 300 and 400 evaluations
+       of the README. Tests ``pareto-grid-1`` to ``pareto-grid-3`` feed two
+       points in one box and one alone in both orders, and the design run
+       records hypervolume at 200, 300 and 400 evaluations
        (``doc/pareto_search.rst``).
 
 Second review
 =============
 
-A second review found three cases that the table above does not hold. None
-of the parts they concern is built yet. Each rule is written into the pending
-row of its part in ``signoff/pending``, which holds it until that part exists.
+A second review found three cases that the table above does not hold. A
+rule whose part was not built yet went into the pending row of that part in
+``signoff/pending``, which holds it until the part exists.
 
 .. list-table::
    :header-rows: 1
@@ -202,13 +223,14 @@ row of its part in ``signoff/pending``, which holds it until that part exists.
      - built
      - ``t90_ms`` is the last time Iref is below 90 % of its operating point,
        and the measurement fails when Iref ends the transient below 90 %.
-     - none. Tests ``benches-recovery-1`` to ``benches-recovery-7`` hold the measure.
+     - none. Tests ``benches-recovery-1`` to ``benches-recovery-7`` hold the
+       measure.
    * - S2
      - The charge pump is signed off with one SBCS variant. If ``finger``
-       gives 5.5 nA and ``stack`` 4.1 nA at tt, the 26 % drop the thesis saw,
-       a ratio set from ``finger`` of 200 / (5.5 × (0.72 + 1.33)) = 17.7 gives
-       97 nA with ``finger`` but 4.1 × 17.7 = 72.6 nA with ``stack``, below
-       the 80 nA minimum.
+       gives 5.5 nA and ``stack`` 4.1 nA at tt, the 26 % drop that the
+       thesis saw in its section 6.2.3, a ratio set from ``finger`` of
+       200 / (5.5 × (0.72 + 1.33)) = 17.7 gives 97 nA with ``finger`` but
+       4.1 × 17.7 = 72.6 nA with ``stack``, below the 80 nA minimum.
      - not built yet
      - ``signoff/cp.toml`` runs with each extracted SBCS variant, and the
        typical-current rows must pass with each. Both variants are centred on
@@ -221,14 +243,18 @@ row of its part in ``signoff/pending``, which holds it until that part exists.
      - built
      - The ``unique`` and ``startup`` benches run at 2.7, 3.3 and 3.6 V at
        every corner and print the worst value of each figure.
-     - none. ``startup`` is met at all 27 points and ``unique_state`` misses
-       at 7, under ``sbcs:spec:unique_state/schematic``.
+     - none. ``startup`` and ``unique_state`` are met after extraction at
+       all 27 points of both variants in the ``.ci/run`` of ``9a55ab5``.
 
 Third review
 ============
 
-A third review found the cases below while the benches were planned. Each row
-says what is built and what the ``unique`` bench still misses.
+A third review read the plan after the first three parts had landed, and
+measured the tool as it stood with a second simulation of the committed
+sizing, a study of the search and a read of the code. T2, T3, T6 and T7
+concern the search. A failure of the tool stops the search now (T6), and the
+tests over several generations, the archive rule, the ranking and the
+comparison with random sampling come with the search repair later.
 
 .. list-table::
    :header-rows: 1
@@ -247,17 +273,40 @@ says what is built and what the ``unique`` bench still misses.
      - ``unique`` runs 2 ms without ``uic`` from forced starts at a steady
        supply, and the starter acts whenever PG sits near VDD or NG and G34
        lag behind PG's current.
-     - The ``unique`` bench. Without the starter it reads a spread of 99.95 %
-       at tt, so it sees the zero state. With it, every start reaches the
-       on-state at all 27 points of both variants.
+     - The ``unique`` bench. On the schematic netlist of ``9a55ab5`` with MS9
+       commented out it read a spread of 99.948 % at tt and 3.3 V, so it sees
+       the zero state (F2). With the starter, every start reaches the
+       on-state after extraction at all 27 points of both variants in the
+       ``.ci/run`` of ``9a55ab5``.
+   * - T2
+     - The search's test budget of 24 ngspice runs never gets past the first
+       generation, so the ranking of infeasible parents, crossover, random
+       children and two-gene mutation never run in a test.
+     - not built yet
+     - The size of the first generation is a setting. Breeding, ranking and
+       the archive are tested over several generations with an analytic
+       objective, and about six ngspice candidates, one that does not
+       converge and one in the zero state among them, test scoring and
+       failures.
+     - ``omeris:pareto:breeding_test``
+   * - T3
+     - Read literally, the ε rule never acts, and read as additive
+       ε-dominance it keeps or drops a point depending on which came first.
+     - not built yet
+     - Box-based ε-dominance (Laumanns, Thiele, Deb and Zitzler, 2002) with
+       boxes of 1 % in area, 0.002 %/°C and 0.02 %/V, one point per box, a
+       dominating point replacing the box's point, and a tie going to the
+       point nearer the box's lower corner.
+     - ``omeris:pareto:epsilon_archive``. A test feeds two points within ε
+       of each other in both orders.
    * - T4
      - The finger variant's M3 had one finger.
      - built
      - M3 of ``finger`` has two or more fingers of equal width at one L, and
        M3 of ``stack`` two or more series units. Reading a sizing with less
        fails.
-     - Test ``sbcs-sizing-5``, and test ``floorplan-tiler-m3-1`` for the tiler, which the
-       search's area estimate shares.
+     - Test ``sbcs-sizing-5``, and test ``floorplan-tiler-m3-1`` for the
+       tiler, which the search's area estimate shares.
    * - T5
      - The datasheet needs points that the benches did not print.
      - built
@@ -265,6 +314,30 @@ says what is built and what the ``unique`` bench still misses.
        times of the start-up and the least Iref in each dip, and ``dip`` has
        the own row ``dip_recovery``.
      - The ``dip`` bench in every sign-off run. The datasheet comes later.
+   * - T6
+     - With a simulator that fails, ``omeris pareto --ngspice true
+       --evaluations 10`` marked every candidate infeasible, exited 0 and
+       wrote an archive of no points over the committed one.
+     - built
+     - Only a failed analysis, a landing in the zero state or a missed bound
+       makes a candidate infeasible. A failure of the tool stops the run
+       with exit status 1 and leaves the archive as it was.
+     - Tests ``pareto-search-1`` and ``pareto-search-3`` to
+       ``pareto-search-5``, with a fake ngspice that prints nothing, is
+       killed, prints garbage or announces a failed analysis, and
+       ``pareto-score-1`` to ``pareto-score-3`` for one candidate.
+   * - T7
+     - In the design run of seed 1 at 400 evaluations, infeasible candidates
+       neither bred nor ranked, so the first feasible point became the only
+       parent and most children moved one gene by about 17 %. PESA reached
+       0.979 of random sampling's hypervolume.
+     - not built yet
+     - Feasibility-first ranking by summed normalised excess, a
+       Latin-hypercube first generation, two-gene mutation with quarter-range
+       steps, random children, a fixed reference point, and a comparison
+       with random sampling over three seeds at equal ngspice budgets.
+     - ``omeris:pareto:ranking`` and ``omeris:pareto:random_comparison``.
+       The comparison runs' logs are committed with them.
    * - T8
      - DC solves from forced nodesets land on the on-state, so they show
        nothing about a zero state.
@@ -289,3 +362,61 @@ says what is built and what the ``unique`` bench still misses.
      - The ``startup``, ``unique`` and ``dip`` benches, and test
        ``hand-tolerance-1``.
 
+Fourth review
+=============
+
+A fourth review read main at ``9a55ab5``, after the start-up circuit and the
+layout had landed. It ran ``.ci/run`` on a clean clone with an empty HOME,
+ran the ``unique`` bench with MS9 commented out of the schematic netlist,
+swept the loop of the ``finger`` schematic with PG held by a source, and
+read ``signoff/pending`` and the fault entries. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - ID
+     - Case
+     - Status
+     - Rule
+     - Covered by
+   * - F1
+     - The ``bistable_sizing`` patch plants no second state. It settles on
+       one Iref from every forced start at all 27 points of both variants,
+       largest spread 0.0083 % after extraction in the ``.ci/run`` of
+       ``0c4161a``, so ``spec:unique_state`` has nothing to refuse. Its
+       pending row began with ``tool:`` and blamed the command, which had
+       judged correctly.
+     - built, the row stays open
+     - The case stays in and runs as an open item, with a plain reason on
+       ``signoff/pending``, and its patch header claims nothing that the runs
+       contradict. ``tool:`` is kept for a fault of the command alone.
+     - The fault entry in every sign-off run, and its row
+       ``sbcs:faults:bistable_sizing`` on ``signoff/pending``.
+   * - F2
+     - Nothing plants the zero state that the start-up circuit exists to
+       remove, and forced starts show only the states that they reach. In a
+       loop sweep of the ``finger`` schematic of ``9a55ab5`` with PG held,
+       the current that
+       the block draws above the on-state falls to 9.8 pA at tt and 2.7 V,
+       where the core is nearly off and the kick not yet on.
+     - not built yet
+     - A fault removes MS9 and must fail ``spec:unique_state`` and a new own
+       row ``operating_points``. A loop bench holds PG with a swept source
+       and counts the stable zeros of the drawn current, the zero state
+       included where the start-up circuit draws nothing at the top of the
+       sweep.
+     - ``omeris:fault:starter_removed`` and ``omeris:bench:loop``.
+   * - F3
+     - The engine takes Isq of the 10 um by 10 um device for every unit.
+       After extraction Iref at tt is 4.449 nA in ``finger`` and 4.758 nA in
+       ``stack`` against 4.8 nA, and the variants differ by 6.1 to 7.8 % at
+       every corner in the ``.ci/run`` of ``7d63421``, although their M3s
+       share the aspect ratio within 0.04 %.
+     - not built yet
+     - Isq and n over a grid of unit W and L, interpolated by the engine at
+       each device's own unit size with a fixed-point iteration, and the
+       committed point sized again.
+     - ``omeris:char:unit_grid``. Once built, Iref against the target in
+       both variants from one sign-off run each, and the listed misses
+       ``sbcs-width-1`` and ``sbcs-vs9-1``.

@@ -6,13 +6,16 @@ device that we lay out in two ways. In the ``finger`` variant it is two
 fingers of 4.85 um at 9.995 um side by side. In the ``stack`` variant it is
 two columns of two 6.5 um by 6.7 um units in series. Both give M3 the same
 aspect ratio within 0.04 % (0.970485 and 0.970149), and the rest of the
-block is the same in both. Both variants are signed off, and this note
-compares them after extraction.
+block is the same in both. Both variants run through ``signoff run``, and
+this note compares them after extraction.
 
-The thesis (section 6.2.3) first laid out its M3 as a stack and found the
-post-layout Iref at 189 pA of the 254.68 pA expected, 26 % low. It traced
-the loss to the high resistances (above 80 Ω) and capacitances of the
-stacked M3's extracted model, and rebuilt M3 with fingers.
+The thesis *Design of an ultra-low-power self-biased current source,
+independent of supply voltage and temperature, for analog integrated
+circuits* (translated title, section 6.2.3) first laid out its M3 as a
+stack and found the post-layout Iref at 189 pA of the 254.68 pA expected,
+26 % low. It traced the loss to the high resistances (above 80 Ω) and
+capacitances of the stacked M3's extracted model, and rebuilt M3 with
+fingers.
 
 Results
 -------
@@ -62,6 +65,7 @@ Findings
   3.81 %/V in ``stack``, both at ff_hot, and the worst temperature
   coefficient 0.482 and 0.470 %/°C, both at ff_cold. The wiring
   capacitance that extraction finds differs by 0.7 %.
-- Both variants meet every row after extraction. The stack variant lies
-  nearer the sizing's target of 4.8 nA at tt, while the finger variant is
-  2.3 % smaller, since its M3 units are narrower and take one row.
+- Both variants meet every row after extraction in the run above. The
+  stack variant lies nearer the sizing's target of 4.8 nA at tt, while the
+  finger variant takes 2.3 % less area, since its M3 units are narrower and
+  take one row.

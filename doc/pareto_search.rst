@@ -3,8 +3,10 @@ Pareto search
 =============
 
 The committed SBCS sizing is a point of a Pareto front found by a PESA search
-(Corne, Knowles and Oates, 2000), the algorithm that the thesis used in its
-section 6.1. ``omeris pareto`` varies the engine's inputs, scores every
+(Corne, Knowles and Oates, 2000), the algorithm that the thesis *Design of
+an ultra-low-power self-biased current source, independent of supply voltage
+and temperature, for analog integrated circuits* (translated title) used in
+its section 6.1. ``omeris pareto`` varies the engine's inputs, scores every
 candidate in ngspice, and keeps the non-dominated feasible points in an
 archive. ``omeris size -archive`` then writes the sizing from the point that a
 fixed rule picks.
@@ -45,12 +47,13 @@ scale. Iref stays at the design centre of 4.8 nA.
 
 All three objectives are minimised. They are the area estimate, the
 temperature coefficient and the line sensitivity, each the worse of the two
-M3 variants. The area estimate is ``floorplan::block``, the arithmetic that
-the tiler will place the SBCS by. It puts the three nMOS arrays (M1/M2, M3/M4,
-M8/M9) side by side with their rings, and the five pMOS mirrors in one
-interdigitated row above a routing channel. Tests ``pareto-area-1`` and ``pareto-area-2``
-check it against the footprints of the two arrays that the tiler already
-builds, and ``area-3`` against a hand calculation.
+M3 variants. The area estimate is the footprint of ``sbcs::layout_plan``,
+the plan that the tiler lays the block out by (``doc/sbcs_layout.rst``).
+Test ``pareto-area-1`` checks that the estimate equals the plan's footprint
+in both variants, and ``pareto-area-2`` that the committed sizing lies
+within the area row. The design run below was scored with an earlier
+estimate, ``floorplan::block``, which the plan replaced in commit
+``8e8c075``, so the areas in its archive are those of that estimate.
 
 PESA keeps an internal population of 10 and an archive of at most 100 points,
 with a hyper-grid of 8 divisions per objective over the archive's own range.
@@ -82,10 +85,13 @@ The deck holds both variants on one 3.3 V supply with their own meters and a
   reached from another branch.
 - The deck stops at the first analysis that fails.
 
-The forced starts are Newton solutions from nodesets, not the transient
-release of the ``unique`` bench, which needs the start-up circuit and comes
-with it. ngspice 45 falls back on a 10 us transient when every stepping
-fails and takes its end as the operating point. A block that settles in
+The deck leaves the start-up circuit out. Its forced starts are Newton
+solutions from nodesets, not the transient release of the ``unique`` bench,
+and a DC solve lands on the on-state even from a zero nodeset (finding T8
+of ``doc/design_review.rst``). The start check therefore only screens, and
+the ``startup`` and ``unique`` benches of the sign-off run decide. ngspice 45
+falls back on a 10 us transient when every stepping fails and takes its end
+as the operating point. A block that settles in
 milliseconds is far from its state by then, and trial decks returned supply
 currents of −909 nA that way, so the deck switches the fallback off.
 
@@ -127,10 +133,22 @@ is never simulated.
      - sizing
      - W 0.3 to 10 um, L 0.45 (nMOS) or 0.40 (pMOS) to 10 um
 
-A run that fails, does not converge, prints a garbled or repeated figure,
-lands in the zero state or ends at a negative load current makes the
-candidate infeasible. Its reasons go into ``evaluations.txt`` in the run
-folder, and it is never scored.
+Only a missed bound, a sizing that the engine or the tiler refuses, a start
+in the zero state or out of the load, or an analysis that the deck itself
+reports as failed, as one that does not converge, makes the candidate
+infeasible. Its reasons go into ``evaluations.txt`` in the run folder, and
+it is never scored.
+
+Anything else is a failure of the tool, and it stops the run. Such a
+failure is ngspice exiting with an error or on a signal, figures that are
+missing, garbled or repeated, a result that cannot be read, or a Tcl error.
+The command names the candidate and its log, exits with status 1 and writes
+nothing to the archive, so an archive given as ``-out`` stays as it was. An
+archive of no points would be no search result. Tests ``pareto-search-1`` and
+``pareto-search-3`` to ``pareto-search-5`` run the search with a fake
+ngspice that prints nothing, is killed, prints garbage or reports a failed
+analysis, and ``pareto-score-1`` to ``pareto-score-3`` hold the same rules
+for one candidate.
 
 Candidates run in parallel, one ngspice process of one thread per worker and
 one folder per worker. Results merge into the archive in candidate order, so
@@ -139,17 +157,19 @@ the archive does not depend on the number of workers (test ``pareto-search-2``).
 Hypervolume is the share of the box from the origin to the reference point
 (50 000 um², 0.6 %/°C, 9 %/V) that the archive dominates. It is recorded
 every 100 evaluations from 200 on. PESA's budget grows by 100 while the last
-100 gained more than 1 %, up to ``--most``.
+100 gained more than 1 %, up to ``-most``.
 
 The design run
 ==============
 
-We ran ``omeris pareto --seed 1 --evaluations 400 --workers 8``, which
-records its command in ``design/sbcs/archive.tcl`` with the default
-``--most 2000``. The random search was ``make pareto-random``, that is
+The design run was ``omeris pareto --seed 1 --evaluations 400 --workers 8``
+on commit ``1836f1b``, whose options then had two dashes, and it records its
+command in ``design/sbcs/archive.tcl`` with the default ``--most 2000``. The
+random search was ``make pareto-random`` on the same commit, which ran
 ``omeris pareto --seed 1 --evaluations 400 --search random --out
 design/sbcs/archive_random.tcl``. The figures below are read from the two
-committed archives and from the ``evaluations.txt`` of each run.
+archives committed in ``1836f1b`` and from the ``evaluations.txt`` of each
+run.
 
 .. list-table::
    :header-rows: 1
@@ -234,11 +254,12 @@ table above replaced those.
 Wall time
 =========
 
-The 24-evaluation run of test ``pareto-search-2``, ``omeris pareto --seed 1
---evaluations 24``, took 82.5 s with one worker and 28.7 s with eight on this
-machine, a ratio of 2.87, and both wrote the same archive. The generations
-of 10 limit the gain, since each waits for its slowest deck and eight
-workers leave two candidates of each generation for a second round. The
+On commit ``1836f1b`` the 24-evaluation run of test ``pareto-search-2``,
+``omeris pareto --seed 1 --evaluations 24``, took 82.5 s with one worker and
+28.7 s with eight on this machine, a ratio of 2.87, and both wrote the same
+archive. The generations of 10 limit the gain, since each waits for its
+slowest deck and eight workers leave two candidates of each generation for
+a second round. The
 1300-evaluation design run took 2131 s on eight workers, the first 17 minutes
 of it beside an earlier run of the random search on the same cores. The
 committed random search ran alone in 1017 s on eight workers, more per
@@ -252,8 +273,10 @@ The front
 .. image:: pareto_front.png
 
 ``make front`` draws the figure from both committed archives with
-``doc/pareto_front.py``. The PESA front runs from 10 300 um² at 2.57 %/V to
-31 800 um² at 1.80 %/V.
+``doc/pareto_front.py``, and the committed picture was drawn on commit
+``1836f1b``. In the archive of the design run the PESA front runs from
+10 300 um² at 2.57 %/V to 31 800 um² at 1.80 %/V, by the earlier area
+estimate.
 
 The chosen point
 ================
@@ -263,7 +286,19 @@ whose tt Iref lies within 15 % of 4.8 nA in both variants, the window of the
 project's ``iref_target`` row, and picks the one nearest the origin with each
 objective divided by its reference value. All 42 points qualified, and the
 rule picked point 1130 at a distance of 0.8094. The sizing file states the
-same reason.
+same reason. The table gives the point's figures as the archive of
+``1836f1b`` records them.
+
+The rule has a fault that we keep open. It divides each objective by its
+reference in Tcl's arithmetic, and an area that the archive holds as a whole
+number, such as the 29 075 um² of point 1130, divides to zero in integers.
+Six of the 42 points have such an area, and point 1130 won without it.
+Taken in floating point, the same rule picks point 1201 at a distance of
+0.8500. Test ``pareto-choose-4`` holds the case and is a listed miss, and
+``signoff/pending`` keeps it as ``omeris:pareto:choice_rule``. The archive's
+areas come from an estimate that the layout plan has since replaced, so we
+mend the rule when the search repair rewrites the archive and the sizing
+together, rather than choose again from stale areas.
 
 .. list-table::
    :header-rows: 1
@@ -293,28 +328,45 @@ same reason.
    * - sigma/mean
      - 3.04 % (``finger``), 2.29 % (``stack``)
 
-For the first design centre, chosen by hand before the search and kept as
-``tests/cases/sizing_centre.tcl``, ``omeris corners`` gives 0.497 %/°C and
-3.47 %/V at tt, and ``floorplan::block`` gives 19 257 um² for its ``stack``
-variant (a one-off call, not a command of the tool). The search traded area
-for TC and line sensitivity.
+Some of these figures have changed since the run. The ``finger`` variant's
+M3 became two fingers of 4.85 um at 9.995 um in commit ``ad063ef``, where
+the search had sized it as one unit of 6.5 um by 6.7 um. The engine now puts
+its sigma/mean at 2.51 % (``bin/omeris size -archive design/sbcs/archive.tcl
+-out /tmp/doc-helper/sizing.tcl`` on commit ``dc60bd0``), and the nine-corner
+rerun below gives its TC and line sensitivity. The laid-out block
+measures 44 198 um² (``finger``) and 45 235 um² (``stack``) in ``signoff
+run`` of the ``.ci/run`` of ``7d63421``, and a one-off call of
+``sbcs::area_estimate`` on commit ``dc60bd0`` gives the same.
 
-``omeris corners`` reran the chosen sizing at all nine corners of the SBCS
-limits and wrote ``design/sbcs/corners.md``. Over both variants Iref runs
-from 3.44 nA (ss_cold) to 6.35 nA (ff_hot), power reaches 104.6 nW, the
-starts spread by less than 0.001 %, line sensitivity reaches 3.87 %/V at
-ff_hot and TC 0.472 %/°C at ff. Every figure lies inside its binding row.
-These are schematic figures without a start-up circuit, and the sign-off
-benches come later.
+For the first design centre, chosen by hand before the search and kept as
+``tests/cases/sizing_centre.tcl``, ``omeris corners`` gave 0.497 %/°C and
+3.47 %/V at tt on commit ``1836f1b``, and ``floorplan::block`` gave
+19 257 um² for its ``stack`` variant (a one-off call, not a command of the
+tool). The search traded area for TC and line sensitivity.
+
+``omeris corners -out design/sbcs/corners.md`` reruns the committed sizing
+at all nine corners of the SBCS limits with the search's deck, so on the
+schematic and without the start-up circuit. The table gives each figure's
+margin to the search's bounds. It is a margin table of the chosen point and
+no verdict on a sign-off row, which only ``signoff run`` gives
+(``doc/sbcs_layout.rst``). On a clean clone of commit ``dc60bd0``, ``bin/omeris
+corners`` gave Iref from 3.212 nA (``finger``, ss_cold) to 6.321 nA
+(``stack``, ff_hot), power up to 104.0 nW, line sensitivity up to
+4.09 %/V (``finger``, ff_hot), TC up to 0.484 %/°C (``finger``, ff) and a
+spread over the starts of at most 0.0011 %. In proportion to its bound, the
+closest figure is Iref at ss_cold in ``finger``, 0.462 nA above 2.75 nA.
 
 Known limits
 ============
 
-- At the chosen point M3 of ``finger`` is one unit of 6.5 um by 6.7 um, so
-  the ``finger`` variant has no multi-finger M3 at this sizing.
+- The search sized the ``finger`` variant's M3 as one unit, and its
+  objectives and sigma/mean for ``finger`` are those of that M3. The
+  committed sizing has two fingers, as the tiler requires.
 - The narrow 1.5 um units of M1 and M2 carry 14.5 % less current per square
-  than the characterised device (test ``sbcs-width-1``, a listed miss). The engine
-  does not model it, and the ngspice Iref still lands within 1 % of 4.8 nA.
+  than the characterised device (test ``sbcs-width-1``, a listed miss). The
+  engine does not model it. On the schematic the ngspice Iref at tt lands
+  0.9 % below 4.8 nA in ``stack`` and 7.3 % below in ``finger``
+  (``doc/acm_engine.rst``).
 - The forced starts are DC starts, and a candidate whose Newton solution
   needs gmin stepping is solved from ngspice's continuation rather than from
   the start itself.

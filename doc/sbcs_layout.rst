@@ -115,7 +115,9 @@ strip of Metal1 from its source strip to its drain strip. The device is read
 from the sizing's ``shorts_pct`` of each variant, which names M7 in
 ``finger`` and M3 in ``stack``. The entry ``stack_unit_short_lvs`` expects
 ``lvs`` to fail, and ``stack_unit_short_iref`` expects ``iref_target`` to.
-Test ``shorts-strap-3`` simulates the same short on the schematic.
+Both entries were caught in both variants in the ``.ci/run`` of ``0c4161a``,
+where the shorted block gave 3.31 nA at tt in each. Test
+``shorts-strap-3`` simulates the same short on the schematic.
 
 Worst corners
 -------------
@@ -126,7 +128,11 @@ extracted layout. The extracted figures come from ``.ci/run`` on a clean clone o
 figures come from ``signoff sim signoff/sbcs.toml BENCH --schematic`` of
 every bench and variant on commit ``7d63421``, whose benches and netlists
 are the same. A margin is the distance to the nearer limit, in the row's
-unit.
+unit. Since ``7d63421`` only the ``dip`` bench's time step and the
+``unique`` bench's print step have changed. In the sign-off runs of commit
+``e177af4`` the extracted worst figures of those two rows moved by at most
+0.0002 % (``unique_state``) and 0.001 ms (``dip_recovery``), and the other
+rows were not read again.
 
 .. list-table::
    :header-rows: 1

@@ -4,9 +4,9 @@ SBCS schematic, start-up and benches
 
 This note covers the start-up circuit that ``omeris netlist`` writes into the
 ``sbcs`` subcircuit, the six benches that ``signoff`` runs on it, and the
-nine-corner figures of both M3 variants on the schematic. The layout and its
-extraction come later, so every row is judged here on the item
-``ROW/schematic``.
+nine-corner figures of both M3 variants on the schematic, judged on the
+items ``ROW/schematic``. The layout and the figures after extraction are in
+``doc/sbcs_layout.rst``.
 
 The start-up circuit
 ====================
@@ -72,7 +72,9 @@ holds KICK at VSS. While they lag, MS10 wins, KICK rises and MS9 pulls PG
 down. That in turn raises MS10's current, so the kick holds until NG and G34
 are charged, and the core then settles onto the on-state from above. The
 loop runs through PG, so KICK is a memory node of the starter, and the
-forced starts put it at both rails.
+forced starts put it at both rails. A scratch operating point at tt on the
+netlist of commit ``46cf88a`` gave 44.7 pA in MS10 against 4.44 nA in M7's
+six columns, the 1/100 that the table above gives.
 
 The sizes are a fixed table in ``lib/sbcs.tcl``. The tool writes them but
 does not yet size them from the core, which ``signoff/pending`` lists.
@@ -241,30 +243,25 @@ the 3.3 V lines.
 
 .. include:: sbcs_corner_values.rst
 
-Every row is met on the schematic at every corner and supply in both
-variants. The closest is ``starter_share`` at ff_hot and 3.6 V, where the
-divider carries most of the starter's current.
+In that run every row is met on the schematic at every corner and supply in
+both variants. The closest is ``starter_share`` at ff_hot and 3.6 V, where
+the divider carries most of the starter's current.
 
 What is not met
 ===============
 
 - **``bistable_sizing``** is not caught. With the patch, every forced start
-  of ``unique`` settles on one Iref at all 27 points of both variants, 5.89
-  nA at tt and 3.3 V in ``finger``, so ``unique_state`` is met with the fault
-  in place. We also ran ``signoff sim signoff/sbcs.toml line --schematic -D
-  variant=finger`` on a scratch copy with the patch applied. Its up and down
-  sweeps differ by at most 0.011 %, while ``line_sensitivity`` misses at
-  every corner (16.6 %/V at ff_cold) and ``iref_target`` misses (5.89 nA).
-  The patched sizing therefore shows no second state that the row could
-  catch. The entry stays and runs. ``signoff run`` asks for a pending row,
-  which ``signoff lock`` refuses because the locked list has no fault rows,
-  so the row stands in ``signoff/pending`` as a ``tool:`` row with what was
-  seen.
-- **The own rows** ``iref_target``, ``starter_share``, ``sweep_difference``
-  and ``dip_recovery`` fail their layout item while ``sbcs`` has no layout.
-  The locked pending list holds no row for them, so they stand in
-  ``signoff/pending`` as ``tool:`` rows, and their ``/schematic`` items are
-  judged in their place.
+  of ``unique`` settles on one Iref at all 27 points of both variants in the
+  ``.ci/run`` of ``46cf88a``, and again after extraction in that of
+  ``0c4161a``, at 5.89 nA at tt and 3.3 V in ``finger``. So ``unique_state``
+  is met with the fault in place. We also ran ``signoff sim
+  signoff/sbcs.toml line --schematic -D variant=finger`` on a scratch copy
+  with the patch applied. Its up and down sweeps differ by at most 0.011 %,
+  while ``line_sensitivity`` misses at every corner (16.6 %/V at ff_cold)
+  and ``iref_target`` misses (5.89 nA). The patched sizing therefore shows
+  no second state that the row could catch. The entry stays and runs, and
+  ``signoff/pending`` lists it as an open item with that reason (finding F1
+  in ``doc/design_review.rst``).
 - **The starter's sizes** are a fixed table, not sized by the tool from the
   core.
 

@@ -537,18 +537,7 @@ proc char::run {root args} {
     variable processes
     variable temperatures
 
-    if {[llength $args] % 2 != 0} {
-        fail "options come in pairs, got '$args'"
-    }
-    set options [dict create -kit $::kit::name -workers {} -ngspice ngspice \
-        -out [file join $root tests cases] -rundir [file join $root build char]]
-    foreach {key value} $args {
-        if {![dict exists $options $key]} {
-            fail "unknown option '$key', expected one of [join [dict keys $options] {, }]"
-        }
-        dict set options $key $value
-    }
-    dict with options {}
+    dict with args {}
 
     # Kit and simulator
     set kit_root [files::kit_root ${-kit}]
@@ -570,8 +559,12 @@ proc char::run {root args} {
         lappend decks [list $name [deck $process $celsius] \
             [lmap device [dict keys $models] {string cat ${name}_$device.txt}]]
     }
+    set progress {{name status done total} {
+        puts [format "char: %d of %d runs done, %s%s" $done $total $name [expr {$status eq "" ? "" : " failed"}]]
+        flush stdout
+    }}
     set started [clock milliseconds]
-    set outcome [ngspice::schedule $decks $folders $simulator ${-kit}]
+    set outcome [ngspice::schedule $decks $folders $simulator ${-kit} [list apply $progress]]
     set simulated [clock milliseconds]
 
     # Extraction per corner and device
@@ -611,5 +604,13 @@ proc char::run {root args} {
     set seconds [list [expr {($simulated - $started) / 1000.0}] [expr {([clock milliseconds] - $simulated) / 1000.0}]]
     lappend report [format "%d runs on %d %s, %.1f s of simulation and %.1f s of extraction" \
         [llength $jobs] $workers [expr {$workers == 1 ? "worker" : "workers"}] {*}$seconds]
+    set prefix [file normalize $root]/
+    foreach {path text} $files {
+        set path [file normalize $path]
+        if {[string first $prefix $path] == 0} {
+            set path [string range $path [string length $prefix] end]
+        }
+        lappend report "wrote $path"
+    }
     return [join $report \n]
 }

@@ -44,12 +44,16 @@ proc ngspice::folders {rundir workers spiceinit} {
 # its deck text and the files the deck writes, which are removed first so
 # that a stale file is never read as a result. The outcome of each job is
 # its folder, a status that is empty on success, else the reason it failed,
-# and what ngspice printed.
-proc ngspice::schedule {jobs folders simulator kitname} {
+# and what ngspice printed. The progress command, when given, is called
+# with the job's name, its status and the count of jobs finished and in all
+# as each job finishes.
+proc ngspice::schedule {jobs folders simulator kitname {progress {}}} {
     variable pending $jobs
     variable outcome [dict create]
     variable output [dict create]
     variable active 0
+    variable report $progress
+    variable total [llength $jobs]
     foreach folder $folders {
         launch $folder $simulator $kitname
     }
@@ -59,9 +63,18 @@ proc ngspice::schedule {jobs folders simulator kitname} {
     return $outcome
 }
 
+proc ngspice::finish {name folder status text} {
+    variable outcome
+    variable report
+    variable total
+    dict set outcome $name [list $folder $status $text]
+    if {$report ne ""} {
+        {*}$report $name $status [dict size $outcome] $total
+    }
+}
+
 proc ngspice::launch {folder simulator kitname} {
     variable pending
-    variable outcome
     variable output
     variable active
     while {[llength $pending] > 0} {
@@ -75,12 +88,12 @@ proc ngspice::launch {folder simulator kitname} {
             puts -nonewline $channel $deck
             close $channel
         } message]} {
-            dict set outcome $name [list $folder "the deck could not be written: $message" ""]
+            finish $name $folder "the deck could not be written: $message" ""
             continue
         }
         set command [list env -C $folder PDK=$kitname OMP_NUM_THREADS=1 {*}$simulator -b $name.spice 2>@1]
         if {[catch {open |$command r} channel]} {
-            dict set outcome $name [list $folder "ngspice did not start: $channel" ""]
+            finish $name $folder "ngspice did not start: $channel" ""
             continue
         }
         fconfigure $channel -blocking 0
@@ -92,7 +105,6 @@ proc ngspice::launch {folder simulator kitname} {
 }
 
 proc ngspice::collect {channel folder simulator kitname name} {
-    variable outcome
     variable output
     variable active
     dict append output $name [read $channel]
@@ -117,7 +129,7 @@ proc ngspice::collect {channel folder simulator kitname name} {
     } message] && $status eq ""} {
         set status "the log could not be written: $message"
     }
-    dict set outcome $name [list $folder $status $text]
+    finish $name $folder $status $text
     incr active -1
     launch $folder $simulator $kitname
 }

@@ -455,7 +455,7 @@ proc pareto::deck {title loaded parameters op_corners line_corners temp_processe
             }
             set step [format %g [expr {[lindex $points 0] - $nominal}]]
             lappend lines "destroy all" "dc $source $nominal [lindex $points end] $step" \
-                {*}[stop_on_failure ${corner}_${what}_$direction]
+                {*}[stop_on_failure ${corner}_${what}_$direction [expr {[llength $points] + 1}]]
             set printed {}
             foreach value $points point [range [llength $points]] {
                 incr index
@@ -509,10 +509,11 @@ proc pareto::settle {appliedName parameters states process start} {
     return $lines
 }
 
-# A failed analysis leaves an empty plot, and the deck then says which
-# analysis failed and stops
-proc pareto::stop_on_failure {label} {
-    return [list "if length(i(VLOAD_[lindex $sbcs::variants 0])) > 0" "let converged = 1" "else" \
+# A failed analysis leaves an empty plot, and a DC sweep that aborts
+# leaves the points it reached, so the deck checks for every point it
+# asked for, then says which analysis failed and stops
+proc pareto::stop_on_failure {label {count 1}} {
+    return [list "if length(i(VLOAD_[lindex $sbcs::variants 0])) >= $count" "let converged = 1" "else" \
         "echo analysis $label failed" "quit" "end"]
 }
 
@@ -550,7 +551,9 @@ proc pareto::range {count} {
 # RESULTS
 
 # Figures that the deck printed, failing on a missing, repeated or
-# garbled one
+# garbled one. A failed analysis that the deck announced fails with a code
+# of its own, since it makes the candidate infeasible rather than stopping
+# the search.
 proc pareto::figures {output names} {
     set found [dict create]
     foreach line [split $output \n] {
@@ -565,7 +568,7 @@ proc pareto::figures {output names} {
         }
     }
     if {[regexp -line {^analysis (\S+) failed$} $output -> label]} {
-        fail "the $label analysis did not converge"
+        return -code error -errorcode {OMERIS PARETO ANALYSIS} "the $label analysis did not converge"
     }
     foreach name $names {
         if {![dict exists $found $name]} {
@@ -727,8 +730,6 @@ proc pareto::mean {values} {
 # the order they went in, whatever the order in which ngspice finished.
 proc pareto::evaluate {context batch} {
     variable corners
-    variable area_max
-    variable sigma_max
     dict with context {}
     set results [dict create]
     set jobs {}
@@ -737,58 +738,118 @@ proc pareto::evaluate {context batch} {
         lassign $candidate index genome
         set point [decode $genome]
         set name [format c%04d $index]
+        set path [file join $candidates $name.tcl]
         dict set results $index [dict create index $index point $point feasible 0 reasons {}]
         set options [size_options $point]
+
+        # SIZING
+        # A point that the engine cannot size, such as one with a device
+        # outside the model's range, is infeasible.
+        if {[catch {sbcs::size $model $constants {*}$options} sizing details]} {
+            propagate_foreign $sizing $details
+            dict set results $index reasons [list "sizing: $sizing"]
+            continue
+        }
         if {[catch {
-            set sizing [sbcs::size $model $constants {*}$options]
-            set path [file join $candidates $name.tcl]
             files::write_file $path [sbcs::sizing_text $sizing "candidate $index of omeris pareto" \
                 [list omeris size {*}$options]]
-            set loaded [sbcs::load_sizing $path]
-            set estimates [dict create]
+            sbcs::load_sizing $path
+        } loaded details]} {
+            propagate_foreign $loaded $details
+            stop $index $loaded $path
+        }
+        # ESTIMATES
+        # A point that the tiler cannot route is infeasible too.
+        set estimates [dict create]
+        if {[catch {
             foreach variant $sbcs::variants {
                 dict set estimates $variant [dict create \
                     sigma_mean_pct [dict get $sizing mismatch $variant sigma_mean_pct] \
                     area_um2 [dict get [sbcs::area_estimate $loaded $variant] area_um2]]
             }
-            lassign [deck "omeris pareto candidate $index" $loaded $parameters $corners {tt} {tt}] text names
-        } message]} {
-            dict set results $index reasons [list "sizing: $message"]
+        } message details]} {
+            propagate_foreign $message $details
+            dict set results $index reasons [list "layout: $message"]
             continue
         }
 
-        # A block larger than the area row is not simulated, because its
-        # thousands of units make ngspice's fallbacks run for many minutes,
-        # nor is one whose mismatch estimate already fails.
-        set largest [tcl::mathfunc::max {*}[lmap variant $sbcs::variants {dict get $estimates $variant area_um2}]]
-        if {$largest > $area_max} {
-            dict set results $index reasons [list [format "area estimate %.0f um2 above the %s um2 of the area row" $largest $area_max]]
+        # SCREEN
+        set reasons [screen $estimates]
+        if {[llength $reasons] > 0} {
+            dict set results $index reasons $reasons
             continue
         }
-        set worst [tcl::mathfunc::max {*}[lmap variant $sbcs::variants {dict get $estimates $variant sigma_mean_pct}]]
-        if {$worst > $sigma_max} {
-            dict set results $index reasons [list [format "sigma/mean %.3f %% above %s %%" $worst $sigma_max]]
-            continue
+        if {[catch {deck "omeris pareto candidate $index" $loaded $parameters $corners {tt} {tt}} built details]} {
+            propagate_foreign $built $details
+            stop $index $built $path
         }
+        lassign $built text names
         dict set decks $name [list $index $names $estimates]
         lappend jobs [list $name $text {}]
     }
 
+    # SIMULATION
     set outcome [ngspice::schedule $jobs $folders $simulator $kit]
     dict for {name entry} $decks {
         lassign $entry index names estimates
         lassign [dict get $outcome $name] folder status output
-        if {$status ne ""} {
-            dict set results $index reasons [list "$status (log [file join $folder $name.log])"]
-            continue
-        }
-        if {[catch {judge [figures $output $names] $estimates} verdict]} {
-            dict set results $index reasons [list "$verdict (log [file join $folder $name.log])"]
-            continue
-        }
+        set verdict [score $index [file join $folder $name.log] $status $output $names $estimates]
         dict set results $index [dict merge [dict get $results $index] $verdict]
     }
     return [lmap candidate $batch {dict get $results [lindex $candidate 0]}]
+}
+
+# A block larger than the area row is not simulated, because its
+# thousands of units make ngspice's fallbacks run for many minutes, nor is
+# one whose mismatch estimate already fails. Each takes the worse variant.
+proc pareto::screen {estimates} {
+    variable area_max
+    variable sigma_max
+    set largest [tcl::mathfunc::max {*}[lmap variant $sbcs::variants {dict get $estimates $variant area_um2}]]
+    if {$largest > $area_max} {
+        return [list [format "area estimate %.0f um2 above the %s um2 of the area row" $largest $area_max]]
+    }
+    set worst [tcl::mathfunc::max {*}[lmap variant $sbcs::variants {dict get $estimates $variant sigma_mean_pct}]]
+    if {$worst > $sigma_max} {
+        return [list [format "sigma/mean %.3f %% above %s %%" $worst $sigma_max]]
+    }
+    return {}
+}
+
+# Verdict on one simulated candidate. An analysis that the deck reports as
+# failed makes the candidate infeasible whatever the exit status, since
+# the deck quits right after saying so. A run that ends in any other way
+# without every figure printed once and readable stops the search.
+proc pareto::score {index log status output names estimates} {
+    if {[catch {figures $output $names} figures details]} {
+        propagate_foreign $figures $details
+        if {[dict get $details -errorcode] eq {OMERIS PARETO ANALYSIS}} {
+            return [dict create feasible 0 reasons [list "$figures (log $log)"]]
+        }
+        stop $index [expr {$status ne "" ? $status : $figures}] $log
+    }
+    if {$status ne ""} {
+        stop $index $status $log
+    }
+    if {[catch {judge $figures $estimates} verdict details]} {
+        propagate_foreign $verdict $details
+        stop $index $verdict $log
+    }
+    return $verdict
+}
+
+# An error that is not the project's own is a fault in the code, and goes
+# on up as it came
+proc pareto::propagate_foreign {message details} {
+    if {[lindex [dict get $details -errorcode] 0] ne "OMERIS"} {
+        return -options $details $message
+    }
+}
+
+# A failure of the tool stops the search with the candidate and the file
+# to read
+proc pareto::stop {index message path} {
+    return -level 2 -code error -errorcode {OMERIS PARETO TOOL} "candidate $index: $message (see $path)"
 }
 
 # SEARCH
@@ -940,68 +1001,41 @@ proc pareto::log_text {found} {
 
 proc pareto::run {root args} {
     variable searches
-    if {[llength $args] % 2 != 0} {
-        fail "options come in pairs, got '$args'"
+    dict with args {}
+    if {${-search} ni $searches} {
+        fail "unknown search '${-search}', expected pesa or random"
     }
-    set options [dict create --seed 1 --evaluations 400 --most {} --workers {} --search pesa \
-        --out {} --rundir {} --table [file join $root tests cases char_tt.tcl] \
-        --kit $::kit::name --ngspice ngspice]
-    foreach {key value} $args {
-        if {![dict exists $options $key]} {
-            fail "unknown option '$key', expected one of [join [dict keys $options] {, }]"
-        }
-        dict set options $key $value
-    }
-    dict with options {}
-    if {${--search} ni $searches} {
-        fail "unknown search '${--search}', expected pesa or random"
-    }
-    if {${--most} eq ""} {
-        set --most [expr {5 * ${--evaluations}}]
-    }
-    foreach {key value} [list evaluation ${--evaluations} "most evaluations" ${--most}] {
-        if {![regexp {^[1-9][0-9]*$} $value]} {
-            fail "$key count '$value' is not a positive whole number"
-        }
-    }
-    seed ${--seed}
-    if {${--out} eq ""} {
-        set --out [expr {${--search} eq "pesa" ? [file join $root design sbcs archive.tcl]
-            : [file join $root build pareto random_seed${--seed}.tcl]}]
-    }
-    if {${--rundir} eq ""} {
-        set --rundir [file join $root build pareto ${--search}_seed${--seed}]
-    }
+    seed ${-seed}
 
     # Kit, engine and workers
-    set kit_root [files::kit_root ${--kit}]
-    set table [char::load_table ${--table}]
-    set workers [ngspice::workers ${--workers}]
+    set kit_root [files::kit_root ${-kit}]
+    set table [char::load_table ${-table}]
+    set workers [ngspice::workers ${-workers}]
     set context [dict create model [sbcs::model $table $sbcs::temperature] \
         constants [sbcs::mismatch_constants $kit_root] \
         parameters [corner_parameters $kit_root] \
-        simulator [ngspice::simulator ${--ngspice}] kit ${--kit} \
-        folders [ngspice::folders ${--rundir} $workers [file join $kit_root libs.tech ngspice .spiceinit]] \
-        candidates [file join ${--rundir} candidates]]
+        simulator [ngspice::simulator ${-ngspice}] kit ${-kit} \
+        folders [ngspice::folders ${-rundir} $workers [file join $kit_root libs.tech ngspice .spiceinit]] \
+        candidates [file join ${-rundir} candidates]]
     file delete -force [dict get $context candidates]
     file mkdir [dict get $context candidates]
 
     set started [clock milliseconds]
-    set found [search $context ${--search} ${--seed} ${--evaluations} [namespace current]::progress ${--most}]
+    set found [search $context ${-search} ${-seed} ${-evaluations} [namespace current]::progress ${-most}]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 
-    set command [list omeris pareto --seed ${--seed} --evaluations ${--evaluations} --most ${--most} --workers $workers]
-    if {${--search} ne "pesa"} {
-        lappend command --search ${--search}
+    set command [list omeris pareto -seed ${-seed} -evaluations ${-evaluations} -most ${-most} -workers $workers]
+    if {${-search} ne "pesa"} {
+        lappend command -search ${-search}
     }
-    file mkdir [file dirname ${--out}]
-    set log [file join ${--rundir} evaluations.txt]
-    files::write_file ${--out} [archive_text $command ${--search} ${--seed} [dict get $found evaluations] $found] \
+    file mkdir [file dirname ${-out}]
+    set log [file join ${-rundir} evaluations.txt]
+    files::write_file ${-out} [archive_text $command ${-search} ${-seed} [dict get $found evaluations] $found] \
         $log [log_text $found]
     set members [llength [dict get $found archive]]
     set lines [list [format "%s search, seed %s: %d evaluations on %d %s in %.1f s, %d points archived in %s" \
-        ${--search} ${--seed} [dict get $found evaluations] $workers [expr {$workers == 1 ? "worker" : "workers"}] \
-        $seconds $members [sbcs::shown $root ${--out}]] "every candidate in [sbcs::shown $root $log]"]
+        ${-search} ${-seed} [dict get $found evaluations] $workers [expr {$workers == 1 ? "worker" : "workers"}] \
+        $seconds $members [sbcs::shown $root ${-out}]] "every candidate in [sbcs::shown $root $log]"]
     foreach {count value} [dict get $found hypervolume] {
         lappend lines [format "hypervolume at %d evaluations: %.5f" $count $value]
     }
@@ -1065,12 +1099,14 @@ proc pareto::choose {path} {
     return [dict create point $best options [size_options $best] reason $reason]
 }
 
+# Options left empty take the design centre or the choice's values
 proc pareto::run_size {root args} {
-    if {[llength $args] % 2 != 0 || ![dict exists $args -archive]} {
-        return [sbcs::run_size $root {*}$args]
+    set given [dict filter $args script {key value} {expr {$value ne ""}}]
+    if {![dict exists $given -archive]} {
+        return [sbcs::run_size $root {*}$given]
     }
-    set path [dict get $args -archive]
-    set rest [dict remove $args -archive]
+    set path [dict get $given -archive]
+    set rest [dict remove $given -archive]
     foreach key [dict keys $sbcs::defaults] {
         if {[dict exists $rest $key]} {
             fail "option $key cannot be given with -archive, which sets it"
@@ -1088,19 +1124,7 @@ proc pareto::run_size {root args} {
 # process, with the line sweep at every corner and the temperature sweep
 # at each process
 proc pareto::run_corners {root args} {
-    if {[llength $args] % 2 != 0} {
-        fail "options come in pairs, got '$args'"
-    }
-    set options [dict create -sizing [file join $root design sbcs sizing.tcl] \
-        -out [file join $root design sbcs corners.md] -rundir [file join $root build corners] \
-        -workers {} -kit $::kit::name -ngspice ngspice]
-    foreach {key value} $args {
-        if {![dict exists $options $key]} {
-            fail "unknown option '$key', expected one of [join [dict keys $options] {, }]"
-        }
-        dict set options $key $value
-    }
-    dict with options {}
+    dict with args {}
     set kit_root [files::kit_root ${-kit}]
     set loaded [sbcs::load_sizing ${-sizing}]
     set parameters [corner_parameters $kit_root]
@@ -1144,20 +1168,32 @@ proc pareto::run_corners {root args} {
     set text [corners_text [sbcs::shown $root ${-sizing}] $rows $coefficients]
     file mkdir [file dirname ${-out}]
     files::write_file ${-out} $text
-    return $text
+    return "${text}written to [sbcs::shown $root ${-out}]"
 }
 
+# Each figure beside its distance to the search's own bound, so that the
+# table shows margins. It is no verdict on a row: the bounds are the
+# search's design targets, and only signoff run judges the rows.
 proc pareto::corners_text {source rows coefficients} {
+    variable iref_min
+    variable iref_max
+    variable power_max
+    variable line_max
+    variable tc_max
     set lines [list "Generated by omeris corners (lib/pareto.tcl) from $source. Rerun it rather than edit." "" \
-        "| variant | corner | Iref nA | power nW | spread over starts % | line %/V |" \
-        "|---|---|---|---|---|---|"]
+        "Margins are to the search's bounds (Iref $iref_min to $iref_max nA, power $power_max nW, line $line_max %/V, TC $tc_max %/C), not to the sign-off rows, and a negative margin means the bound is missed. The table gives no verdict on a row." "" \
+        "| variant | corner | Iref nA | margin nA | power nW | margin nW | spread over starts % | line %/V | margin %/V |" \
+        "|---|---|---|---|---|---|---|---|---|"]
     foreach row [lsort -index 0 $rows] {
         lassign $row variant corner iref power spread line
-        lappend lines [format "| %s | %s | %.3f | %.1f | %.4f | %.2f |" $variant $corner $iref $power $spread $line]
+        set iref_margin [expr {min($iref - $iref_min, $iref_max - $iref)}]
+        lappend lines [format "| %s | %s | %.3f | %.3f | %.1f | %.1f | %.4f | %.2f | %.2f |" $variant $corner \
+            $iref $iref_margin $power [expr {$power_max - $power}] $spread $line [expr {$line_max - $line}]]
     }
-    lappend lines "" "| variant | process | TC %/C, -20 to 85 C |" "|---|---|---|"
+    lappend lines "" "| variant | process | TC %/C, -20 to 85 C | margin %/C |" "|---|---|---|---|"
     foreach row [lsort -index 0 $coefficients] {
-        lappend lines [format "| %s | %s | %.3f |" {*}$row]
+        lassign $row variant process tc
+        lappend lines [format "| %s | %s | %.3f | %.3f |" $variant $process $tc [expr {$tc_max - $tc}]]
     }
     return [join $lines \n]\n
 }

@@ -67,12 +67,17 @@ namespace eval sbcs {
     variable thesis_iref 0.25
     variable thesis_isq {n 58.929 p 17.756}
     variable thesis_levels {ifp 0.1 ifx 0.01 if4 0.005}
-    variable thesis_if1 {25 5.42 50 10.15 75 13.75}
-    variable thesis_ratios {
-        25 {M1 3.50e-3 M2 1.40e-3 M3 1.00 M4 8.48e-1 MP 1.40e-1 MX 4.24e-1}
-        50 {M1 1.18e-3 M2 1.41e-3 M3 2.20e-1 M4 8.40e-1 MP 1.40e-1 MX 4.24e-1}
-        75 {M1 7.89e-4 M2 1.41e-3 M3 1.00e-1 M4 8.48e-1 MP 1.40e-1 MX 4.24e-1}
+
+    # Table 5.2 as printed, digits and exponents unchanged
+    variable thesis_table {
+        25 {if1 5.420  S1 3.50E-003 S2 1.40E-003 S3 1.00E+000 if3 0.013 S4 8.48E-001 SP 1.40E-001 SX 4.24E-001}
+        50 {if1 10.150 S1 1.18E-03  S2 1.41E-03  S3 2.20E-01  if3 0.043 S4 8.40E-01  SP 1.40E-01  SX 4.24E-01}
+        75 {if1 13.750 S1 7.89E-004 S2 1.41E-003 S3 1.00E-001 if3 0.089 S4 8.48E-001 SP 1.40E-001 SX 4.24E-001}
     }
+
+    # The worked example of section 5.4 follows from 26 mV rather than the
+    # 25.9 mV of equation 5.12, so the cases are solved at both
+    variable thesis_phit_worked 0.026
 
     # SOLVER
     variable solve_steps 200
@@ -1054,16 +1059,7 @@ proc sbcs::area_estimate {loaded variant} {
 # named sbcs. The leaf cells must be built first (make leaf).
 proc sbcs::run_layout {root args} {
     variable variants
-    if {[llength $args] % 2 != 0} {
-        fail "options come in pairs, got '$args'"
-    }
-    set options [dict create -sizing [file join $root design sbcs sizing.tcl] -variant $variants]
-    foreach {key value} $args {
-        if {![dict exists $options $key]} {
-            fail "unknown option '$key', expected one of [join [dict keys $options] {, }]"
-        }
-        dict set options $key $value
-    }
+    set options $args
     foreach variant [dict get $options -variant] {
         if {$variant ni $variants} {
             fail "unknown variant '$variant', expected one of [join $variants {, }]"
@@ -1108,12 +1104,6 @@ proc sbcs::run_size {root args} {
 proc sbcs::write_sizing {root options {note {}} {command {}}} {
     variable temperature
     variable defaults
-    foreach {key value} [list -kit $::kit::name -table [file join $root tests cases char_tt.tcl] \
-            -out [file join $root design sbcs sizing.tcl]] {
-        if {[dict get $options $key] eq ""} {
-            dict set options $key $value
-        }
-    }
     set table [char::load_table [dict get $options -table]]
     set model [model $table $temperature]
     set constants [mismatch_constants [files::kit_root [dict get $options -kit]]]
@@ -1183,42 +1173,64 @@ proc sbcs::size_report {sizing out} {
 # 0.5 um process and its Iref of 250 pA
 proc sbcs::run_thesis {} {
     variable thesis_phit
+    variable thesis_phit_worked
     variable thesis_if2
     variable thesis_iref
     variable thesis_isq
-    variable thesis_if1
-    variable thesis_ratios
-    set lines [list [format "Thesis cases, if2 = %s, N = J = K = 1, phit = %.1f mV (equation 5.12 at 300 K)" \
-        $thesis_if2 [expr {$thesis_phit * 1000}]] ""]
-    lappend lines [format "%-8s %-10s %-11s %s" "VS mV" "if1 ours" "if1 thesis" difference]
-    set ratios {}
-    foreach {vs printed} $thesis_if1 {
-        set case [thesis_case $vs]
-        set if1 [dict get $case if1]
-        lappend lines [format "%-8s %-10.3f %-11s %+.3f (%+.1f %%)" $vs $if1 $printed \
-            [expr {$if1 - $printed}] [expr {100.0 * ($if1 / $printed - 1.0)}]]
-        dict set ratios $vs [dict get $case ratios]
+    variable thesis_levels
+    variable thesis_table
+    set rows {
+        if1 if1 {VS of if1} vs_mv S1 {ratios M1} S2 {ratios M2} S3 {ratios M3} {S3 eq 5.17} {weak S3}
+        if3 if3 {if3 eq 5.18} {weak if3} S4 {ratios M4} SP {ratios MP} SX {ratios MX}
     }
-    lappend lines "" [format "Aspect ratios at Iref %g pA, Isq %s nA nMOS and %s nA pMOS, beside Table 5.2" \
-        [expr {$thesis_iref * 1000}] [dict get $thesis_isq n] [dict get $thesis_isq p]]
-    lappend lines [format "%-8s %-7s %-11s %-11s %s" "VS mV" device "S ours" "S thesis" difference]
-    foreach {vs printed} $thesis_ratios {
-        foreach {device value} $printed {
-            set ours [dict get $ratios $vs $device]
-            lappend lines [format "%-8s %-7s %-11.4g %-11s %+.1f %%" $vs $device $ours $value \
-                [expr {100.0 * ($ours / $value - 1.0)}]]
+    set table [dict map {vs printed} $thesis_table {dict merge [list VS $vs] $printed}]
+    set lines [list \
+        [format "Thesis cases beside Table 5.2, Iref %g pA, Isq %s nA nMOS and %s nA pMOS" \
+            [expr {$thesis_iref * 1000}] [dict get $thesis_isq n] [dict get $thesis_isq p]] \
+        [format "if2 = %s, if4 = %s, ifP = %s, ifX = %s, N = J = K = 1" $thesis_if2 \
+            [dict get $thesis_levels if4] [dict get $thesis_levels ifp] [dict get $thesis_levels ifx]] \
+        "S3 and if3 from the full self-cascode relation, S3 eq 5.17 and if3 eq 5.18 from the weak-inversion form" \
+        "VS of if1 is the VS at which the self-cascode relation gives the thesis's if1"]
+
+    foreach {phit source} [list $thesis_phit " (equation 5.12 at 300 K)" $thesis_phit_worked ""] {
+        lappend lines "" [format "phit = %.1f mV%s" [expr {$phit * 1000}] $source]
+        set header [format %-12s "VS mV"]
+        set columns [format %-12s ""]
+        set cases {}
+        dict for {vs printed} $table {
+            append header [format %-32s $vs]
+            append columns [format "%-11s%-10s%-11s" ours thesis difference]
+            dict set cases $vs [thesis_case $vs $phit]
+            dict set cases $vs vs_mv [expr {1000.0 * $phit * \
+                ([acm::pinch_off [dict get $printed if1]] - [acm::pinch_off $thesis_if2])}]
+        }
+        lappend lines [string trimright $header] [string trimright $columns]
+        foreach {row key} $rows {
+            set line [format %-12s $row]
+            dict for {vs printed} $table {
+                set ours [dict get $cases $vs {*}$key]
+                set theirs [dict get $printed [lindex $row 0]]
+                append line [format "%-11s%-10s%-11s" [format %#.5g $ours] $theirs \
+                    [format "%+.1f %%" [expr {100.0 * ($ours / $theirs - 1.0)}]]]
+            }
+            lappend lines [string trimright $line]
         }
     }
     return [join $lines \n]
 }
 
-proc sbcs::thesis_case {vs} {
+# weak holds S3 and if3 from equations 5.17 and 5.18, which take M3 and M4
+# as deep in weak inversion
+proc sbcs::thesis_case {vs {phit {}}} {
     variable thesis_phit
     variable thesis_if2
     variable thesis_iref
     variable thesis_isq
     variable thesis_levels
-    set x [expr {$vs / 1000.0 / $thesis_phit}]
+    if {$phit eq ""} {
+        set phit $thesis_phit
+    }
+    set x [expr {$vs / 1000.0 / $phit}]
     set if2 $thesis_if2
     set if4 [dict get $thesis_levels if4]
     set if1 [acm::level [expr {[acm::pinch_off $if2] + $x}]]
@@ -1230,23 +1242,18 @@ proc sbcs::thesis_case {vs} {
     set s3 [expr {2.0 * $thesis_iref / ($isq * ($if3 - $if4))}]
     set sp [expr {$thesis_iref / ([dict get $thesis_isq p] * [dict get $thesis_levels ifp])}]
     set sx [expr {$thesis_iref / ($isq * [dict get $thesis_levels ifx])}]
+
+    # Equations 5.17 and 5.18 with J = N = 1
+    set weak_ratio [expr {(exp($x) - 1.0) / 2.0}]
+    set weak [dict create S3 [expr {$s4 / $weak_ratio}] if3 [expr {$if4 * (1.0 + 2.0 * $weak_ratio)}]]
+
     return [dict create if1 $if1 if3 $if3 \
-        ratios [dict create M1 $s1 M2 $s2 M3 $s3 M4 $s4 MP $sp MX $sx]]
+        ratios [dict create M1 $s1 M2 $s2 M3 $s3 M4 $s4 MP $sp MX $sx] weak $weak]
 }
 
 proc sbcs::run_netlist {root args} {
     variable variants
-    if {[llength $args] % 2 != 0} {
-        fail "options come in pairs, got '$args'"
-    }
-    set options [dict create -sizing [file join $root design sbcs sizing.tcl] \
-        -out [file join $root build netlist]]
-    foreach {key value} $args {
-        if {![dict exists $options $key]} {
-            fail "unknown option '$key', expected one of [join [dict keys $options] {, }]"
-        }
-        dict set options $key $value
-    }
+    set options $args
     set loaded [load_sizing [dict get $options -sizing]]
     set slow [file join $root tests cases char_ss.tcl]
     set table [char::load_table $slow]

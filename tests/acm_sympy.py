@@ -14,6 +14,13 @@ THERMAL = 0.025865
 TOLERANCE = 1e-9
 LEVELS = [10 ** (-2 + 4 * k / 24) for k in range(25)]
 
+# Thesis cases, section 5.4, with phit of equation 5.12 at 300 K
+THESIS_THERMAL = "0.0259"
+THESIS_CASES = (25, 50, 75)
+THESIS_IF2 = "3"
+THESIS_IF4 = "0.005"
+THESIS_HIGHEST = 1000
+
 HELPER = """\
 lassign $argv library n phit
 source $library
@@ -56,6 +63,43 @@ def evaluate(sympy, ratio, symbols, levels):
         point = {level: sympy.Float(value, 30), n: sympy.Float(SLOPE, 30), phit: sympy.Float(THERMAL, 30)}
         values.append(float(ratio.evalf(30, subs=point)))
     return values
+
+
+# SELF-CASCODE LEVELS
+
+def self_cascode(sympy, low, vs_mv):
+    level = sympy.symbols("level", positive=True)
+
+    def control(value):
+        root = sympy.sqrt(1 + value)
+        return root - 2 + sympy.log(root - 1)
+
+    low = sympy.Rational(low)
+    ratio = sympy.Rational(vs_mv, 1000) / sympy.Rational(THESIS_THERMAL)
+    relation = control(level) - control(low) - ratio
+
+    # Bracket the root rather than start Newton from a guess, which can step
+    # below zero where the logarithm is undefined. The relation rises with
+    # the level, so the bracket holds its only root.
+    try:
+        solution = sympy.nsolve(relation, level, (low, THESIS_HIGHEST), solver="anderson", prec=30)
+    except (ValueError, ZeroDivisionError) as error:
+        fail(f"nsolve found no level above {low} at VS = {vs_mv} mV ({error})")
+    residual = abs(relation.subs(level, solution).evalf(30))
+    if not low < solution < THESIS_HIGHEST or residual > 1e-20:
+        fail(f"nsolve returned {solution} above {low} at VS = {vs_mv} mV, residual {residual}")
+    return float(solution)
+
+
+def thesis_levels(sympy):
+    print(f"self-cascode levels from sympy, phit = {float(THESIS_THERMAL) * 1000:g} mV, "
+          f"if2 = {THESIS_IF2}, if4 = {THESIS_IF4}")
+    print(f"{'VS mV':>6}  {'if1':>24}  {'if3':>24}")
+    for vs_mv in THESIS_CASES:
+        if1 = self_cascode(sympy, THESIS_IF2, vs_mv)
+        if3 = self_cascode(sympy, THESIS_IF4, vs_mv)
+        print(f"{vs_mv:>6}  {if1:24.17g}  {if3:24.17g}")
+    print(f"sympy solved VS / phit = F(if1) - F(if2) and F(if3) - F(if4) at {len(THESIS_CASES)} values of VS")
 
 
 # TCL HELPER
@@ -107,12 +151,17 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--library", default=os.path.join(ROOT, "lib", "acm.tcl"))
     parser.add_argument("--scale", type=float, default=1.0)
+    parser.add_argument("--thesis", action="store_true")
     options = parser.parse_args()
 
     try:
         import sympy
     except ImportError as error:
         fail(f"sympy cannot be imported by {sys.executable} ({error}). Set PYTHON to an interpreter that has it.")
+
+    if options.thesis:
+        thesis_levels(sympy)
+        return
 
     ratio, symbols = derive(sympy)
     print(f"gm/ID from sympy: {ratio}")

@@ -219,7 +219,7 @@ test benches-probe-1 {a unit probed by its schematic name reads the same current
     lassign [probe_run extracted probe_deck.sp probe_extracted.spice] - extracted
     set one [figure $schematic unit_na]
     set two [figure $extracted unit_na]
-    puts [format "probe-1: XA carries %.6g nA in the schematic and %.6g nA as X1" $one $two]
+    puts [format "benches-probe-1: XA carries %.6g nA in the schematic and %.6g nA as X1" $one $two]
     list [expr {$one > 0}] [near $two $one 1e-3] [near $one [figure $schematic load_na] 5e-3]
 } -result {1 1 1}
 

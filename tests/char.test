@@ -63,6 +63,20 @@ test char-extract-2 {the same for a pMOS-like curve with the signs of the pMOS s
         [expr {abs([dict get $result vt0_v] - 0.7) < 1e-4}]
 } -result {1 1 1}
 
+# With VT0 at 0.6 V the first point lies at least 11 n phit below VT0, where
+# gm/ID is within 2e-5 of 1 / (n phit), so n comes back to four decimals
+test char-extract-3 {n of 1.049 and 2.001 fails, 1.051 and 1.999 passes} -body {
+    lmap n {1.049 1.051 1.999 2.001} {
+        set path [synthetic acm_3_$n $n 50 10 10 0.6 27]
+        set outcome [refusal [list extracted $path 27 10 10]]
+        if {[lindex $outcome 0] ne "accepted"} {
+            set outcome
+        } else {
+            format %.4f [dict get [extracted $path 27 10 10] n]
+        }
+    }
+} -result {{{OMERIS CHAR} {n 1.0490 is outside the sanity range 1.05 to 2.0}} 1.0510 1.9990 {{OMERIS CHAR} {n 2.0010 is outside the sanity range 1.05 to 2.0}}}
+
 # A 0.1 pA leak equals the channel current near VGS = 0.09 V, so gm/ID peaks
 # inside the sweep. The leak pulls gm/ID 2 % down where it carries 2 % of ID,
 # near 5 pA, so the plateau runs from there to if = 0.083 (4.2 nA), about
@@ -109,13 +123,12 @@ test char-hand-1 {Isq from the extracted IS, W and L} -body {
     list [format %.2f [dict get $result is_na]] [format %.2f [dict get $result isq_na]]
 } -result {12.50 50.00}
 
-# At 27 C phit is 25.865 mV, so the nMOS n of 1.3747 at tt gives
-# 1.3747 x 25.865 mV x ln 10 = 81.87 mV per decade. The table's swing is a
-# secant over one decade of the sweep, read apart from n.
-test char-hand-2 {the tt nMOS swing at 27 C against n} -body {
-    set table [char::load_table [file join $cases char_tt.tcl]]
-    set row [dict get $table devices nmos 27]
-    list [dict get $row n] [near [dict get $row swing_mv_dec] 81.87 0.01]
+# At 85 C phit is 30.863 mV, so n = 1.3747 gives
+# 1.3747 x 30.863 mV x ln 10 = 97.69 mV per decade. phit taken at 27 C
+# instead would give 81.87.
+test char-hand-2 {n and the swing of an ACM curve with n = 1.3747 at 85 C} -body {
+    set result [extracted [synthetic hand_2 1.3747 50 10 10 0.6 85] 85 10 10]
+    list [format %.4f [dict get $result n]] [near [dict get $result swing_mv_dec] 97.69 0.001]
 } -result {1.3747 1}
 
 # n = 1.4 at 27 C is 1.4 x 25.865 mV x ln 10 = 83.38 mV per decade. A swing
@@ -264,6 +277,23 @@ test char-table-4 {the committed tables hold every device and temperature} -body
     }
 } -result {{tt {nmos pmos} {-20 27 85}} {ss {nmos pmos} {-20 27 85}} {ff {nmos pmos} {-20 27 85}}}
 
+# The swing is a secant over one decade of the sweep, read apart from n
+test char-table-5 {every committed row's swing lies within 1 % of n phit ln 10} -body {
+    set far {}
+    foreach process {tt ss ff} {
+        set table [char::load_table [file join $cases char_$process.tcl]]
+        dict for {device rows} [dict get $table devices] {
+            dict for {celsius row} $rows {
+                set swing [expr {1000.0 * [dict get $row n] * [acm::thermal_voltage $celsius] * log(10.0)}]
+                if {![near [dict get $row swing_mv_dec] $swing 0.01]} {
+                    lappend far [list $process $device $celsius [dict get $row swing_mv_dec] [format %.2f $swing]]
+                }
+            }
+        }
+    }
+    set far
+} -result {}
+
 test char-agreement-1 {the two methods agree on n and Isq within 10 % at tt and 27 C} -body {
     set table [char::load_table [file join $cases char_tt.tcl]]
     lmap device {nmos pmos} {
@@ -326,4 +356,4 @@ test char-command-5 {ngspice that exits cleanly without a sweep, or writes a gar
 
 test char-command-6 {an unknown option or a worker count of zero fails} -body {
     list [command char -corner tt] [command char -workers 0 -out $scratch/out_6 -rundir $scratch/run_6]
-} -result {{1 {omeris char: unknown option '-corner', expected one of -kit, -workers, -ngspice, -out, -rundir}} {1 {omeris char: worker count '0' is not a positive whole number}}}
+} -result {{2 {omeris char: unknown option '-corner', see 'omeris help char'}} {2 {omeris char: -workers '0' is not a positive whole number, see 'omeris help char'}}}

@@ -340,7 +340,7 @@ test floorplan-picture-1 {the layout picture of an array is drawn, and a missing
 test floorplan-layout-command-1 {omeris layout refuses an unknown variant, option or sizing before Magic runs} -body {
     list [command layout -variant round] [command layout -size x] \
         [lindex [command layout -sizing [file join $cases sizing_garbled.tcl]] 0]
-} -result {{1 {omeris layout: unknown variant 'round', expected one of finger, stack}} {1 {omeris layout: unknown option '-size', expected one of -sizing, -variant}} 1}
+} -result {{1 {omeris layout: unknown variant 'round', expected one of finger, stack}} {2 {omeris layout: unknown option '-size', see 'omeris help layout'}} 1}
 
 # M3 STUDY TABLE
 

@@ -201,7 +201,7 @@ test hand-tolerance-1 {the start-up bench agrees within 1 % with a run at reltol
         set positive [expr {$positive && [dict get $written $name] > 0 && [dict get $reference $name] > 0}]
     }
 
-    puts [format "tolerance-1: largest difference %.4f %% in %s (%s against %s nA), t90 %.4f ms against %.4f ms" \
+    puts [format "hand-tolerance-1: largest difference %.4f %% in %s (%s against %s nA), t90 %.4f ms against %.4f ms" \
         [expr {100 * $largest}] $largest_name [dict get $written $largest_name] \
         [dict get $reference $largest_name] $t90 $t90_reference]
     list [llength $samples] $positive $misses

@@ -284,6 +284,35 @@ test pareto-feasible-9 {the lowest and highest Iref are found over corners and v
     set results
 } -result {3.0 7.2 3.0 7.2}
 
+test pareto-feasible-10 {a start at 0.24 nA is the zero state, one at 0.26 nA is not} -body {
+    set results {}
+    foreach start {zero on} {
+        foreach current {0.24 0.26} {
+            set figures [dict merge [base_figures] [dict create finger_tt_${start}_iref_na $current]]
+            lappend results [dict get [pareto::operating $figures finger tt] problems]
+        }
+    }
+    set results
+} -result {{{the zero start lands in the zero state (0.24 nA)}} {} {{the on start lands in the zero state (0.24 nA)}} {}}
+
+test pareto-screen-1 {an area estimate just past 50000 um2 in either variant is not simulated, just inside is} -body {
+    set results {}
+    foreach {finger stack} {50001 20000 20000 50001 49999 20000 20000 49999} {
+        lappend results [pareto::screen [dict create finger [dict create sigma_mean_pct 3 area_um2 $finger] \
+            stack [dict create sigma_mean_pct 3 area_um2 $stack]]]
+    }
+    set results
+} -result {{{area estimate 50001 um2 above the 50000 um2 of the area row}} {{area estimate 50001 um2 above the 50000 um2 of the area row}} {} {}}
+
+test pareto-screen-2 {a sigma/mean estimate just past 4.5 % in either variant is not simulated, just inside is} -body {
+    set results {}
+    foreach {finger stack} {4.501 3 3 4.501 4.499 3 3 4.499} {
+        lappend results [pareto::screen [dict create finger [dict create sigma_mean_pct $finger area_um2 20000] \
+            stack [dict create sigma_mean_pct $stack area_um2 20000]]]
+    }
+    set results
+} -result {{{sigma/mean 4.501 % above 4.5 %}} {{sigma/mean 4.501 % above 4.5 %}} {} {}}
+
 # RESULTS
 
 test pareto-figures-1 {a garbled, missing or repeated figure fails, a failed analysis is named} -body {
@@ -299,10 +328,81 @@ test pareto-figures-2 {a sweep point printed away from where the deck put it fai
     lindex [refusal {pareto::judge [dict merge [base_figures] {tt_line2_vdd 2.8}] [estimates]}] 1
 } -result {the line sweep at tt printed point 2 at 2.8 V, not 2.7 V}
 
+# Output of a deck that printed every base figure once
+proc base_output {} {
+    join [lmap {name value} [base_figures] {string cat "$name = $value"}] \n
+}
+
+test pareto-score-1 {an analysis that the deck reports as failed is infeasible, after a clean exit or not} -body {
+    set names [dict keys [base_figures]]
+    set output "finger_tt_on_iref_na = 4.5\nfinger_tt_on_supply_na = 22.5\nanalysis tt_zero failed\n"
+    lmap status {{} {ngspice exited with status 1}} {
+        pareto::score 3 /run/worker1/c0003.log $status $output $names [estimates]
+    }
+} -result {{feasible 0 reasons {{the tt_zero analysis did not converge (log /run/worker1/c0003.log)}}} {feasible 0 reasons {{the tt_zero analysis did not converge (log /run/worker1/c0003.log)}}}}
+
+test pareto-score-2 {a silent, partial, garbled, repeated, failed or killed run stops the search} -body {
+    set names [dict keys [base_figures]]
+    set full [base_output]
+    set results {}
+    foreach {status output} [list \
+        {} {} \
+        {} "finger_tt_on_iref_na = 4.5\n" \
+        {} [string map {"finger_tt_on_iref_na = 4.5" "finger_tt_on_iref_na = 4.5x"} $full] \
+        {} "$full\nstack_tt_temp4_iref_na = 4.5\n" \
+        {ngspice exited with status 1} $full \
+        {ngspice failed: child killed: kill signal} {} \
+        {} [string map {"tt_line2_vdd = 2.7" "tt_line2_vdd = 2.8"} $full]] {
+        lappend results [refusal {pareto::score 3 /run/worker1/c0003.log $status $output $names [estimates]}]
+    }
+    join $results \n
+} -result [join {
+    {{OMERIS PARETO TOOL} {candidate 3: ngspice printed no finger_tt_on_iref_na (see /run/worker1/c0003.log)}}
+    {{OMERIS PARETO TOOL} {candidate 3: ngspice printed no finger_tt_on_supply_na (see /run/worker1/c0003.log)}}
+    {{OMERIS PARETO TOOL} {candidate 3: ngspice printed finger_tt_on_iref_na as '4.5x' (see /run/worker1/c0003.log)}}
+    {{OMERIS PARETO TOOL} {candidate 3: ngspice printed stack_tt_temp4_iref_na twice (see /run/worker1/c0003.log)}}
+    {{OMERIS PARETO TOOL} {candidate 3: ngspice exited with status 1 (see /run/worker1/c0003.log)}}
+    {{OMERIS PARETO TOOL} {candidate 3: ngspice failed: child killed: kill signal (see /run/worker1/c0003.log)}}
+    {{OMERIS PARETO TOOL} {candidate 3: the line sweep at tt printed point 2 at 2.8 V, not 2.7 V (see /run/worker1/c0003.log)}}
+} \n]
+
+test pareto-score-3 {a Tcl error while scoring goes on up as it came, not as an infeasible candidate} -body {
+    set estimates [dict create finger [dict create sigma_mean_pct 3] stack [dict create sigma_mean_pct 3]]
+    refusal {pareto::score 3 /run/worker1/c0003.log {} [base_output] [dict keys [base_figures]] $estimates}
+} -result {{TCL READ VARNAME} {can't read "area_um2": no such variable}}
+
+test pareto-evaluate-1 {a Tcl error while sizing goes on up as it came, not as an infeasible candidate} -body {
+    set context [dict create model {} constants {} parameters {} simulator [file join $cases ngspice_pareto_silent] \
+        kit ihp-sg13g2 folders {} candidates $pareto_scratch]
+    refusal {pareto::evaluate $context [list [list 1 [lrepeat 10 0.5]]]}
+} -match glob -result {{TCL LOOKUP DICT *} *}
+
 test pareto-corners-1 {a corner library without a section or with a garbled value fails} -body {
     list [lindex [refusal [list pareto::corner_parameters [file join $cases corners_missing]]] 1] \
         [lindex [refusal [list pareto::corner_parameters [file join $cases corners_garbled]]] 1]
 } -match regexp -result {{corner library .*/corners_missing/libs.tech/ngspice/models/cornerMOShv.lib has no section mos_ss} {corner library .*/corners_garbled/libs.tech/ngspice/models/cornerMOShv.lib: sg13g2_hv_nmos_vfbo in mos_ff is '1.0x'}}
+
+test pareto-corners-2 {the corner table gives each margin to the nearer bound, negative once past it, in both orders} -body {
+    set rows {
+        {finger tt 2.76 134.9 0.0 8.99}
+        {finger ss 8.99 135.1 0.0 9.01}
+        {finger ff 2.74 100.0 0.0 1.00}
+    }
+    set coefficients {{finger tt 0.59} {finger ff 0.61}}
+    lmap order [list $rows [lreverse $rows]] {
+        set text [pareto::corners_text source $order [lreverse $coefficients]]
+        set margins {}
+        foreach line [split $text \n] {
+            set cells [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
+            if {[llength $cells] == 9 && [lindex $cells 0] eq "finger"} {
+                lappend margins [list [lindex $cells 1] [lindex $cells 3] [lindex $cells 5] [lindex $cells 8]]
+            } elseif {[llength $cells] == 4 && [lindex $cells 0] eq "finger"} {
+                lappend margins [list [lindex $cells 1] [lindex $cells 3]]
+            }
+        }
+        lsort $margins
+    }
+} -result [lrepeat 2 {{ff -0.010} {ff -0.010 35.0 8.00} {ss 0.010 -0.1 -0.01} {tt 0.010} {tt 0.010 0.1 0.01}}]
 
 # AREA ESTIMATE
 
@@ -332,6 +432,52 @@ test pareto-choose-2 {an archive with no point in the tolerance, or with garbled
     list [lindex [refusal [list pareto::choose [file join $cases archive_outside.tcl]]] 1] \
         [lindex [refusal [list pareto::choose [file join $cases archive_columns.tcl]]] 1]
 } -match regexp -result {{archive .*/archive_outside.tcl holds no point whose tt Iref lies within 15 % of 4.8 nA in both variants} {archive .*/archive_columns.tcl has columns .*}}
+
+# Archive of the given points, written to the scratch folder
+proc window_archive {name points} {
+    set lines [list "set columns [list $pareto::columns]" "set points \{"]
+    foreach point $points {
+        lappend lines "    [list $point]"
+    }
+    lappend lines "\}"
+    set path [file join $::pareto_scratch $name.tcl]
+    files::write_file $path [join $lines \n]\n
+    return $path
+}
+
+# In each archive the point nearest the origin has one Iref 15.1 % from
+# 4.8 nA, the next 14.9 %, and the third sits on the target farther out.
+# The areas are whole numbers, as the archive writes some of them, so the
+# distance must not drop the area term by whole-number division.
+test pareto-choose-3 {an Iref just outside 15 % of 4.8 nA is passed over, just inside is chosen, in both orders} -body {
+    set high {
+        {1 3 75 0.1 0.01 0.005 3 5 10 5 long 15000.5 0.45 3.0 5.525 4.8 3.0 6.0 100 0.001 3.5}
+        {2 3 75 0.1 0.01 0.005 3 5 10 5 long 16000.5 0.45 3.0 5.515 4.8 3.0 6.0 100 0.001 3.5}
+        {3 3 75 0.1 0.01 0.005 3 5 10 5 long 30000.5 0.45 3.0 4.8 4.8 3.0 6.0 100 0.001 3.5}
+    }
+    set low {
+        {4 3 75 0.1 0.01 0.005 3 5 10 5 long 15000.5 0.45 3.0 4.8 4.075 3.0 6.0 100 0.001 3.5}
+        {5 3 75 0.1 0.01 0.005 3 5 10 5 long 16000.5 0.45 3.0 4.8 4.085 3.0 6.0 100 0.001 3.5}
+        {6 3 75 0.1 0.01 0.005 3 5 10 5 long 30000.5 0.45 3.0 4.8 4.8 3.0 6.0 100 0.001 3.5}
+    }
+    set results {}
+    foreach {name points} [list high $high high_backward [lreverse $high] low $low low_backward [lreverse $low]] {
+        set choice [pareto::choose [window_archive window_$name $points]]
+        regexp {among the (\d+) of (\d+)} [dict get $choice reason] -> qualified count
+        lappend results [dict get $choice point index] $qualified/$count
+    }
+    set results
+} -result {2 2/3 2 2/3 5 2/3 5 2/3}
+
+test pareto-choose-4 {an area that the archive holds as a whole number counts in the distance, in both orders} -body {
+    set points {
+        {1 3 75 0.1 0.01 0.005 3 5 10 5 long 40000 0.45 3.0 4.8 4.8 3.0 6.0 100 0.001 3.5}
+        {2 3 75 0.1 0.01 0.005 3 5 10 5 long 10000.5 0.46 3.0 4.8 4.8 3.0 6.0 100 0.001 3.5}
+    }
+    lmap {name list} [list forward $points backward [lreverse $points]] {
+        dict get [pareto::choose [window_archive whole_$name $list]] point index
+    }
+} -result {2 2}
 
 # NGSPICE
 
@@ -374,30 +520,76 @@ test pareto-deck-1 {the deck's Iref at tt and ss_cold equals a plain deck of the
     set results
 } -result {1 1}
 
+test pareto-deck-2 {after each DC sweep the deck asks for every point of it, not only a first one} -body {
+    set loaded [sbcs::load_sizing [file join $root design sbcs sizing.tcl]]
+    set parameters [pareto::corner_parameters [files::kit_root ihp-sg13g2]]
+    lassign [pareto::deck "deck-2" $loaded $parameters {tt} tt tt] text
+    set lines [split $text \n]
+    set checks {}
+    foreach k [lsearch -all -regexp $lines {^dc }] {
+        lassign [lindex $lines $k] -> source start stop step
+        set points [expr {round(($stop - $start) / $step) + 1}]
+        regexp {>= (\d+)$} [lindex $lines [expr {$k + 1}]] -> asked
+        lappend checks $source $points $asked
+    }
+    set checks
+} -result {VDD 3 3 VDD 2 2 temp 3 3 temp 3 3}
+
 # SEARCH
 
-# A search whose ngspice prints garbage or nothing: every candidate that
-# reaches ngspice fails with a reason, and the search itself ends
-test pareto-search-1 {a garbled or missing ngspice result fails the candidate, not the search} -body {
-    set results {}
-    foreach fake {ngspice_pareto_garbled ngspice_pareto_silent} {
-        set rundir [file join $pareto_scratch $fake]
-        set status [lindex [command pareto --seed 1 --evaluations 10 --workers 2 \
-            --ngspice [file join $cases $fake] --rundir $rundir --out [file join $rundir archive.tcl]] 0]
-        set log [files::read_text [file join $rundir evaluations.txt] log]
-        set simulated [regexp -all -line {ngspice printed} $log]
-        lappend results $status [regexp -all -line {feasible  } $log] [expr {$simulated > 0}] \
-            [llength [lindex [files::read_values [file join $rundir archive.tcl] archive points] 0]]
-    }
-    set results
-} -result {0 0 1 0 0 0 1 0}
+# Searches whose ngspice fails. The output starts as a copy of a small
+# archive, which a failed search must leave as it was.
+proc failed_search {fake} {
+    set rundir [file join $::pareto_scratch $fake]
+    file delete -force $rundir
+    file mkdir $rundir
+    set out [file join $rundir archive.tcl]
+    file copy [file join $::cases archive_forward.tcl] $out
+    lassign [command pareto -seed 1 -evaluations 10 -workers 2 \
+        -ngspice [file join $::cases $fake] -rundir $rundir -out $out] status message
+    list $status $message [string equal [file_bytes $out] [file_bytes [file join $::cases archive_forward.tcl]]]
+}
+
+proc file_bytes {path} {
+    set channel [open $path rb]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test pareto-search-1 {an ngspice that exits 0 and prints nothing stops the search and leaves the archive} -body {
+    failed_search ngspice_pareto_silent
+} -match regexp -result {^1 {omeris pareto: candidate [0-9]+: ngspice printed no finger_tt_on_iref_na \(see \S+/c[0-9]{4}\.log\)} 1$}
+
+test pareto-search-3 {an ngspice killed by a signal stops the search and leaves the archive} -body {
+    failed_search ngspice_pareto_killed
+} -match regexp -result {^1 {omeris pareto: candidate [0-9]+: ngspice .*kill.* \(see \S+/c[0-9]{4}\.log\)} 1$}
+
+test pareto-search-4 {an ngspice that prints a garbled figure stops the search and leaves the archive} -body {
+    failed_search ngspice_pareto_garbled
+} -match regexp -result {^1 {omeris pareto: candidate [0-9]+: ngspice printed finger_tt_on_iref_na as '4.5x' \(see \S+/c[0-9]{4}\.log\)} 1$}
+
+# Every candidate that reaches ngspice reports a failed operating point,
+# and the search goes on to its end with every candidate logged infeasible
+test pareto-search-5 {an analysis that the deck reports as failed makes the candidate infeasible, not the search fail} -body {
+    set rundir [file join $pareto_scratch ngspice_pareto_failed]
+    file delete -force $rundir
+    set out [file join $rundir archive.tcl]
+    lassign [command pareto -seed 1 -evaluations 10 -workers 2 \
+        -ngspice [file join $cases ngspice_pareto_failed] -rundir $rundir -out $out] status
+    set log [split [string trim [files::read_text [file join $rundir evaluations.txt] log]] \n]
+    set failed [llength [lsearch -all -regexp $log {^ *[0-9]+ infeasible .*: the tt_on analysis did not converge \(log \S+/c[0-9]{4}\.log\)$}]]
+    set feasible [llength [lsearch -all -regexp $log {^ *[0-9]+ feasible }]]
+    list $status [llength $log] [expr {$failed > 0}] $feasible \
+        [llength [lindex [files::read_values $out archive points] 0]]
+} -result {0 10 1 0 0}
 
 test pareto-search-2 {the same seed gives the same archive with 1 and with 4 workers} -body {
     set archives {}
     foreach workers {1 4} {
         set rundir [file join $pareto_scratch workers$workers]
         set out [file join $rundir archive.tcl]
-        lassign [command pareto --seed 1 --evaluations 24 --workers $workers --rundir $rundir --out $out] status
+        lassign [command pareto -seed 1 -evaluations 24 -workers $workers -rundir $rundir -out $out] status
         lappend archives [regsub -line {^set command .*$} [files::read_text $out archive] {}]
     }
     set points [lindex [files::read_values [file join $pareto_scratch workers1 archive.tcl] archive points] 0]

@@ -186,17 +186,120 @@ test sbcs-hand-1 {S1 and S2 of the 75 mV thesis case against a hand calculation}
         [near [expr {[dict get $ratios M2] / [dict get $ratios M1]}] 1.80226 1e-5]
 } -result {1 1 1 1}
 
-test sbcs-thesis-1 {omeris thesis prints our if1 beside the thesis's with the difference} -body {
-    set text [exec tclsh $::omeris thesis]
-    lmap vs {25 50 75} {
-        lindex [regexp -line -inline "^$vs +\\S+ +\\S+ +\\S+ \\(\\S+ %\\)\$" $text] 0
+# THESIS CASES
+
+# sympy's nsolve solves VS / phit = F(if1) - F(if2) and F(if3) - F(if4)
+# apart from acm::level, and tests/acm_sympy.py --thesis prints one line
+# of VS, if1 and if3 per case
+proc sympy_output {{python {}}} {
+    if {$python eq ""} {
+        set python [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
     }
-} -result {{25       5.432      5.42        +0.012 (+0.2 %)} {50       8.987      10.15       -1.163 (-11.5 %)} {75       13.814     13.75       +0.064 (+0.5 %)}}
+    exec $python [file join $::root tests acm_sympy.py] --thesis 2>@1
+}
+
+proc sympy_levels {text} {
+    set levels [dict create]
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lindex $fields 0] ni {25 50 75}} {
+            continue
+        }
+        lassign $fields vs if1 if3
+        if {[llength $fields] != 3 || ![string is double -strict $if1] || ![string is double -strict $if3]} {
+            error "sympy printed '$line' where 'VS if1 if3' was expected"
+        }
+        if {[dict exists $levels $vs]} {
+            error "sympy printed VS = $vs mV twice"
+        }
+        dict set levels $vs [dict create if1 $if1 if3 $if3]
+    }
+    foreach vs {25 50 75} {
+        if {![dict exists $levels $vs]} {
+            error "sympy printed no levels for VS = $vs mV"
+        }
+    }
+    return $levels
+}
+
+proc level_misses {levels tolerance} {
+    set misses {}
+    dict for {vs expected} $levels {
+        set case [sbcs::thesis_case $vs]
+        foreach name {if1 if3} {
+            if {![near [dict get $case $name] [dict get $expected $name] $tolerance]} {
+                lappend misses "$name at $vs mV"
+            }
+        }
+    }
+    return $misses
+}
+
+proc scaled_levels {levels scale} {
+    dict map {vs row} $levels {
+        dict map {name value} $row {expr {$value * $scale}}
+    }
+}
+
+# The first if1 and if3 lines belong to phit = 25.9 mV. Each holds ours,
+# the thesis's and the difference for 25, 50 and 75 mV.
+test sbcs-thesis-1 {omeris thesis prints sympy's if1 and if3 beside Table 5.2 with the differences} -body {
+    set text [exec tclsh $::omeris thesis]
+    set levels [sympy_levels [sympy_output]]
+    set table {if1 {5.420 10.150 13.750} if3 {0.013 0.043 0.089}}
+    set misses {}
+    foreach name {if1 if3} {
+        set fields [lrange [lsearch -all -inline -not -exact [regexp -all -inline {\S+} \
+            [lindex [regexp -line -inline "^$name .*\$" $text] 0]] %] 1 end]
+        foreach vs {25 50 75} printed [dict get $table $name] {ours theirs difference} $fields {
+            set value [dict get $levels $vs $name]
+            set expected [list [format %#.5g $value] $printed [format %+.1f [expr {100.0 * ($value / $printed - 1.0)}]]]
+            if {[list $ours $theirs $difference] ne $expected} {
+                lappend misses [list $name $vs [list $ours $theirs $difference] $expected]
+            }
+        }
+    }
+    set misses
+} -result {}
 
 test sbcs-thesis-2 {omeris thesis takes no options} -body {
     catch {exec tclsh $::omeris thesis -vs 50 2>@1} output options
     lindex [dict get $options -errorcode] 2
 } -result 2
+
+test sbcs-thesis-3 {if1 and if3 of the three cases agree with sympy's nsolve within 1e-6} -body {
+    level_misses [sympy_levels [sympy_output]] 1e-6
+} -result {}
+
+test sbcs-thesis-4 {sympy's levels moved by 1.1e-6 either way are misses, by 0.9e-6 they are not} -body {
+    set levels [sympy_levels [sympy_output]]
+    lmap scale {1.0000011 1.0000009 0.9999991 0.9999989} {
+        llength [level_misses [scaled_levels $levels $scale] 1e-6]
+    }
+} -result {6 0 0 6}
+
+test sbcs-thesis-5 {a missing case, a garbled or repeated line, or an interpreter that fails stops the comparison} -body {
+    set good "VS mV if1 if3\n25 5.43 0.0131\n50 8.99 0.0342\n75 13.8 0.0886\n"
+    list [lindex [refusal {sympy_levels [string map [list "50 8.99 0.0342\n" ""] $good]}] 1] \
+        [lindex [refusal {sympy_levels [string map {8.99 8.9x9} $good]}] 1] \
+        [lindex [refusal {sympy_levels [string map {0.0342 {0.0342 1}} $good]}] 1] \
+        [lindex [refusal {sympy_levels "$good 25 5.43 0.0131\n"}] 1] \
+        [lindex [refusal {sympy_levels ""}] 1] \
+        [expr {[lindex [refusal {sympy_output nopython}] 0] ne "accepted"}] \
+        [expr {[lindex [refusal {sympy_output false}] 0] ne "accepted"}]
+} -result {{sympy printed no levels for VS = 50 mV} {sympy printed '50 8.9x9 0.0342' where 'VS if1 if3' was expected} {sympy printed '50 8.99 0.0342 1' where 'VS if1 if3' was expected} {sympy printed VS = 25 mV twice} {sympy printed no levels for VS = 25 mV} 1 1}
+
+# Section 5.4 works the design through at 75 mV, though its text names
+# 50 mV, and prints S1 = 7.8927E-04, S4/S3 = 8.4483, S3 = 1.0043E-01 and
+# if3 = 8.9483E-02. At phit = 26 mV the self-cascode relation for S1 and
+# equations 5.17 and 5.18 for M3 give all four to the printed digits.
+test sbcs-thesis-6 {at phit = 26 mV the 75 mV case gives the worked example of section 5.4} -body {
+    set case [sbcs::thesis_case 75 0.026]
+    set s4 [dict get $case ratios M4]
+    set s3 [dict get $case weak S3]
+    list [format %.4e [dict get $case ratios M1]] [format %.4f [expr {$s4 / $s3}]] \
+        [format %.4e $s3] [format %.4e [dict get $case weak if3]]
+} -result {7.8927e-04 8.4483 1.0043e-01 8.9483e-02}
 
 # FORWARD SOLUTION
 
@@ -473,7 +576,7 @@ test sbcs-nodeset-4 {from the guesses Newton reaches the on-state without gmin s
             set output [ngspice_output guesses_${variant}_$process$celsius [sbcs_deck [file join $out sbcs_$variant.spice] \
                 [file join $out sbcs_$variant.nodeset] $process $celsius]]
             regexp -line {^iref_na = (\S+)$} $output -> iref
-            puts "nodeset-4: $variant at $process and $celsius C, Iref [format %.3f $iref] nA"
+            puts "sbcs-nodeset-4: $variant at $process and $celsius C, Iref [format %.3f $iref] nA"
             lappend results [regexp {gmin stepping|source stepping} $output]
         }
     }
@@ -488,7 +591,7 @@ test sbcs-vs9-1 {VS9 of the M3/M4 self-cascode in ngspice within 1 mV of 50 mV a
         set loaded [sized vs9_$if4 -vs 50 -if4 $if4 -scheme stack -width {m12 3 m34 3 mx 10 mp 5}]
         foreach variant {finger stack} {
             set vs9 [dict get [simulate vs9_${if4}_$variant [self_cascode_deck $loaded $variant 4.8] vs9_mv] vs9_mv]
-            puts "vs9-1: if4 = $if4, M3 $variant, VS9 [format %.2f $vs9] mV against 50 mV"
+            puts "sbcs-vs9-1: if4 = $if4, M3 $variant, VS9 [format %.2f $vs9] mV against 50 mV"
             lappend results [expr {abs($vs9 - 50.0) <= 1.0}]
         }
     }
@@ -506,7 +609,7 @@ test sbcs-vs9-2 {S4/S3 from equation 5.17 at if4 = 0.1 misses 50 mV by more than
         M3 [dict merge {device M3 variant finger type n if 0} [sbcs::geometry n $s3 3 stack]] \
         M4 [dict merge {device M4 variant finger type n if 0.1} [sbcs::geometry n $s4 3 stack]]]]]
     set vs9 [dict get [simulate vs9_equation [self_cascode_deck $loaded finger 4.8] vs9_mv] vs9_mv]
-    puts "vs9-2: equation 5.17 at if4 = 0.1, VS9 [format %.2f $vs9] mV against 50 mV"
+    puts "sbcs-vs9-2: equation 5.17 at if4 = 0.1, VS9 [format %.2f $vs9] mV against 50 mV"
     expr {$vs9 - 50.0 > 2.0}
 } -result 1
 
@@ -518,7 +621,7 @@ test sbcs-iref-1 {the committed SBCS in ngspice from its on-state gives Iref wit
         set values [simulate iref_$variant [sbcs_deck [file join $out sbcs_$variant.spice] \
             [file join $out sbcs_$variant.nodeset]] {iref_na supply_na vx_mv vs9_mv}]
         dict with values {}
-        puts [format "iref-1: %s, Iref %.3f nA against 4.8 nA (%+.1f %%), supply %.2f nA, VX %.2f mV, VS9 %.2f mV" \
+        puts [format "sbcs-iref-1: %s, Iref %.3f nA against 4.8 nA (%+.1f %%), supply %.2f nA, VX %.2f mV, VS9 %.2f mV" \
             $variant $iref_na [expr {100.0 * ($iref_na / 4.8 - 1)}] $supply_na $vx_mv $vs9_mv]
         lappend results [expr {abs($iref_na / 4.8 - 1.0) <= 0.15}]
     }
@@ -541,7 +644,7 @@ test sbcs-width-1 {the M2 unit carries within 10 % of the characterised current 
         "XUNIT DU G 0 0 sg13_hv_nmos w=${w}u l=${l}u ng=1" \
         ".control" "op" "let ratio = i(VUNIT) * $l / $w / i(VREFERENCE)" "print ratio" ".endc" ".end"] \n]\n
     set ratio [dict get [simulate width $deck ratio] ratio]
-    puts [format "width-1: the %s um by %s um unit carries %.3f of the characterised current per square" $w $l $ratio]
+    puts [format "sbcs-width-1: the %s um by %s um unit carries %.3f of the characterised current per square" $w $l $ratio]
     expr {abs($ratio - 1.0) <= 0.10}
 } -result 1
 
@@ -582,7 +685,7 @@ test sbcs-shorts-4 {the predicted Iref change of a shorted unit against ngspice 
         }
         set measured [expr {100.0 * ([lindex $currents 1] / [lindex $currents 0] - 1)}]
         set predicted [dict get [sbcs::shorts $model [sbcs::built_sizes $loaded $variant]] $device]
-        puts [format "shorts-4: %s, one %s unit shorted, Iref %+.1f %% in ngspice, %+.1f %% predicted" \
+        puts [format "sbcs-shorts-4: %s, one %s unit shorted, Iref %+.1f %% in ngspice, %+.1f %% predicted" \
             $variant $device $measured $predicted]
         lappend results [expr {abs($measured - $predicted) <= 2.0}]
     }

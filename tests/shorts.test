@@ -155,7 +155,7 @@ test shorts-strap-3 {the shorted unit of each variant moves Iref in ngspice as t
         set shorted [dict get $currents ${variant}_shorted]
         set measured [expr {100.0 * ($shorted / $clean - 1.0)}]
 
-        puts [format "strap-3: %s, %s shorted, Iref %.4f nA to %.4f nA, %+.2f %% in ngspice, %+.1f %% predicted, off by %.1f %% of the prediction" \
+        puts [format "shorts-strap-3: %s, %s shorted, Iref %.4f nA to %.4f nA, %+.2f %% in ngspice, %+.1f %% predicted, off by %.1f %% of the prediction" \
             $variant $unit $clean $shorted $measured $predicted [expr {100.0 * abs($measured / $predicted - 1.0)}]]
         lappend results [expr {$clean > 0 && $shorted > 0 && [near $measured $predicted $::strap_tolerance]}]
     }

@@ -1,51 +1,58 @@
 # Omeris
 
-Omeris sizes and lays out nanoampere bias circuits on IHP SG13G2 with the ACM inversion-level method. It is a Tcl 8.6 tool for the hv devices `sg13_hv_nmos` and `sg13_hv_pmos` at 3.3 V, and its first blocks are a self-biased current source (SBCS) and the charge pump of a PLL fed from it.
+Omeris sizes and lays out nanoampere bias circuits on IHP SG13G2 with the ACM inversion-level method. It is a Tcl 8.6 tool for the hv devices `sg13_hv_nmos` and `sg13_hv_pmos` at 3.3 V, and its first blocks are a self-biased current source (SBCS) and the charge pump of a PLL fed from it. The SBCS is the symmetric topology of the thesis *Design of an ultra-low-power self-biased current source, independent of supply voltage and temperature, for analog integrated circuits* (translated title, section 5.1), and we keep its device names.
 
 So far the project holds the characterisation of both hv devices at the nine corners, the ACM engine that sizes the SBCS and writes its schematic with its start-up circuit, the PESA search that chose the committed sizing, the SBCS benches, the leaf cells, and the SBCS layout in both M3 variants tiled from them. The charge pump comes later, and `signoff/pending` lists every item that is still open.
 
 ## Characterisation
 
-`bin/omeris char` sweeps `sg13_hv_nmos` and `sg13_hv_pmos` with ngspice at tt, ss and ff and at −20, 27 and 85 °C, and writes the slope factor n, the specific current per square Isq and the threshold VT0 of each device and temperature to `tests/cases/char_tt.tcl`, `char_ss.tcl` and `char_ff.tcl`. A least-squares fit of the ID–VGS curve to the UICM runs on the same sweeps as a second method. The command prints both side by side and lists as a miss every row where they differ by more than 10 %. `doc/characterisation.rst` describes the method and gives the values at tt and 27 °C and the comparison at every corner.
+`bin/omeris char` sweeps `sg13_hv_nmos` and `sg13_hv_pmos` with ngspice at tt, ss and ff and at −20, 27 and 85 °C, and writes the slope factor n, the specific current per square Isq and the threshold VT0 of each device and temperature to `char_tt.tcl`, `char_ss.tcl` and `char_ff.tcl` in its `-out` folder. A least-squares fit of the ID–VGS curve to the UICM runs on the same sweeps as a second method. The command prints a line as each of the nine runs finishes, then both methods side by side, and lists as a miss every row where they differ by more than 10 %. `doc/characterisation.rst` describes the method and gives the values at tt and 27 °C and the comparison at every corner.
 
 | option | default | what it sets |
 |---|---|---|
 | `-workers N` | the cores that `nproc` reports | parallel ngspice runs, each of one thread in its own folder |
 | `-kit NAME` | `ihp-sg13g2` | the kit under `PDK_ROOT` |
 | `-ngspice COMMAND` | `ngspice` | the simulator |
-| `-out FOLDER` | `tests/cases` | where the tables go |
+| `-out FOLDER` | `build/char/tables` | where the tables go |
 | `-rundir FOLDER` | `build/char` | worker folders with decks, sweeps and logs |
 
-A missing ngspice or kit, a kit name that is not installed, a failed run or a garbled sweep stops the command with a message and exit status 1, and then no table is written. The tables are generated files and are committed. `make char` rewrites them, and `make char-check` writes them afresh into `build/char/tables` and fails on any difference.
+A missing ngspice or kit, a kit name that is not installed, a failed run or a garbled sweep stops the command with a message and exit status 1, and then no table is written. The tables in `tests/cases` are generated files and are committed. `make char` rewrites them with `-out tests/cases`, and `make char-check` writes them afresh into `build/char/tables` and fails on any difference.
+
+Every command of `bin/omeris` follows the same rules.
+
+- Each option is a word with one dash, followed by its value. `omeris help` lists the commands, and `omeris help CMD` or `omeris CMD -help` lists the options of one with their defaults.
+- An unknown command or option, a missing value, a stray word or a value that should be a number and is not stops the command before any work, with one line on stderr and exit status 2.
+- An `-out` or `-rundir` that cannot be written is refused before any simulation, with exit status 1, as is every failure of the work itself.
+- Without `-out`, a command writes under `build/`. Only the make rules name the committed files.
+- Results and progress go to stdout, and every written file is named there. Errors go to stderr.
 
 ## Sizing
 
-`bin/omeris size -archive design/sbcs/archive.tcl` writes the committed sizing from the point of the search's archive that the choice rule picks (see the Search section), and records that command and the reason in the file. With design options instead of `-archive`, `bin/omeris size` sizes the symmetric SBCS from Iref, the inversion levels if2, ifP, ifX and if4, the PTAT voltage VS, a unit W per device group and a stacking scheme, with Isq from the characterisation table at tt and 27 °C. It writes `design/sbcs/sizing.tcl` with S, if, W, L and the series and parallel unit counts of M1 to M11, and prints them with the engine's predicted Iref, its estimate of Iref sigma/mean from the kit's mismatch constants, and the predicted Iref change when one unit of each stacked device is shorted. M3 is sized twice, as two or more fingers of equal width at one L for the variant `finger` and as two or more series units for `stack`, and reading a sizing that has less fails. `make size` rewrites the committed sizing from the archive.
+`bin/omeris size -archive design/sbcs/archive.tcl -out design/sbcs/sizing.tcl` writes the committed sizing from the point of the search's archive that the choice rule picks (see the Search section), and records that command and the reason in the file. With design options instead of `-archive`, `bin/omeris size` sizes the symmetric SBCS from Iref, the inversion levels if2, ifP, ifX and if4, the PTAT voltage VS, a unit W per device group and a stacking scheme, with Isq from the characterisation table at tt and 27 °C. It writes the `-out` file, `build/size/sizing.tcl` unless given, with S, if, W, L and the series and parallel unit counts of M1 to M11, and prints them with the engine's predicted Iref, its estimate of Iref sigma/mean from the kit's mismatch constants, and the predicted Iref change when one unit of each stacked device is shorted. M3 is sized twice, as two or more fingers of equal width at one L for the variant `finger` and as two or more series units for `stack`, and reading a sizing that has less fails. `make size` rewrites the committed sizing from the archive.
 
 `bin/omeris netlist` writes `build/netlist/sbcs_finger.spice` and `sbcs_stack.spice` from the sizing, each a subcircuit `sbcs` with ports VDD, VSS and IREF, every unit as its own instance, and the start-up circuit. Beside each it writes `sbcs_<variant>.starts`, the `.ic` of every node of an instance `xsbcs` with parameters that the `unique` bench moves between its forced starts, and `sbcs_<variant>.nodeset`, the on-state of every node of `xsbcs` for the benches' operating points. The guesses sit outside the subcircuit, so they hold for the extracted netlist as well, which has the same net names. They come from the ss table at five temperatures, and the file picks the block nearest the deck's temperature. `make netlist` runs it, and `make` builds the netlists before sign-off. `doc/sbcs_schematic.rst` describes the start-up circuit and the benches.
 
-`bin/omeris thesis` re-solves the three design cases of the thesis at if2 = 3 and prints our if1 beside the thesis's 5.42, 10.15 and 13.75. `doc/acm_engine.rst` gives the equations, the sized SBCS with its ngspice Iref beside the target, the check of VS9 in ngspice and the thesis cases as printed.
+`bin/omeris thesis` re-solves the three design cases of the thesis at if2 = 3 and prints our if1, S1, S2, S3, if3, S4, SP and SX beside the thesis's Table 5.2, each with its difference. `doc/acm_engine.rst` gives the equations, the sized SBCS with its ngspice Iref beside the target, the check of VS9 in ngspice and the thesis cases as printed.
 
 | command | writes | reads |
 |---|---|---|
-| `omeris size` | `design/sbcs/sizing.tcl` | `tests/cases/char_tt.tcl`, the kit's hv mismatch library, and with `-archive` the search's archive |
+| `omeris size` | `build/size/sizing.tcl`, and `design/sbcs/sizing.tcl` in `make size` | `tests/cases/char_tt.tcl`, the kit's hv mismatch library, and with `-archive` the search's archive |
 | `omeris netlist` | `build/netlist/sbcs_<variant>.spice`, `.starts` and `.nodeset` | `design/sbcs/sizing.tcl`, `tests/cases/char_ss.tcl` |
 | `omeris layout` | `build/gds/sbcs_<variant>.gds` | `design/sbcs/sizing.tcl`, `layout/leaf/*.mag` |
 | `omeris thesis` | nothing, it prints | the thesis's inputs in `lib/sbcs.tcl` |
 
 ## Search
 
-`bin/omeris pareto --seed N --evaluations N --workers N` runs the PESA search over if2, VS, ifP, ifX, if4, a unit W per device group and the stacking scheme, with the area estimate, the temperature coefficient and the line sensitivity as objectives. ngspice scores every candidate with one deck that holds both M3 variants. A candidate that misses a feasibility bound, fails to converge or lands in the zero state is logged with its reason in the run folder and never archived. The budget grows by 100 evaluations while the last 100 gained more than 1 % of hypervolume, up to `--most` (five times the budget unless given). `--search random` draws every candidate at random from the same stream instead.
+`bin/omeris pareto -seed N -evaluations N -workers N` runs the PESA search over if2, VS, ifP, ifX, if4, a unit W per device group and the stacking scheme, with the area estimate, the temperature coefficient and the line sensitivity as objectives. ngspice scores every candidate with one deck that holds both M3 variants. A candidate that misses a feasibility bound, fails to converge or lands in the zero state is logged with its reason in the run folder and never archived. When ngspice itself fails (it exits on an error or a signal, prints nothing or prints a garbled figure), the search stops with exit status 1 and names the candidate and its log, and the archive is not written. The budget grows by 100 evaluations while the last 100 gained more than 1 % of hypervolume, up to `-most` (five times the budget unless given). `-search random` draws every candidate at random from the same stream instead. The command prints the evaluations done of the budget after each generation of ten.
 
-`bin/omeris corners` reruns the committed sizing at all nine corners and writes `design/sbcs/corners.md`. `doc/pareto_search.rst` describes the search, the design run and the choice of the point.
+`bin/omeris corners` reruns the committed sizing at all nine corners and writes a table of each figure and its margin to the search's bound to `build/corners/corners.md`, or to `design/sbcs/corners.md` in `make corners`. It is a margin table of the schematic without the start-up circuit, and only `signoff run` judges the rows. `doc/pareto_search.rst` describes the search, the design run and the choice of the point.
 
 | command | writes | reads |
 |---|---|---|
-| `omeris pareto` | `design/sbcs/archive.tcl`, and every candidate in `build/pareto/<search>_seed<N>/evaluations.txt` | `tests/cases/char_tt.tcl`, the kit's hv mismatch and corner libraries |
-| `omeris pareto --search random --out design/sbcs/archive_random.tcl` | the random search's archive | the same |
-| `omeris corners` | `design/sbcs/corners.md` | `design/sbcs/sizing.tcl`, the kit's corner library |
+| `omeris pareto` | the archive in `build/pareto/<search>_seed<N>.tcl`, and every candidate in `build/pareto/<search>_seed<N>/evaluations.txt` | `tests/cases/char_tt.tcl`, the kit's hv mismatch and corner libraries |
+| `omeris corners` | `build/corners/corners.md` | `design/sbcs/sizing.tcl`, the kit's corner library |
 
-`make pareto`, `make pareto-random`, `make front` and `make corners` run them with seed 1 and 400 evaluations. They take minutes, so `make` and CI do not run them, and their outputs are committed.
+`make pareto` writes `design/sbcs/archive.tcl` and `make pareto-random` writes `design/sbcs/archive_random.tcl`, both with seed 1 and 400 evaluations, and `make front` and `make corners` follow from them. They take minutes, so `make` and CI do not run them, and their outputs are committed.
 
 ## Benches
 
@@ -94,7 +101,7 @@ Four more arrays hold the same leaf cells at the ends of the hv model's range, s
 | `nmos_stack_max` | 10 um | 10 um | 23.36 um x 47.18 um |
 | `pmos_pair_max` | 10 um | 10 um | 68.42 um x 15.72 um |
 
-Every port is a labelled pin on Metal1 in the top cell. The footprint includes the thick-oxide and NWell margins that Magic adds when it writes GDS, so it is the box that the sign-off area figure measures. The footprints above come from the floorplan arithmetic, and `signoff run` reported the same six areas to its printed precision.
+Every port is a labelled pin on Metal1 in the top cell. The footprint includes the thick-oxide and NWell margins that Magic adds when it writes GDS, so it is the box that the sign-off area figure measures. The footprints above come from the floorplan arithmetic, and `signoff run` reported the same six areas to its printed precision in the `.ci/run` of commit `51b8621`.
 
 ### SBCS
 
@@ -107,13 +114,15 @@ The nMOS arrays of the core sit below a routing channel, the starter and the int
 | `finger` | two fingers of 4.85 um at 9.995 um | 231.12 um x 191.24 um |
 | `stack` | two columns of two 6.5 um by 6.7 um units in series | 231.12 um x 195.72 um |
 
+The footprints come from the plan, and `signoff run` measured the same areas, 44 198 um² and 45 235 um², in the `.ci/run` of commit `7d63421`.
+
 ## Tools
 
 | tool | used for |
 |---|---|
 | Tcl 8.6 with tcltest | `bin/omeris`, the floorplan arithmetic, generators and tests |
-| Python 3 with sympy | `tests/acm_sympy.py`, the symbolic check of gm/ID |
-| Python 3 with matplotlib | `doc/pareto_front.py`, the plot of the search's fronts, run by hand |
+| Python 3 with sympy | `tests/acm_sympy.py`, the symbolic check of gm/ID and the self-cascode solution of the thesis cases |
+| Python 3 with matplotlib | `doc/pareto_front.py`, the plot of the search's fronts, run by hand with `make front` |
 | Python 3 | `doc/corner_table.py` and `doc/m3_table.py`, the generated tables of the documents |
 | Magic 8.3 | drawing the leaf cells and tiling the arrays and the SBCS |
 | KLayout's Python module | `doc/layout_picture.py`, the pictures of the layout, and its test |
@@ -135,7 +144,7 @@ On a machine with the tools above and `PDK_ROOT` set, two commands from the proj
 
 `make leaf`, `make schematics`, `make arrays`, `make layout` and `make netlist` run the build steps one at a time, and `make pictures` redraws the committed layout pictures. Magic's output goes to `build/log/`.
 
-The plot of the fronts needs matplotlib, which this machine's `python3` got from PyPI (`python3 -m pip install matplotlib`, 3.11.2). Neither `make` nor `make test` uses it.
+The plot of the fronts needs matplotlib, and this machine has none. Neither its `python3` (3.11.7) nor `/usr/bin/python3` can import it, so `make front` fails here until it is installed, for instance with `python3 -m pip install matplotlib`. Neither `make` nor `make test` uses it, and `.ci/run` does not install it.
 
 The sympy check runs with the `python3` on the path, or with the interpreter named in `PYTHON`. Where that interpreter has no sympy, `.ci/run` installs the Debian package `python3-sympy` and sets `PYTHON=/usr/bin/python3`. The Debian package is sympy 1.13, while the interpreter on this machine has sympy 1.14, and we have run the check with 1.14 only.
 
@@ -143,7 +152,7 @@ The sympy check runs with the `python3` on the path, or with the interpreter nam
 
 `signoff/sbcs.toml` includes the locked specification `signoff/sbcs.limits.toml` and names its runs `sbcs-finger` and `sbcs-stack`. It lists the six arrays as cells, the top cell `sbcs` with the layout from `omeris layout` and the schematic from `omeris netlist` of its variant, the seven benches and four own rows (`iref_target`, `starter_share`, `sweep_difference` and `dip_recovery`). Extraction uses the default parasitics, capacitance only, since resistances would take CI past the hour (`doc/m3_study.rst`), and every row is judged on the extracted netlist at all nine corners.
 
-Both runs end in `SIGNOFF OPEN`, since all that fails is on the pending list. DRC, LVS and extraction pass on `sbcs` and the six arrays, and every binding and own row is met after extraction in both variants. `doc/sbcs_layout.rst` gives the worst corner and margin of every row, beside the schematic's, and `doc/m3_study.rst` compares the two variants. The `bistable_sizing` fault is not caught, because the patched sizing settles on one state from every start, and stands on the pending list as a `tool:` row, since `signoff lock` refuses a fault row that the locked list lacks.
+In the `.ci/run` of commit `9a55ab5` both runs ended in `SIGNOFF OPEN`, since all that failed is on the pending list. DRC, LVS and extraction passed on `sbcs` and the six arrays, and every binding and own row was met after extraction in both variants. `doc/sbcs_layout.rst` gives the worst corner and margin of every row, beside the schematic's, and `doc/m3_study.rst` compares the two variants. The `bistable_sizing` fault is not caught, because the patched sizing settles on one state from every start. It stays in and runs, and the pending list holds it as an open item with that reason.
 
 | fault | planted by | caught by |
 |---|---|---|
@@ -155,16 +164,17 @@ Both runs end in `SIGNOFF OPEN`, since all that fails is on the pending list. DR
 
 ## Tests
 
-The tests in `tests/` cover six parts.
+The tests in `tests/` cover the parts below.
 
 - The floorplan arithmetic and the tiler: unit counts from W, L and the stacking scheme, unit and array footprints against hand calculations, the footprint of one element of the block against a hand calculation and the height that a second tier adds, the limits of the hv model's range (W from 0.3 um to 10 um, L from 0.45 um for nMOS or 0.40 um for pMOS to 10 um), refusal of garbled arguments, of an M1 or M2 that does not split into two equal columns, of a finger M3 of one finger and of a stack M3 of one unit, the Metal2 columns kept a track apart in both orders and refused where two ports have room for one, the search's area estimate equal to the plan's footprint, `omeris layout`'s refusals, the layout picture and its refusals, and the M3 study's table against a hand ratio and its refusals.
-- The characterisation: the UICM expressions, the extraction and the fit on sweeps made from the ACM expressions with known n and Isq, a case just past each sanity bound, hand calculations of Isq from IS, W and L and of the swing from n, missing, garbled and truncated sweep files and tables, and the command's refusals (the kit `nokit`, a missing ngspice, a failing run).
-- The ACM engine: a case just past each range limit, inputs at or below zero, a garbled table or mismatch library, a hand calculation of S1 and S2 for the 75 mV thesis case, the forward solution against the sizing and against equation 5.4, garbled and inconsistent sizing files, an M3 of one finger or one unit, the netlist's units, the nodeset file (every inner node named, the divider at its weak-inversion spacing, and Newton without gmin stepping at tt, ss_cold and ff_hot), the sympy derivation of gm/ID, the fault's choice of the device with the larger predicted short from two given in both orders, a sizing without or with a garbled `shorts_pct`, and six ngspice checks: VS9 of M3 and M4 at if4 = 0.005 and 0.1, equation 5.17 at if4 = 0.1, the whole SBCS from its on-state, the current per square of the M2 unit, the Iref change of a shorted unit against the engine's prediction, and the same for the unit that the layout fault shorts in each variant.
-
+- The characterisation: the UICM expressions, the extraction and the fit on sweeps made from the ACM expressions with known n and Isq, a case just past and just inside each n sanity bound, hand calculations of Isq from IS, W and L and of the swing from n, missing, garbled and truncated sweep files and tables, and the command's refusals (the kit `nokit`, a missing ngspice, a failing run).
+- The ACM engine: a case just past each range limit, inputs at or below zero, a garbled table or mismatch library, a hand calculation of S1 and S2 for the 75 mV thesis case, the forward solution against the sizing and against equation 5.4, garbled and inconsistent sizing files, an M3 of one finger or one unit, the netlist's units, the nodeset file (every inner node named, the divider at its weak-inversion spacing, and Newton without gmin stepping at tt, ss_cold and ff_hot), the sympy derivation of gm/ID, if1 and if3 of the thesis cases against sympy's solution of the self-cascode relation, the fault's choice of the device with the larger predicted short from two given in both orders, a sizing without or with a garbled `shorts_pct`, and six ngspice checks: VS9 of M3 and M4 at if4 = 0.005 and 0.1, equation 5.17 at if4 = 0.1, the whole SBCS from its on-state, the current per square of the M2 unit, the Iref change of a shorted unit against the engine's prediction, and the same for the unit that the layout fault shorts in each variant.
 - The benches: the probe script on a renumbered netlist with split nets, and its refusal of a unit with no counterpart or two, the last crossing below 90 % on PWL currents (a monotone rise, a drop that recovers at 1.2 ms, a drop that never recovers and an end just below and just above the level), the spread of unequal starts in both orders, the starter's share just past its row's limit, missing inputs, `power_nw` against the drain currents of every pMOS at VDD, `line_pct_per_v` from the printed currents, and the start-up at the bench's tolerances against reltol 1e-4 and abstol 1e-15.
-- The search: the random stream and the decoding of the genome, dominance with unequal pairs in both orders, equal points and points equal in one objective, the archive's limit of 100 with no dominated member, grid selection and truncation with two points in one box and one alone fed in both orders, hypervolume against hand calculations, the budget rule just above and below its 1 % gain and at its cap, a candidate just past and just inside each feasibility bound, the worst variant and corner picked in both orders, garbled, missing and repeated ngspice figures, the area estimate against the arrays' footprints and a hand calculation, the choice rule, the deck's tt and ss_cold Iref against plain decks of each corner, a search fed garbled and empty ngspice output, and the same archive from 1 and 4 workers over 24 evaluations.
+- The search: the random stream and the decoding of the genome, dominance with unequal pairs in both orders, equal points and points equal in one objective, the archive's limit of 100 with no dominated member, grid selection and truncation with two points in one box and one alone fed in both orders, hypervolume against hand calculations, the budget rule just above and below its 1 % gain and at its cap, a candidate just past and just inside each feasibility bound and the area and mismatch screens, the worst variant and corner picked in both orders, garbled, missing and repeated ngspice figures, the area estimate equal to the plan's footprint, the choice rule with a point just inside and just outside its Iref window and with an area held as a whole number, the margins of the corner table on both sides of each bound, a DC sweep that the deck checks for every point it asked for, the deck's tt and ss_cold Iref against plain decks of each corner, a search that stops with exit status 1 and leaves its archive as it was when ngspice prints nothing, is killed or prints garbage, a failed analysis that only makes its candidate infeasible, a Tcl error that is not taken for an infeasible candidate, and the same archive from 1 and 4 workers over 24 evaluations.
+- The command line: help in its three forms, the usage with exit status 2 for a bare or unknown command, an unknown option, a missing value or a value that is not a number, an `-out` that cannot be written refused before ngspice runs, the committed sizing and archives left alone without `-out`, and the progress lines of `char` and `pareto`.
+- The harness itself, on small test files of its own: a listed miss that fails its assertion, raises an error or passes, a misses row that names no test, an unlisted failure, a skipped test and a test name used in two files.
 
-A test that is known to fail and is kept as a miss goes in `tests/misses`, and is printed as such without failing the run. Three are listed now. In `char-agreement-2` the two characterisation methods differ on Isq by more than 10 % in five of the eighteen rows. In `sbcs-width-1` and `sbcs-vs9-1` narrow units carry less current per square than the 10 um device that the engine's Isq comes from.
+A test that is known to fail and is kept as a miss goes in `tests/misses` with its reason. When its result differs from the expected one, it is printed as a listed miss and does not fail the run. When it raises an error or passes, it fails the run, and a passing test has its row dropped from the file. Four are listed now. In `char-agreement-2` the two characterisation methods differ on Isq by more than 10 % in five of the eighteen rows. In `sbcs-width-1` and `sbcs-vs9-1` narrow units carry less current per square than the 10 um device that the engine's Isq comes from. In `pareto-choose-4` the choice rule divides an area that the archive holds as a whole number in integers, so that area counts as zero. The committed point 1130 was chosen that way, and the rule in floating point would pick point 1201. The archive's areas come from an area estimate that the layout plan has since replaced, so we mend the rule when the search repair rewrites the archive and the sizing, and `signoff/pending` holds it as `omeris:pareto:choice_rule`.
 
 ## CI
 
