@@ -364,7 +364,7 @@ the thesis uses for M3 and which hold only in deep weak inversion. The row
 ``VS of if1`` is the VS at which the relation gives the thesis's if1. The
 command solves every case at the φt of 25.9 mV of equation 5.12, and again
 at 26.0 mV for the reason given below. The figures in this section come
-from ``bin/omeris thesis`` at commit COMMIT, whose output at 25.9 mV is
+from ``bin/omeris thesis`` at commit ``982405b``, whose output at 25.9 mV is
 below as printed.
 
 ::

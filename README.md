@@ -178,7 +178,9 @@ A test that is known to fail and is kept as a miss goes in `tests/misses` with i
 
 ## CI
 
-`.ci/run` installs the Debian packages it uses, checks that magic, netgen, klayout, ngspice and signoff are on the path and that the kit is under `PDK_ROOT`, builds everything from source, runs `make test`, `make char-check` and both sign-off runs, and prints `signoff/pending`. It fails when any step fails, and runs the second sign-off variant even when the first has failed.
+`.ci/run` installs the Debian packages it uses (git, make, patch, Tcl, and tcllib where `package require cmdline` fails), checks that magic, netgen, klayout, ngspice and signoff are on the path and that the kit is under `PDK_ROOT`, builds everything from source, runs `make test`, `make char-check` and both sign-off runs, and prints `signoff/pending`. It fails when any step fails, and runs the second sign-off variant even when the first has failed.
+
+The build runs `make size` as well, and the build rewrites committed files (the leaf cells, the array schematics and the sizing). After the build, and again after the tests and `make char-check`, `.ci/run` fails when `git status --porcelain` shows any change, and names every file that changed.
 
 We timed `.ci/run` on two cores with `taskset -c 0,1`, on a clean clone of commit `0c4161a` with an empty HOME and nothing else running on the machine. It exited with status 0 after 39 minutes, and both sign-off runs ended in `SIGNOFF OPEN` with every open item on `signoff/pending`.
 
