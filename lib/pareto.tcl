@@ -789,7 +789,8 @@ proc pareto::evaluate {context batch} {
     }
 
     # SIMULATION
-    set outcome [ngspice::schedule $jobs $folders $simulator $kit]
+    set outcome [ngspice::schedule $jobs $folders $simulator $kit \
+        [expr {[dict exists $context simulated] ? [dict get $context simulated] : ""}]]
     dict for {name entry} $decks {
         lassign $entry index names estimates
         lassign [dict get $outcome $name] folder status output
@@ -870,6 +871,11 @@ proc pareto::search {context search seed budget progress {most {}}} {
         set most $budget
     }
     seed $seed
+    if {$progress ne ""} {
+        dict set context simulated [list apply {{progress search name status done total} {
+            {*}$progress [format "pareto %s: %s simulated, %d of %d of this generation" $search $name $done $total]
+        }} $progress $search]
+    }
     set archive {}
     set results {}
     set record {}
@@ -1143,7 +1149,10 @@ proc pareto::run_corners {root args} {
         lappend jobs [list $process $text {}]
         dict set expected $process [list $names $printed]
     }
-    set outcome [ngspice::schedule $jobs $folders $simulator ${-kit}]
+    set outcome [ngspice::schedule $jobs $folders $simulator ${-kit} [list apply {{name status done total} {
+        puts [format "corners: %d of %d runs done, %s%s" $done $total $name [expr {$status eq "" ? "" : " failed"}]]
+        flush stdout
+    }}]]
 
     set rows {}
     set coefficients {}

@@ -194,12 +194,15 @@ test command-13 {char prints a line per finished run, failed or not, and writes 
         $failed [regexp -all -line {^char: [1-9] of 9 runs done, \S+ failed$} $failures]
 } -result {0 {1 2 3 4 5 6 7 8 9} 1 1 3 3 1 9}
 
-test command-14 {pareto prints the evaluations done of the budget after each generation} -body {
+test command-14 {pareto prints each simulated candidate and the evaluations done of the budget after each generation} -body {
     set rundir [file join $command_scratch progress]
     lassign [command_run pareto -seed 1 -evaluations 12 -workers 2 -rundir $rundir \
         -out [file join $rundir archive.tcl] -ngspice $command_unconverged] status out
-    list $status [regexp -all -inline -line {^pareto pesa: [0-9]+ of [0-9]+ evaluations} $out]
-} -result {0 {{pareto pesa: 10 of 12 evaluations} {pareto pesa: 12 of 12 evaluations}}}
+    set simulated [regexp -all -inline -line {^pareto pesa: c[0-9]{4} simulated, ([0-9]+) of ([0-9]+) of this generation$} $out]
+    set complete [llength [lmap {line done total} $simulated {expr {$done == $total ? 1 : [continue]}}]]
+    list $status [expr {[llength $simulated] > 0}] $complete \
+        [regexp -all -inline -line {^pareto pesa: [0-9]+ of [0-9]+ evaluations} $out]
+} -result {0 1 2 {{pareto pesa: 10 of 12 evaluations} {pareto pesa: 12 of 12 evaluations}}}
 
 test command-15 {ngspice::schedule calls its progress command once per job, with a job that never starts among them} -body {
     set folders [list [file join $command_scratch schedule1] [file join $command_scratch schedule2]]

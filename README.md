@@ -43,7 +43,7 @@ Every command of `bin/omeris` follows the same rules.
 
 ## Search
 
-`bin/omeris pareto -seed N -evaluations N -workers N` runs the PESA search over if2, VS, ifP, ifX, if4, a unit W per device group and the stacking scheme, with the area estimate, the temperature coefficient and the line sensitivity as objectives. ngspice scores every candidate with one deck that holds both M3 variants. A candidate that misses a feasibility bound, fails to converge or lands in the zero state is logged with its reason in the run folder and never archived. When ngspice itself fails (it exits on an error or a signal, prints nothing or prints a garbled figure), the search stops with exit status 1 and names the candidate and its log, and the archive is not written. The budget grows by 100 evaluations while the last 100 gained more than 1 % of hypervolume, up to `-most` (five times the budget unless given). `-search random` draws every candidate at random from the same stream instead. The command prints the evaluations done of the budget after each generation of ten.
+`bin/omeris pareto -seed N -evaluations N -workers N` runs the PESA search over if2, VS, ifP, ifX, if4, a unit W per device group and the stacking scheme, with the area estimate, the temperature coefficient and the line sensitivity as objectives. ngspice scores every candidate with one deck that holds both M3 variants. A candidate that misses a feasibility bound, fails to converge or lands in the zero state is logged with its reason in the run folder and never archived. When ngspice itself fails (it exits on an error or a signal, prints nothing or prints a garbled figure), the search stops with exit status 1 and names the candidate and its log, and the archive is not written. The budget grows by 100 evaluations while the last 100 gained more than 1 % of hypervolume, up to `-most` (five times the budget unless given). `-search random` draws every candidate at random from the same stream instead. The command prints a line as each candidate's simulation ends, with the count done of its generation, and the evaluations done of the budget after each generation of ten.
 
 `bin/omeris corners` reruns the committed sizing at all nine corners and writes a table of each figure and its margin to the search's bound to `build/corners/corners.md`, or to `design/sbcs/corners.md` in `make corners`. It is a margin table of the schematic without the start-up circuit, and only `signoff run` judges the rows. `doc/pareto_search.rst` describes the search, the design run and the choice of the point.
 
@@ -171,7 +171,7 @@ The tests in `tests/` cover the parts below.
 - The ACM engine: a case just past each range limit, inputs at or below zero, a garbled table or mismatch library, a hand calculation of S1 and S2 for the 75 mV thesis case, the forward solution against the sizing and against equation 5.4, garbled and inconsistent sizing files, an M3 of one finger or one unit, the netlist's units, the nodeset file (every inner node named, the divider at its weak-inversion spacing, and Newton without gmin stepping at tt, ss_cold and ff_hot), the sympy derivation of gm/ID, if1 and if3 of the thesis cases against sympy's solution of the self-cascode relation, the fault's choice of the device with the larger predicted short from two given in both orders, a sizing without or with a garbled `shorts_pct`, and six ngspice checks: VS9 of M3 and M4 at if4 = 0.005 and 0.1, equation 5.17 at if4 = 0.1, the whole SBCS from its on-state, the current per square of the M2 unit, the Iref change of a shorted unit against the engine's prediction, and the same for the unit that the layout fault shorts in each variant.
 - The benches: the probe script on a renumbered netlist with split nets, and its refusal of a unit with no counterpart or two, the last crossing below 90 % on PWL currents (a monotone rise, a drop that recovers at 1.2 ms, a drop that never recovers and an end just below and just above the level), the spread of unequal starts in both orders, the starter's share just past its row's limit, missing inputs, `power_nw` against the drain currents of every pMOS at VDD, `line_pct_per_v` from the printed currents, and the start-up at the bench's tolerances against reltol 1e-4 and abstol 1e-15.
 - The search: the random stream and the decoding of the genome, dominance with unequal pairs in both orders, equal points and points equal in one objective, the archive's limit of 100 with no dominated member, grid selection and truncation with two points in one box and one alone fed in both orders, hypervolume against hand calculations, the budget rule just above and below its 1 % gain and at its cap, a candidate just past and just inside each feasibility bound and the area and mismatch screens, the worst variant and corner picked in both orders, garbled, missing and repeated ngspice figures, the area estimate equal to the plan's footprint, the choice rule with a point just inside and just outside its Iref window and with an area held as a whole number, the margins of the corner table on both sides of each bound, a DC sweep that the deck checks for every point it asked for, the deck's tt and ss_cold Iref against plain decks of each corner, a search that stops with exit status 1 and leaves its archive as it was when ngspice prints nothing, is killed or prints garbage, a failed analysis that only makes its candidate infeasible, a Tcl error that is not taken for an infeasible candidate, and the same archive from 1 and 4 workers over 24 evaluations.
-- The command line: help in its three forms, the usage with exit status 2 for a bare or unknown command, an unknown option, a missing value or a value that is not a number, an `-out` that cannot be written refused before ngspice runs, the committed sizing and archives left alone without `-out`, and the progress lines of `char` and `pareto`.
+- The command line: help in its three forms, the usage with exit status 2 for a bare or unknown command, an unknown option, a missing value or a value that is not a number, an `-out` that cannot be written refused before ngspice runs, the committed sizing and archives left alone without `-out`, and the progress lines of `char` and `pareto`, each simulated candidate among them.
 - The harness itself, on small test files of its own: a listed miss that fails its assertion, raises an error or passes, a misses row that names no test, an unlisted failure, a skipped test and a test name used in two files.
 
 A test that is known to fail and is kept as a miss goes in `tests/misses` with its reason. When its result differs from the expected one, it is printed as a listed miss and does not fail the run. When it raises an error or passes, it fails the run, and a passing test has its row dropped from the file. Four are listed now. In `char-agreement-2` the two characterisation methods differ on Isq by more than 10 % in five of the eighteen rows. In `sbcs-width-1` and `sbcs-vs9-1` narrow units carry less current per square than the 10 um device that the engine's Isq comes from. In `pareto-choose-4` the choice rule divides an area that the archive holds as a whole number in integers, so that area counts as zero. The committed point 1130 was chosen that way, and the rule in floating point would pick point 1201. The archive's areas come from an area estimate that the layout plan has since replaced, so we mend the rule when the search repair rewrites the archive and the sizing, and `signoff/pending` holds it as `omeris:pareto:choice_rule`.
