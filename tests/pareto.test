@@ -447,8 +447,8 @@ proc window_archive {name points} {
 
 # In each archive the point nearest the origin has one Iref 15.1 % from
 # 4.8 nA, the next 14.9 %, and the third sits on the target farther out.
-# The areas are whole numbers, as the archive writes some of them, so the
-# distance must not drop the area term by whole-number division.
+# The areas carry a fraction, so that only the window decides here, and
+# pareto-choose-4 takes the areas that the archive holds as whole numbers.
 test pareto-choose-3 {an Iref just outside 15 % of 4.8 nA is passed over, just inside is chosen, in both orders} -body {
     set high {
         {1 3 75 0.1 0.01 0.005 3 5 10 5 long 15000.5 0.45 3.0 5.525 4.8 3.0 6.0 100 0.001 3.5}
