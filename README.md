@@ -182,28 +182,28 @@ A test that is known to fail and is kept as a miss goes in `tests/misses` with i
 
 The build runs `make size` as well, and the build rewrites committed files (the leaf cells, the array schematics and the sizing). After the build, and again after the tests and `make char-check`, `.ci/run` fails when `git status --porcelain` shows any change, and names every file that changed.
 
-We timed `.ci/run` on two cores, on a clean clone of commit `ae6da34` with an empty HOME under `taskset -c 2,3`. A second `.ci/run` of commit `02ba42a` ran beside it on cores 0 and 1, so the two shared the machine's memory and caches, and the times below are longer than a run alone would take. It exited with status 0 after 51 minutes, and both sign-off runs ended in `SIGNOFF OPEN` with every open item on `signoff/pending`. The run beside it took 2979 s.
+We timed `.ci/run` on two cores with `taskset -c 0,1`, on a clean clone of commit `65f38e7` with an empty HOME and nothing else running on the machine. It exited with status 0 after 51 minutes, and both sign-off runs ended in `SIGNOFF OPEN` with every open item on `signoff/pending`.
 
 | stage | wall time |
 |---|---|
 | packages and tool checks | 1 s |
 | build of leaf cells, schematics, arrays, both SBCS layouts, netlists and the sizing | 3 s |
-| `make test` | 249 s |
-| `make char-check` | 5 s |
-| `signoff run`, `finger` and `stack` side by side | 2786 s |
-| whole run | 3044 s |
+| `make test` | 281 s |
+| `make char-check` | 4 s |
+| `signoff run`, `finger` and `stack` side by side | 2745 s |
+| whole run | 3034 s |
 
-The last run alone on two cores was that of commit `0c4161a`, which took 2363 s, with 207 s in `make test` and 2150 s in sign-off. On a machine without python3-sympy the package stage installs it, which took 10 s in an earlier run of commit `0f7c826`.
+The benches, the sign-off configuration and the netlists that `omeris netlist` writes are those of commit `0c4161a`, whose run alone on two cores took 2363 s, with 2150 s in sign-off. Two runs of `ae6da34` and `02ba42a`, side by side on cores 2 and 3 and cores 0 and 1, took 3044 s and 2979 s. We have not found why sign-off now takes 28 % longer with the same decks. `make test` holds 57 more tests than in `0c4161a`, which accounts for part of its growth. On a machine without python3-sympy the package stage installs it, which took 10 s in an earlier run of commit `0f7c826`.
 
-`.ci/run` starts one make job per two cores and never fewer than two, so the two variants always run side by side. Each variant ends on a long fault run of one thread, and on two cores the other variant keeps the second core busy meanwhile. The reports of the run of `ae6da34` give the time of each check, with the two variants sharing the two cores.
+`.ci/run` starts one make job per two cores and never fewer than two, so the two variants always run side by side. Each variant ends on a long fault run of one thread, and on two cores the other variant keeps the second core busy meanwhile. The reports of the run of `65f38e7` give the time of each check, with the two variants sharing the two cores.
 
 | check | `finger` | `stack` |
 |---|---|---|
-| DRC | 32 s | 27 s |
-| LVS | 29 s | 28 s |
-| extraction | 29 s | 28 s |
-| spec | 1593 s | 1645 s |
-| faults | 1138 s | 1139 s |
+| DRC | 36 s | 29 s |
+| LVS | 15 s | 27 s |
+| extraction | 15 s | 27 s |
+| spec | 1693 s | 1701 s |
+| faults | 1016 s | 1040 s |
 
 The time goes into transients, since the operating points need no gmin stepping now that every bench reads a nodeset of every node (see the Sizing section). The whole run of commit `7d63421` took 76 minutes, with the variants one after the other. Two changes brought it within the hour.
 
