@@ -4,7 +4,7 @@ SIGNOFF = signoff
 VARIANTS = finger stack
 LOG = build/log
 
-.PHONY: all leaf schematics arrays layout pictures char char-check pareto pareto-random front size corners netlist signoff $(addprefix signoff-,$(VARIANTS)) test clean
+.PHONY: all leaf schematics arrays layout pictures char char-check pareto pareto-random front loop-plot size corners netlist signoff $(addprefix signoff-,$(VARIANTS)) test clean
 
 all: leaf schematics arrays layout netlist signoff
 
@@ -68,6 +68,16 @@ pareto-random:
 
 front:
 	python3 doc/pareto_front.py design/sbcs/archive.tcl design/sbcs/archive_random.tcl doc/pareto_front.png
+
+# The plot of the loop bench is committed, and this rule draws it afresh
+# from the points of the last sign-off run of the finger variant.
+PYTHON ?= python3
+LOOP_RUNS = build/signoff/sbcs-finger/spec/loop
+
+loop-plot:
+	$(PYTHON) doc/loop_plot.py tt=$(LOOP_RUNS)/tt_vdd_3.3/loop_points.txt \
+	    ss_cold=$(LOOP_RUNS)/ss_cold_vdd_3.3/loop_points.txt \
+	    ff_hot=$(LOOP_RUNS)/ff_hot_vdd_3.3/loop_points.txt doc/sbcs_loop.png
 
 # SIZING
 # The sizing is committed, and make size rewrites it from the point that the

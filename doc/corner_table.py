@@ -21,6 +21,7 @@ ROWS = [
     ("starter_share", "starter (%)", "max", 2, 3),
     ("sweep_difference", "sweep (%)", "max", 1, 4),
     ("dip_recovery", "dip (ms)", "max", 2, 3),
+    ("operating_points", "states", "range", (1, 1), 0),
 ]
 UPPER = {"iref": 10}
 NAMES = {row[0] for row in ROWS}

@@ -3,9 +3,8 @@ SBCS schematic, start-up and benches
 ====================================
 
 This note covers the start-up circuit that ``omeris netlist`` writes into the
-``sbcs`` subcircuit, the six benches that ``signoff`` runs on it, and the
-nine-corner figures of both M3 variants on the schematic, judged on the
-items ``ROW/schematic``. The layout and the figures after extraction are in
+``sbcs`` subcircuit, the seven benches that ``signoff`` runs on it, and the
+nine-corner figures of both M3 variants. The layout and the figures after extraction are in
 ``doc/sbcs_layout.rst``.
 
 The start-up circuit
@@ -51,8 +50,8 @@ until NG and G34 have caught up.
    * - MS11
      - nMOS
      - SENSE, G34, VSS, VSS
-     - W 4 um, L 10 um
-     - the foot of MS8
+     - 2 units of W 0.4 um by L 8.75 um
+     - the foot of MS8, weak enough that KICK turns on before the core's own pull fades
    * - MS9
      - nMOS
      - PG, KICK, VSS, VSS
@@ -67,7 +66,7 @@ PG sits at VDD and MS7 conducts with VDD/6 across its gate, which lifts KICK.
 MS10 and the stack of MS8 and MS11 compare two copies of the core's current.
 MS10 copies it from PG, which follows the current at once. MS8 and MS11 copy
 it from NG and G34, which follow only as fast as the mirrors charge them.
-Once they have caught up, the stack carries several times MS10's current and
+Once they have caught up, the stack carries more than MS10's current and
 holds KICK at VSS. While they lag, MS10 wins, KICK rises and MS9 pulls PG
 down. That in turn raises MS10's current, so the kick holds until NG and G34
 are charged, and the core then settles onto the on-state from above. The
@@ -78,6 +77,14 @@ six columns, the 1/100 that the table above gives.
 
 The sizes are a fixed table in ``lib/sbcs.tcl``. The tool writes them but
 does not yet size them from the core, which ``signoff/pending`` lists.
+
+MS11 is small on purpose. With PG held near VDD the core carries only fA to
+pA, and the kick has to turn on before the core's own pull on PG fades, or a
+corner could leave a second state there (see the loop bench below). A weaker
+foot lets MS7 lift KICK at a larger core current. It must still outrun MS10
+at the on-state, or the kick stays on and moves Iref. The earlier foot of W
+4 um by L 10 um left less than 1 pA of pull at the cold corners, and the
+foot's size was chosen between those two limits (see Earlier starters).
 
 Once the reference runs, the starter draws the divider's current, MS10's
 copy through MS8 and MS11, and MS7's leakage. The ``op`` bench prints that
@@ -120,6 +127,9 @@ pump will see it.
    * - ``dip``
      - VDD from 3.3 V to 1.0 V and to 0.5 V for 100 us with 10 us edges, then 2 ms
      - ``dip_recovery``
+   * - ``loop``
+     - PG held and ramped from VDD − 1.6 V to VDD, the current drawn from the source
+     - ``operating_points``
 
 Besides the figures that the rows judge, the benches print the points that a
 datasheet plots: Iref at 2.7, 3.0, 3.3 and 3.6 V, at each temperature, at 20
@@ -193,6 +203,66 @@ Simulator settings
   microsecond now holds the step to 1 us while the supply falls and rises,
   and the rest of each transient takes steps of up to 10 us.
 
+Operating points from the loop
+==============================
+
+Forced starts find only the states that they reach. The ``loop`` bench
+breaks the loop instead. A source holds PG, the net of the mirrors' diode
+M7, so the block no longer sets PG itself, and the bench records the
+current that the block draws from that source. Where that current is zero
+the held PG is an operating point, and where it rises with the voltage the
+point is stable, since a PG above it is pulled down and one below it is
+let up. The start-up circuit stays in place.
+
+- PG runs from VDD − 1.6 V to VDD. At the bottom the core carries µA and
+  the drawn current is negative. It crosses zero at the on-state, rises to
+  a peak of some hundreds of pA where the core's own loop gain pulls PG
+  down, falls as the core turns off, and turns up again by orders where
+  KICK rises and MS9 pulls PG.
+- ``benches/states.tcl`` reads the points and prints ``on_states``, the
+  number of stable zeros plus one when ``top_pull_na``, the drawn current
+  at VDD − 50 mV, is not positive. In that case nothing pulls PG down from
+  VDD, so the zero state counts as a state. The own row
+  ``operating_points`` holds ``on_states`` at exactly 1 at every corner
+  and supply.
+- ``least_pull_na`` is the least drawn current between the peak above the
+  on-state and the top of the sweep, the margin against a second state.
+  Just above the zero the current is small by definition, so the search
+  starts at the peak. Where KICK turns on before the core's pull fades,
+  the current rises all the way, and the least pull is the top's.
+- A point that touches zero without a change of sign is no zero. A missing,
+  garbled or unevenly spaced point, a supply that moves, or a sweep that
+  does not span the 1.6 V fails the script, so the run is void and never a
+  count.
+
+A DC sweep of the held PG stopped at ss_cold where KICK turns on, within
+0.2 mV of PG in 0.2 mV steps. Neither more Newton iterations, gmin or
+source stepping, other pivot settings nor the KLU solver carried it past
+that point. KICK there swings by volts for a fraction of a mV of PG. The
+bench therefore ramps PG over 1600 s, 1 mV per second, and keeps a point
+every 2 mV. The operating point is solved at 3.3 V with PG 1.6 V below VDD,
+where Newton converges at every corner, and the supply moves to the run's
+value in the first 10 s. A trtol of 1 keeps the time step from collapsing
+on an inner node of M1 when KICK turns on.
+
+The ramp is slow enough for the core to follow it as a DC sweep would.
+Test ``hand-loop-2`` runs the bench and a DC sweep of the same deck at tt
+and 3.3 V, where the DC sweep runs through, and compares them at 789
+points above 5 pA, leaving out the turn of KICK, where the current doubles
+from one point to the next. The largest difference is 0.25 %, and both
+pass 1 µA on KICK's turn at 2.9441 V. Test ``hand-loop-1`` finds the stable
+zero at tt within 0.02 mV of PG in the ``op`` bench's operating point.
+Both figures are those that ``make test`` printed on the working tree of
+this change.
+
+.. figure:: sbcs_loop.png
+
+   Drawn current against the held PG in ``finger`` after extraction, at tt,
+   ss_cold and ff_hot and 3.3 V. ``doc/loop_plot.py`` draws it from the
+   bench's points, and the table below names the run.
+
+.. include:: sbcs_loop_values.rst
+
 Checks of the benches
 =====================
 
@@ -262,11 +332,121 @@ What is not met
   no second state that the row could catch. The entry stays and runs, and
   ``signoff/pending`` lists it as an open item with that reason (finding F1
   in ``doc/design_review.rst``).
+- **The fault with MS9 removed** is written but not yet an entry.
+  ``tests/faults/starter_removed.patch`` drops MS9 from the start-up table.
+  At the ``unique`` bench's abstol of 1e-15 A a run without the kick took
+  over 5 minutes for its first 2 ms start at ss_cold and 3.3 V. The two
+  entries, against ``unique_state`` and ``operating_points``, would each run
+  their bench at all 27 points on one core, and by the run times of this
+  note that takes ``.ci/run`` past its 60 minutes on two cores, so
+  ``signoff/pending`` keeps the fault open. The runs on the patched block
+  are under Second states below.
 - **The starter's sizes** are a fixed table, not sized by the tool from the
   core.
 
+Second states
+=============
+
+The loop bench shows where a second state would have to come from: a dip
+of the drawn current below zero between the on-state and the kick. We
+tried to plant one, and we ran the loop on the block with MS9 removed.
+Each run below is ``signoff sim signoff/sbcs.toml loop --schematic --at
+vdd=2.7,3.3,3.6`` of ``finger`` on a scratch copy of the working tree of
+this change, with the patch applied and ``make netlist`` run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - patch
+     - change
+     - states at 27 points
+     - least pull
+   * - ``design/sbcs/second_state/attempt_1.patch``
+     - M8 at 9 of its 12 columns, M8 over M9 at 0.75
+     - 1 at every point
+     - 0.034 pA at ss_cold, 2.7 V
+   * - ``design/sbcs/second_state/attempt_2.patch``
+     - M8 at 6 of its 12 columns, M8 over M9 at 0.5
+     - 1 at every point
+     - 0.034 pA at ss_cold, 2.7 V
+   * - ``design/sbcs/second_state/attempt_3.patch``
+     - M6 at 8 columns, so M9 is fed at 1.33 times M7
+     - 1 at every point
+     - 0.10 pA at ss_cold, 2.7 V
+   * - ``tests/faults/starter_removed.patch``
+     - MS9 removed
+     - 1 at every point
+     - 0.020 pA at ss_cold, 2.7 V
+
+None of the three sizings holds a second state. In weak inversion the
+self-cascodes of M1 and M2 and of M3 and M4 each set a source voltage that
+does not depend on the current, so above the on-state M8 sinks a fixed
+multiple of the mirrors' current, about 3.7 times M7's at ss_cold and
+2.7 V in the unperturbed block, and halving M8 moved the on-state's zero
+by only 28 mV at tt. So no
+``second_state_sizing`` entry is added. The three attempts ran with the
+earlier foot of MS11 (W 4 um by L 10 um), before the change below.
+
+With MS9 removed the loop still finds one state at every point. KICK rises
+as before, and MS7 draws PG down into KICK and the stack below it, by 0.020
+pA at ss_cold and 2.7 V and by 0.38 nA at ff_hot and 3.6 V. The ``unique``
+bench refuses the same block at every point, because a start with PG near
+VDD climbs from a few pA so slowly that it is still there after 2 ms
+(2.3 pA at tt and 3.3 V). Our scratch run of ``unique`` at all 27 points,
+with its abstol raised to 1e-14 A so that the starts at ss_cold end, gave
+spreads from 97.8 to 100 %. So the fault is one that ``unique_state``
+catches and ``operating_points`` does not, since the zero state that it
+leaves is a slow start and not a second operating point.
+
 Earlier starters
 ================
+
+- **MS11 of W 4 um by L 10 um**, the foot before this change, met every row
+  but left less than 1 pA of pull between the on-state and the kick at
+  tt_cold and 2.7 V and at ss_cold at every supply, least 0.085 pA in
+  ``finger`` and 0.083 pA in ``stack`` at ss_cold and 2.7 V. We scaled the
+  foot's W/L and ran the loop bench on the ``finger`` schematic.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - MS11
+       - W/L against the earlier foot
+       - result
+     * - W 0.4 um, L 10 um
+       - 1/10
+       - 0.56 pA at ss_cold, 2.7 V, on-state unchanged at ff_hot
+     * - 2 units of W 0.4 um by L 7.5 um
+       - 1/15
+       - least 1.84 pA at ss_cold, 2.7 V over 27 points, on-states
+         unchanged, and after extraction 1.47 pA in ``finger`` and 1.09 pA
+         in ``stack``
+     * - 2 units of W 0.4 um by L 8.75 um
+       - 1/17.5
+       - after extraction, least 4.76 pA in ``finger`` and 2.32 pA in
+         ``stack``, both at ss_cold and 2.7 V, on-states within 0.01 mV of
+         those at 1/20
+     * - 2 units of W 0.4 um by L 10 um
+       - 1/20
+       - least 11.7 pA at ss and 2.7 V over 27 points, on-states unchanged
+     * - 2 units of W 0.3 um by L 10 um
+       - 1/27
+       - of six points run, the kick moved the on-state at ss_cold and 3.3 V
+         from 2.632 V to 2.558 V, and two runs aborted
+     * - 4 units of W 0.3 um by L 10 um
+       - 1/53
+       - the kick moved the on-state at tt_cold, 2.7 V and at ff_hot, 3.6 V
+     * - 12 units of W 0.3 um by L 10 um
+       - 1/160
+       - KICK on at each of the four points run, no on-state left
+
+  The pull passes 1 pA between 1/10 and 1/15, and the kick starts to move
+  the on-state between 1/20 and 1/27. We took 1/17.5, near the middle of
+  that range on a log scale, so that the stack keeps some strength in hand
+  against the mismatch of MS10 at the on-state and the pull some margin
+  over 1 pA. A wider MS7 (W 100 um) instead gave only 0.14 pA at ss_cold and 2.7 V and
+  moved the on-state at ff_hot and 3.6 V by 3.5 mV, since it lifts KICK
+  through the whole sweep and not only where the core is off.
 
 - **The divider starter alone**, MS1 to MS9 with MS8's source at VSS and MS9
   of W 2 um by L 1 um, missed ``unique_state`` at 7 of 27 points in ``finger``

@@ -35,7 +35,9 @@ namespace eval sbcs {
     # copies the core's current onto KICK, and MS8 and MS11 take KICK back to
     # VSS only once NG and G34 have caught up with that current. The large
     # gates on NG and G34 lag far behind PG at a low current, so KICK stays
-    # high, and MS9 pulls PG down until they are charged.
+    # high, and MS9 pulls PG down until they are charged. MS11 is kept weak
+    # so that KICK turns on before the core's own pull on a held PG fades,
+    # but it must still outrun MS10 at the on-state.
     variable starter {
         MS1  {p BIAS   BIAS   VDD    VDD    0.3 10 12}
         MS2  {p CHAIN1 CHAIN1 BIAS   BIAS   0.3 10 12}
@@ -46,7 +48,7 @@ namespace eval sbcs {
         MS7  {p KICK   BIAS   PG     VDD    10  0.5 1}
         MS10 {p KICK   PG     VDD    VDD    0.3 10 8}
         MS8  {n KICK   NG     SENSE  VSS    2   10 1}
-        MS11 {n SENSE  G34    VSS    VSS    4   10 1}
+        MS11 {n SENSE  G34    VSS    VSS    0.4 8.75 2}
         MS9  {n PG     KICK   VSS    VSS    0.5 4  1}
     }
     variable starter_bias {BIAS CHAIN1 CHAIN2 CHAIN3 CHAIN4}

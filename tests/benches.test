@@ -186,7 +186,7 @@ test benches-wrapper-1 {each bench's deck for each variant reads the nodeset of 
         }
     }
     list $checked $misses
-} -result {14 {}}
+} -result {16 {}}
 
 # PROBES ON AN EXTRACTED NETLIST
 

@@ -206,3 +206,79 @@ test hand-tolerance-1 {the start-up bench agrees within 1 % with a run at reltol
         [dict get $reference $largest_name] $t90 $t90_reference]
     list [llength $samples] $positive $misses
 } -result {20 1 {}}
+
+# LOOP BENCH
+
+source [file join $root benches states.tcl]
+
+proc hand_states {folder} {
+    states::figures [files::read_text [file join $folder loop_points.txt] points]
+}
+
+# The op bench prints no node voltage, so the check adds PG at its last
+# operating point.
+test hand-loop-1 {the stable zero of the loop bench lies within 1 mV of PG in the op bench's operating point} -body {
+    set extra [list .control "let pg_op_v = v(xsbcs.pg)\[operating_last\]" "print pg_op_v" .endc]
+    set pg_op [dict get [hand_run loop_op [hand_deck [hand_bench op_finger.sp] $extra] pg_op_v] pg_op_v]
+    hand_run loop [hand_deck [hand_inline loop_finger.sp loop.inc]] {}
+    set figures [hand_states [file join $hand_scratch loop]]
+    set on_pg [dict get $figures on_pg_v]
+
+    puts [format "hand-loop-1: stable zero at PG = %.5f V, op bench PG = %.5f V (%+.3f mV)" \
+        $on_pg $pg_op [expr {1e3 * ($on_pg - $pg_op)}]]
+    list [dict get $figures on_states] [expr {abs($on_pg - $pg_op) <= 1e-3}]
+} -result {1 1}
+
+# The bench ramps PG over 1600 s because a DC sweep stops at the cold
+# corners. At tt the DC sweep runs through, so it is the second simulation
+# of the ramp. The currents are compared where they exceed 5 pA, except on
+# the turn of KICK, where the current doubles from one point to the next and
+# a shift of a fraction of a step moves it by orders. The turn itself is
+# compared by the voltage at which the current passes 1 uA.
+test hand-loop-2 {the ramp's drawn current agrees within 1 % with a DC sweep of PG at tt, and its turn within 1 mV} -body {
+    set ramp [hand_inline loop_finger.sp loop.inc]
+    set dc [string map [list "tran 2 1620 20 2\nlinearize\n" "dc vhold 1.6 0 -0.002\n"] $ramp]
+    if {$dc eq $ramp} {
+        error "the loop bench holds no 'tran 2 1620 20 2' and 'linearize' lines"
+    }
+    hand_run loop_ramp [hand_deck $ramp] {}
+    hand_run loop_dc [hand_deck $dc] {}
+    lassign [states::read_points [files::read_text [file join $hand_scratch loop_ramp loop_points.txt] points]] ramp_pg ramp_drawn
+    lassign [states::read_points [files::read_text [file join $hand_scratch loop_dc loop_points.txt] points]] dc_pg dc_drawn
+
+    set compared 0
+    set worst 0.0
+    set worst_pg {}
+    set count [llength $dc_pg]
+    for {set index 1} {$index < $count - 1} {incr index} {
+        set current [lindex $dc_drawn $index]
+        set steep 0
+        foreach neighbour [list [lindex $dc_drawn [expr {$index - 1}]] [lindex $dc_drawn [expr {$index + 1}]]] {
+            if {abs($current) > 2 * abs($neighbour) || abs($neighbour) > 2 * abs($current)} {
+                set steep 1
+            }
+        }
+        if {abs($current) < 5e-12 || $steep} {
+            continue
+        }
+        set pg [lindex $dc_pg $index]
+        set difference [expr {abs([states::at $ramp_pg $ramp_drawn $pg] / $current - 1)}]
+        incr compared
+        if {$difference > $worst} {
+            set worst $difference
+            set worst_pg $pg
+        }
+    }
+
+    set turns {}
+    foreach pg [list $ramp_pg $dc_pg] drawn [list $ramp_drawn $dc_drawn] {
+        set shifted [lmap value $drawn {expr {$value - 1e-6}}]
+        lappend turns [lindex [lsearch -inline -index 1 [states::zeros $pg $shifted] 1] 0]
+    }
+    lassign $turns ramp_turn dc_turn
+
+    puts [format "hand-loop-2: %d points above 5 pA off the turn, largest difference %.3f %% at PG = %.3f V" \
+        $compared [expr {100 * $worst}] $worst_pg]
+    puts [format "hand-loop-2: 1 uA passed at PG = %.4f V in the ramp and %.4f V in the DC sweep" $ramp_turn $dc_turn]
+    list [expr {$compared > 400}] [expr {$worst <= 0.01}] [expr {abs($ramp_turn - $dc_turn) <= 1e-3}]
+} -result {1 1 1}

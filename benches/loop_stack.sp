@@ -1,0 +1,4 @@
+SBCS loop broken at PG, stack variant
+.include $ROOT/build/netlist/sbcs_stack.nodeset
+.include loop.inc
+.end

@@ -67,8 +67,11 @@ The benches in `benches/` are ngspice decks that `signoff` runs at every corner.
 | `startup` | 3 ms from a 100 us ramp of VDD with every node at 0 V | `t90_ms`, `iref_end_na`, Iref at 20 times |
 | `unique` | 2 ms at a steady supply from each forced start | the settled Iref of each start, `iref_spread_pct` |
 | `dip` | VDD down to 1.0 V and to 0.5 V for 100 us | `dip_t90_ms` for each dip, the least Iref in each dip |
+| `loop` | PG held and ramped from VDD − 1.6 V to VDD | `on_states`, `top_pull_na`, `least_pull_na`, `on_pg_v` |
 
 Each bench has a deck per variant, `<bench>_<variant>.sp`, which reads `build/netlist/sbcs_<variant>.nodeset` and then one shared body, `<bench>.inc` (`starter.inc` for `share`). The decks of `startup` and `unique` read the variant's `.starts` file too. The includes `operating.inc`, `recovery.inc`, `spread.inc` and `share.inc` hold the operating point, the last crossing below 90 %, the spread of the starts and the starter's share, so that the tests run the same lines on made-up currents.
+
+The `loop` bench writes its points to `loop_points.txt` in its run folder, and `signoff` then runs `benches/states.tcl` there, which counts the stable zeros of the drawn current and prints the figures. `doc/sbcs_schematic.rst` explains the count and why PG is ramped rather than swept.
 
 The `share` bench probes four units of the starter by their schematic names. An extracted netlist numbers its devices afresh, so signoff runs this bench through `benches/probe.tcl`, which finds each probed unit in the netlist that signoff gives by its model, size, gate and the named nets at its ends, renames the probes and runs the deck. It fails when a unit has no counterpart or more than one.
 
@@ -122,8 +125,8 @@ The footprints come from the plan, and `signoff run` measured the same areas, 44
 |---|---|
 | Tcl 8.6 with tcltest | `bin/omeris`, the floorplan arithmetic, generators and tests |
 | Python 3 with sympy | `tests/acm_sympy.py`, the symbolic check of gm/ID and the self-cascode solution of the thesis cases |
-| Python 3 with matplotlib | `doc/pareto_front.py`, the plot of the search's fronts, run by hand with `make front` |
-| Python 3 | `doc/corner_table.py` and `doc/m3_table.py`, the generated tables of the documents |
+| Python 3 with matplotlib | `doc/pareto_front.py` and `doc/loop_plot.py`, the plots of the search's fronts and of the loop bench, run by hand with `make front` and `make loop-plot` |
+| Python 3 | `doc/corner_table.py`, `doc/loop_table.py` and `doc/m3_table.py`, the generated tables of the documents |
 | Magic 8.3 | drawing the leaf cells and tiling the arrays and the SBCS |
 | KLayout's Python module | `doc/layout_picture.py`, the pictures of the layout, and its test |
 | ngspice 45 | the characterisation sweeps, and the benches that `signoff` simulates |
@@ -144,13 +147,13 @@ On a machine with the tools above and `PDK_ROOT` set, two commands from the proj
 
 `make leaf`, `make schematics`, `make arrays`, `make layout` and `make netlist` run the build steps one at a time, and `make pictures` redraws the committed layout pictures. Magic's output goes to `build/log/`.
 
-The plot of the fronts needs matplotlib, and this machine has none. Neither its `python3` (3.11.7) nor `/usr/bin/python3` can import it, so `make front` fails here until it is installed, for instance with `python3 -m pip install matplotlib`. Neither `make` nor `make test` uses it, and `.ci/run` does not install it.
+The plots need matplotlib, and this machine has none. Neither its `python3` (3.11.7) nor `/usr/bin/python3` can import it, so `make front` and `make loop-plot` fail here until it is installed, for instance with `python3 -m pip install matplotlib` or in a virtual environment outside the project named by `PYTHON`. We drew `doc/sbcs_loop.png` with matplotlib 3.11.2 from PyPI in such an environment. Neither `make` nor `make test` uses it, and `.ci/run` does not install it.
 
 The sympy check runs with the `python3` on the path, or with the interpreter named in `PYTHON`. Where that interpreter has no sympy, `.ci/run` installs the Debian package `python3-sympy` and sets `PYTHON=/usr/bin/python3`. The Debian package is sympy 1.13, while the interpreter on this machine has sympy 1.14, and we have run the check with 1.14 only.
 
 ## Sign-off
 
-`signoff/sbcs.toml` includes the locked specification `signoff/sbcs.limits.toml` and names its runs `sbcs-finger` and `sbcs-stack`. It lists the six arrays as cells, the top cell `sbcs` with the layout from `omeris layout` and the schematic from `omeris netlist` of its variant, the seven benches and four own rows (`iref_target`, `starter_share`, `sweep_difference` and `dip_recovery`). Extraction uses the default parasitics, capacitance only, since resistances would take CI past the hour (`doc/m3_study.rst`), and every row is judged on the extracted netlist at all nine corners.
+`signoff/sbcs.toml` includes the locked specification `signoff/sbcs.limits.toml` and names its runs `sbcs-finger` and `sbcs-stack`. It lists the six arrays as cells, the top cell `sbcs` with the layout from `omeris layout` and the schematic from `omeris netlist` of its variant, the eight benches and five own rows (`iref_target`, `starter_share`, `sweep_difference`, `dip_recovery` and `operating_points`). Extraction uses the default parasitics, capacitance only, since resistances would take CI past the hour (`doc/m3_study.rst`), and every row is judged on the extracted netlist at all nine corners.
 
 In the `.ci/run` of commit `9a55ab5` both runs ended in `SIGNOFF OPEN`, since all that failed is on the pending list. DRC, LVS and extraction passed on `sbcs` and the six arrays, and every binding and own row was met after extraction in both variants. `doc/sbcs_layout.rst` gives the worst corner and margin of every row, beside the schematic's, and `doc/m3_study.rst` compares the two variants. The `bistable_sizing` fault is not caught, because the patched sizing settles on one state from every start. It stays in and runs, and the pending list holds it as an open item with that reason.
 
@@ -169,6 +172,7 @@ The tests in `tests/` cover the parts below.
 - The floorplan arithmetic and the tiler: unit counts from W, L and the stacking scheme, unit and array footprints against hand calculations, the footprint of one element of the block against a hand calculation and the height that a second tier adds, the limits of the hv model's range (W from 0.3 um to 10 um, L from 0.45 um for nMOS or 0.40 um for pMOS to 10 um), refusal of garbled arguments, of an M1 or M2 that does not split into two equal columns, of a finger M3 of one finger and of a stack M3 of one unit, the Metal2 columns kept a track apart in both orders and refused where two ports have room for one, the search's area estimate equal to the plan's footprint, `omeris layout`'s refusals, the layout picture and its refusals, and the M3 study's table against a hand ratio and its refusals.
 - The characterisation: the UICM expressions, the extraction and the fit on sweeps made from the ACM expressions with known n and Isq, a case just past and just inside each n sanity bound, hand calculations of Isq from IS, W and L and of the swing from n, missing, garbled and truncated sweep files and tables, and the command's refusals (the kit `nokit`, a missing ngspice, a failing run).
 - The ACM engine: a case just past each range limit, inputs at or below zero, a garbled table or mismatch library, a hand calculation of S1 and S2 for the 75 mV thesis case, the forward solution against the sizing and against equation 5.4, garbled and inconsistent sizing files, an M3 of one finger or one unit, the netlist's units, the nodeset file (every inner node named, the divider at its weak-inversion spacing, and Newton without gmin stepping at tt, ss_cold and ff_hot), the sympy derivation of gm/ID, if1 and if3 of the thesis cases against sympy's solution of the self-cascode relation, the fault's choice of the device with the larger predicted short from two given in both orders, a sizing without or with a garbled `shorts_pct`, and six ngspice checks: VS9 of M3 and M4 at if4 = 0.005 and 0.1, equation 5.17 at if4 = 0.1, the whole SBCS from its on-state, the current per square of the M2 unit, the Iref change of a shorted unit against the engine's prediction, and the same for the unit that the layout fault shorts in each variant.
+- The loop bench's count: one stable zero, a stable and an unstable zero, three zeros, a curve that touches zero, a top pull of exactly zero and just above and below it, the same points rising and falling, two dips of unequal depth in both orders, the top pull between two points, and the script's refusal of a missing file, a garbled, `nan`, `inf` or short line, a missing point, a sweep that ends early, a moving supply and too few points. At tt the stable zero against PG in the `op` bench's operating point, and the ramp against a DC sweep of the same deck.
 - The benches: the probe script on a renumbered netlist with split nets, and its refusal of a unit with no counterpart or two, the last crossing below 90 % on PWL currents (a monotone rise, a drop that recovers at 1.2 ms, a drop that never recovers and an end just below and just above the level), the spread of unequal starts in both orders, the starter's share just past its row's limit, missing inputs, `power_nw` against the drain currents of every pMOS at VDD, `line_pct_per_v` from the printed currents, and the start-up at the bench's tolerances against reltol 1e-4 and abstol 1e-15.
 - The search: the random stream and the decoding of the genome, dominance with unequal pairs in both orders, equal points and points equal in one objective, the archive's limit of 100 with no dominated member, grid selection and truncation with two points in one box and one alone fed in both orders, hypervolume against hand calculations, the budget rule just above and below its 1 % gain and at its cap, a candidate just past and just inside each feasibility bound and the area and mismatch screens, the worst variant and corner picked in both orders, garbled, missing and repeated ngspice figures, the area estimate equal to the plan's footprint, the choice rule with a point just inside and just outside its Iref window and with an area held as a whole number, the margins of the corner table on both sides of each bound, a DC sweep that the deck checks for every point it asked for, the deck's tt and ss_cold Iref against plain decks of each corner, a search that stops with exit status 1 and leaves its archive as it was when ngspice prints nothing, is killed or prints garbage, a failed analysis that only makes its candidate infeasible, a Tcl error that is not taken for an infeasible candidate, and the same archive from 1 and 4 workers over 24 evaluations.
 - The command line: help in its three forms, the usage with exit status 2 for a bare or unknown command, an unknown option, a missing value or a value that is not a number, an `-out` that cannot be written refused before ngspice runs, the committed sizing and archives left alone without `-out`, and the progress lines of `char` and `pareto`, each simulated candidate among them.
