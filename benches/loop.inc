@@ -8,9 +8,10 @@
 * VHOLD holds PG, the net of the pMOS mirrors' diode, at VHOLD below the
 * supply. ngspice joins a top-level node named xsbcs.PG to that net of the
 * instance, so the block itself is not changed.
-* Newton found no operating point at ss_cold and 2.7 V with PG 1.6 V below
-* VDD, since the nodeset holds guesses for 3.3 V. So the operating point is
-* taken at 3.3 V, and the supply moves to the run's value in the first 10 s.
+* The nodeset holds the on-state at 3.3 V, so the operating point is taken
+* at 3.3 V with PG 0.6 V below VDD, near that state, where Newton needs no
+* gmin stepping. The supply then moves to the run's value in the first
+* 10 s, and PG to 1.6 V below VDD in the first 5 s.
 VSUPPLY VDD 0 dc 3.3 pwl(0 3.3 10 {vdd})
 xsbcs VDD 0 IREF sbcs
 VLOAD IREF LOAD 0
@@ -21,7 +22,7 @@ XLOAD LOAD LOAD 0 0 sg13_hv_nmos w=10u l=10u ng=1
 * of PG, and no stepping recovered it. So PG rises from VDD - 1.6 V to VDD
 * as a ramp of 1600 s from 20 s on, slow enough that the core follows it as
 * it would a DC sweep, and the time step resolves KICK's turn.
-VHOLD VDD xsbcs.PG dc 1.6 pwl(0 1.6 20 1.6 1620 0)
+VHOLD VDD xsbcs.PG dc 0.6 pwl(0 0.6 5 1.6 20 1.6 1620 0)
 
 .control
 set num_threads=1

@@ -2,8 +2,12 @@
 * the fA nodes of the starter's divider. At the default chgtol of 1e-14 C
 * the time step collapsed on an inner node of M1 when the starter fires.
 * At 1e-15 C the schematic's start with PG high still aborted at ss_cold
-* and 3.6 V, so this bench keeps 1e-16 C.
-.option reltol=1e-4 abstol=1e-15 gmin=1e-15 vntol=1e-4 chgtol=1e-16 method=gear
+* and 3.6 V, so this bench keeps 1e-16 C. A trtol of 20 takes a quarter off
+* the bench's time, which CI needs, and moved no settled current of either
+* extracted layout by more than 5 ppm at any of the 27 points. On the stack
+* schematic two starts then abort at ff_cold and ff, so a schematic run of
+* this bench needs the default trtol.
+.option reltol=1e-4 abstol=1e-15 gmin=1e-15 vntol=1e-4 chgtol=1e-16 method=gear trtol=20
 
 * SUPPLY, METER AND LOAD
 VSUPPLY BASE 0 {vdd}

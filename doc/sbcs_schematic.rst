@@ -168,6 +168,16 @@ Simulator settings
 
 - Every transient uses ``method=gear``. All benches use reltol 1e-4 and
   abstol 1e-15.
+- The ``unique`` bench runs at trtol 20, which took a quarter off its time.
+  Over the 27 points of both extracted layouts of commit ``14da007`` no
+  settled current moved by more than 5 ppm against the default trtol, and
+  the ``bistable_sizing`` patch completed all 27 points in both variants.
+  On the ``stack`` schematic the start from 0 V then aborted at ff_cold and
+  3.3 V and at ff and 2.7 V, so a schematic run of the bench needs the
+  default trtol. Sign-off runs it on the extracted layout only.
+- The ``loop`` bench runs at trtol 1, without which the time step collapsed
+  on an inner node of M1 where KICK turns on, at ss, ff_hot and tt in some
+  runs of both variants.
 - Newton did not reach the on-state at every corner with the default gmin and
   vntol, because the divider's nodes carry fA. The benches set gmin to 1e-15
   and vntol to 0.1 mV. Every bench reads the variant's nodeset file, which
@@ -240,17 +250,18 @@ A DC sweep of the held PG stopped at ss_cold where KICK turns on, within
 source stepping, other pivot settings nor the KLU solver carried it past
 that point. KICK there swings by volts for a fraction of a mV of PG. The
 bench therefore ramps PG over 1600 s, 1 mV per second, and keeps a point
-every 2 mV. The operating point is solved at 3.3 V with PG 1.6 V below VDD,
-where Newton converges at every corner, and the supply moves to the run's
-value in the first 10 s. A trtol of 1 keeps the time step from collapsing
+every 2 mV. The operating point is solved at 3.3 V with PG 0.6 V below VDD,
+near the on-state that the nodeset file holds, so that Newton needs no gmin
+stepping. In the first 10 s the supply moves to the run's value and PG to
+1.6 V below VDD, and the ramp starts at 20 s. A trtol of 1 keeps the time step from collapsing
 on an inner node of M1 when KICK turns on.
 
 The ramp is slow enough for the core to follow it as a DC sweep would.
 Test ``hand-loop-2`` runs the bench and a DC sweep of the same deck at tt
 and 3.3 V, where the DC sweep runs through, and compares them at 789
 points above 5 pA, leaving out the turn of KICK, where the current doubles
-from one point to the next. The largest difference is 0.25 %, and both
-pass 1 µA on KICK's turn at 2.9441 V. Test ``hand-loop-1`` finds the stable
+from one point to the next. The largest difference is 0.43 %, and both
+pass 1 µA on KICK's turn at 2.9397 V. Test ``hand-loop-1`` finds the stable
 zero at tt within 0.02 mV of PG in the ``op`` bench's operating point.
 Both figures are those that ``make test`` printed on the working tree of
 this change.
@@ -271,7 +282,13 @@ in small decks: a monotone rise, a rise that drops below 90 % and recovers at
 1.2 ms (the bench gives 1.2 ms, not the first crossing), a drop that never
 recovers and an end 0.1 % below the level (both void the run), the spread
 with unequal starts in both orders, the starter's share just past 2 %, and
-missing inputs. ``tests/hand.test`` holds the second calculations.
+missing inputs. ``tests/states.test`` runs the loop bench's count on
+made-up curves: one stable zero, a stable and an unstable zero, three zeros,
+a touch of zero, a top pull of zero and just above and below it, every
+curve in both sweep directions, dips of unequal depth in both orders, and
+each kind of missing or garbled point, which must fail the script.
+``tests/hand.test`` holds the second calculations, and the two checks of
+the loop bench are described with it above.
 
 .. list-table::
    :header-rows: 1
@@ -313,9 +330,10 @@ the 3.3 V lines.
 
 .. include:: sbcs_corner_values.rst
 
-In that run every row is met on the schematic at every corner and supply in
-both variants. The closest is ``starter_share`` at ff_hot and 3.6 V, where
-the divider carries most of the starter's current.
+In that run every row is met after extraction at every corner and supply in
+both variants. Apart from ``operating_points``, which has no margin by its
+nature, the closest is ``starter_share`` at ff_hot and 3.6 V, where the
+divider carries most of the starter's current.
 
 What is not met
 ===============
@@ -349,10 +367,10 @@ Second states
 
 The loop bench shows where a second state would have to come from: a dip
 of the drawn current below zero between the on-state and the kick. We
-tried to plant one, and we ran the loop on the block with MS9 removed.
-Each run below is ``signoff sim signoff/sbcs.toml loop --schematic --at
-vdd=2.7,3.3,3.6`` of ``finger`` on a scratch copy of the working tree of
-this change, with the patch applied and ``make netlist`` run.
+tried to plant one with three sizings. Each ran ``signoff sim
+signoff/sbcs.toml loop --schematic --at vdd=2.7,3.3,3.6`` of ``finger`` on
+a scratch copy of the working tree, with the patch applied and ``make
+netlist`` run, before the change of MS11 below.
 
 .. list-table::
    :header-rows: 1
@@ -373,30 +391,35 @@ this change, with the patch applied and ``make netlist`` run.
      - M6 at 8 columns, so M9 is fed at 1.33 times M7
      - 1 at every point
      - 0.10 pA at ss_cold, 2.7 V
-   * - ``tests/faults/starter_removed.patch``
-     - MS9 removed
-     - 1 at every point
-     - 0.020 pA at ss_cold, 2.7 V
 
 None of the three sizings holds a second state. In weak inversion the
 self-cascodes of M1 and M2 and of M3 and M4 each set a source voltage that
 does not depend on the current, so above the on-state M8 sinks a fixed
 multiple of the mirrors' current, about 3.7 times M7's at ss_cold and
 2.7 V in the unperturbed block, and halving M8 moved the on-state's zero
-by only 28 mV at tt. So no
-``second_state_sizing`` entry is added. The three attempts ran with the
-earlier foot of MS11 (W 4 um by L 10 um), before the change below.
+by only 28 mV at tt. So no ``second_state_sizing`` entry is added.
 
-With MS9 removed the loop still finds one state at every point. KICK rises
-as before, and MS7 draws PG down into KICK and the stack below it, by 0.020
-pA at ss_cold and 2.7 V and by 0.38 nA at ff_hot and 3.6 V. The ``unique``
-bench refuses the same block at every point, because a start with PG near
-VDD climbs from a few pA so slowly that it is still there after 2 ms
-(2.3 pA at tt and 3.3 V). Our scratch run of ``unique`` at all 27 points,
-with its abstol raised to 1e-14 A so that the starts at ss_cold end, gave
-spreads from 97.8 to 100 %. So the fault is one that ``unique_state``
-catches and ``operating_points`` does not, since the zero state that it
-leaves is a slow start and not a second operating point.
+We also ran both planned entries of the fault with MS9 removed, in
+``signoff run signoff/sbcs.toml`` of each variant on a scratch copy of
+commit ``14da007`` with the two entries added and the ``unique`` bench's
+abstol raised to 1e-14 A, so that its starts at ss_cold end.
+
+- ``unique_state`` refused the block at all 27 points of both variants
+  after extraction, with spreads from 99.2 to 100 %. A start with PG near
+  VDD climbs from a few pA so slowly that it is still there after 2 ms.
+- ``operating_points`` did not. The loop counts one state at all 27 points
+  of both variants. KICK still rises near the top, and MS7 draws PG down
+  into KICK and the stack below it, so the pull at VDD − 50 mV stays
+  positive, from 0.047 pA in ``finger`` and 0.060 pA in ``stack`` at
+  ss_cold and 2.7 V to 0.12 nA at ff_hot and 3.6 V. The least pull is
+  0.035 pA in ``finger`` and 0.033 pA in ``stack``, both at ss_cold and
+  2.7 V.
+
+So the zero state that the fault leaves is a start too slow to see, not a
+second operating point, and the loop's count cannot catch it.
+``unique_state`` can. The fault runs took 723 s and 626 s of one core in
+``finger`` and 716 s and 636 s in ``stack``, beside 1033 s and 1078 s for
+``bistable_sizing``.
 
 Earlier starters
 ================

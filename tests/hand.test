@@ -215,13 +215,21 @@ proc hand_states {folder} {
     states::figures [files::read_text [file join $folder loop_points.txt] points]
 }
 
+# The bench's ramp at tt, run once for both checks
+proc hand_loop_ramp {} {
+    set folder [file join $::hand_scratch loop_ramp]
+    if {![file exists [file join $folder loop_points.txt]]} {
+        hand_run loop_ramp [hand_deck [hand_inline loop_finger.sp loop.inc]] {}
+    }
+    return $folder
+}
+
 # The op bench prints no node voltage, so the check adds PG at its last
 # operating point.
 test hand-loop-1 {the stable zero of the loop bench lies within 1 mV of PG in the op bench's operating point} -body {
     set extra [list .control "let pg_op_v = v(xsbcs.pg)\[operating_last\]" "print pg_op_v" .endc]
     set pg_op [dict get [hand_run loop_op [hand_deck [hand_bench op_finger.sp] $extra] pg_op_v] pg_op_v]
-    hand_run loop [hand_deck [hand_inline loop_finger.sp loop.inc]] {}
-    set figures [hand_states [file join $hand_scratch loop]]
+    set figures [hand_states [hand_loop_ramp]]
     set on_pg [dict get $figures on_pg_v]
 
     puts [format "hand-loop-1: stable zero at PG = %.5f V, op bench PG = %.5f V (%+.3f mV)" \
@@ -241,9 +249,8 @@ test hand-loop-2 {the ramp's drawn current agrees within 1 % with a DC sweep of 
     if {$dc eq $ramp} {
         error "the loop bench holds no 'tran 2 1620 20 2' and 'linearize' lines"
     }
-    hand_run loop_ramp [hand_deck $ramp] {}
     hand_run loop_dc [hand_deck $dc] {}
-    lassign [states::read_points [files::read_text [file join $hand_scratch loop_ramp loop_points.txt] points]] ramp_pg ramp_drawn
+    lassign [states::read_points [files::read_text [file join [hand_loop_ramp] loop_points.txt] points]] ramp_pg ramp_drawn
     lassign [states::read_points [files::read_text [file join $hand_scratch loop_dc loop_points.txt] points]] dc_pg dc_drawn
 
     set compared 0

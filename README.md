@@ -155,7 +155,7 @@ The sympy check runs with the `python3` on the path, or with the interpreter nam
 
 `signoff/sbcs.toml` includes the locked specification `signoff/sbcs.limits.toml` and names its runs `sbcs-finger` and `sbcs-stack`. It lists the six arrays as cells, the top cell `sbcs` with the layout from `omeris layout` and the schematic from `omeris netlist` of its variant, the eight benches and five own rows (`iref_target`, `starter_share`, `sweep_difference`, `dip_recovery` and `operating_points`). Extraction uses the default parasitics, capacitance only, since resistances would take CI past the hour (`doc/m3_study.rst`), and every row is judged on the extracted netlist at all nine corners.
 
-In the `.ci/run` of commit `9a55ab5` both runs ended in `SIGNOFF OPEN`, since all that failed is on the pending list. DRC, LVS and extraction passed on `sbcs` and the six arrays, and every binding and own row was met after extraction in both variants. `doc/sbcs_layout.rst` gives the worst corner and margin of every row, beside the schematic's, and `doc/m3_study.rst` compares the two variants. The `bistable_sizing` fault is not caught, because the patched sizing settles on one state from every start. It stays in and runs, and the pending list holds it as an open item with that reason.
+In the `.ci/run` of commit `14da007` both runs ended in `SIGNOFF OPEN`, since all that failed is on the pending list. DRC, LVS and extraction passed on `sbcs` and the six arrays, and every binding and own row was met after extraction in both variants, `operating_points` among them at all 27 points. `doc/sbcs_layout.rst` gives the worst corner and margin of every row, beside the schematic's, and `doc/m3_study.rst` compares the two variants. The `bistable_sizing` fault is not caught, because the patched sizing settles on one state from every start. It stays in and runs, and the pending list holds it as an open item with that reason.
 
 | fault | planted by | caught by |
 |---|---|---|
@@ -164,6 +164,8 @@ In the `.ci/run` of commit `9a55ab5` both runs ended in `SIGNOFF OPEN`, since al
 | `bistable_sizing` | `tests/faults/bistable_sizing.patch`, M1 and M2 at 10 um units and M8 and M9 at one unit of 1 um, with the layout and netlist rebuilt | not caught, one state from every start |
 | `stack_unit_short_lvs` | `tests/faults/stack_unit_short.patch`, the tiler shorts one unit of the device with the largest predicted short, M7 in `finger` and M3 in `stack` | `lvs` |
 | `stack_unit_short_iref` | the same patch | `spec:iref_target` |
+
+`tests/faults/starter_removed.patch` removes MS9 from the start-up circuit. It is not an entry yet, because its two fault runs would take CI past the hour, and `signoff/pending` holds it as `omeris:fault:starter_removed`. In a scratch run `unique_state` refused it at every point and `operating_points` did not (`doc/sbcs_schematic.rst`, Second states).
 
 ## Tests
 
