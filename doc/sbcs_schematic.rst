@@ -245,16 +245,16 @@ let up. The start-up circuit stays in place.
   does not span the 1.6 V fails the script, so the run is void and never a
   count.
 
-A DC sweep of the held PG stopped at ss_cold where KICK turns on, within
-0.2 mV of PG in 0.2 mV steps. Neither more Newton iterations, gmin or
-source stepping, other pivot settings nor the KLU solver carried it past
-that point. KICK there swings by volts for a fraction of a mV of PG. The
-bench therefore ramps PG over 1600 s, 1 mV per second, and keeps a point
-every 2 mV. The operating point is solved at 3.3 V with PG 0.6 V below VDD,
-near the on-state that the nodeset file holds, so that Newton needs no gmin
-stepping. In the first 10 s the supply moves to the run's value and PG to
-1.6 V below VDD, and the ramp starts at 20 s. A trtol of 1 keeps the time step from collapsing
-on an inner node of M1 when KICK turns on.
+A DC sweep of the held PG stopped at ss_cold where KICK turns on, even in
+steps of 0.2 mV. Neither more Newton iterations, gmin or source stepping,
+other pivot settings nor the KLU solver carried it past that point. KICK
+there swings by volts for a fraction of a mV of PG. The bench therefore
+ramps PG over 1600 s, 1 mV per second, and keeps a point every 2 mV. The
+operating point is solved at 3.3 V with PG 0.6 V below VDD, near the
+on-state that the nodeset file holds, so that Newton needs no gmin stepping.
+In the first 10 s the supply moves to the run's value and PG to 1.6 V below
+VDD, and the ramp starts at 20 s. A trtol of 1 keeps the time step from
+collapsing on an inner node of M1 when KICK turns on.
 
 The ramp is slow enough for the core to follow it as a DC sweep would.
 Test ``hand-loop-2`` runs the bench and a DC sweep of the same deck at tt
@@ -263,8 +263,8 @@ points above 5 pA, leaving out the turn of KICK, where the current doubles
 from one point to the next. The largest difference is 0.43 %, and both
 pass 1 µA on KICK's turn at 2.9397 V. Test ``hand-loop-1`` finds the stable
 zero at tt within 0.02 mV of PG in the ``op`` bench's operating point.
-Both figures are those that ``make test`` printed on the working tree of
-this change.
+Both figures are those that ``make test`` printed in the ``.ci/run`` of
+commit ``9f4ad01``.
 
 .. figure:: sbcs_loop.png
 
@@ -273,6 +273,14 @@ this change.
    bench's points, and the table below names the run.
 
 .. include:: sbcs_loop_values.rst
+
+On the schematics of commit ``9f4ad01``, in ``signoff sim signoff/sbcs.toml
+loop --schematic --at vdd=2.7,3.3,3.6`` of each variant, the loop found one
+state at all 27 points, and the least pull was 6.04 pA in ``finger`` and
+2.9 pA in ``stack``, both at ss_cold and 2.7 V. At tt and 3.3 V on the same
+schematics, the ``bistable_sizing`` patch gave one state with its zero at
+PG = 2.7318 V in ``finger`` and 2.7294 V in ``stack``, and the patch that
+removes MS9 gave one state with a top pull of 4.2 pA and 4.3 pA.
 
 Checks of the benches
 =====================

@@ -188,28 +188,30 @@ A test that is known to fail and is kept as a miss goes in `tests/misses` with i
 
 The build runs `make size` as well, and the build rewrites committed files (the leaf cells, the array schematics and the sizing). After the build, and again after the tests and `make char-check`, `.ci/run` fails when `git status --porcelain` shows any change, and names every file that changed.
 
-We timed `.ci/run` on two cores with `taskset -c 0,1`, on a clean clone of commit `65f38e7` with an empty HOME and nothing else running on the machine. It exited with status 0 after 51 minutes, and both sign-off runs ended in `SIGNOFF OPEN` with every open item on `signoff/pending`.
+We timed `.ci/run` on two cores with `taskset -c 0,1`, on a clean clone of commit `9f4ad01` with an empty HOME. It exited with status 0 after 50 minutes, and both sign-off runs ended in `SIGNOFF OPEN` with every open item on `signoff/pending`. During its test stage an orphaned `make test`, left from a start of the same clone that we had stopped, ran on the same two cores, so the 311 s of that stage are an upper bound.
 
 | stage | wall time |
 |---|---|
-| packages and tool checks | 1 s |
-| build of leaf cells, schematics, arrays, both SBCS layouts, netlists and the sizing | 3 s |
-| `make test` | 281 s |
+| packages and tool checks | 0 s |
+| build of leaf cells, schematics, arrays, both SBCS layouts, netlists and the sizing | 2 s |
+| `make test` | 311 s |
 | `make char-check` | 4 s |
-| `signoff run`, `finger` and `stack` side by side | 2745 s |
-| whole run | 3034 s |
+| `signoff run`, `finger` and `stack` side by side | 2693 s |
+| whole run | 3010 s |
 
-The benches, the sign-off configuration and the netlists that `omeris netlist` writes are those of commit `0c4161a`, whose run alone on two cores took 2363 s, with 2150 s in sign-off. Two runs of `ae6da34` and `02ba42a`, side by side on cores 2 and 3 and cores 0 and 1, took 3044 s and 2979 s. We have not found why sign-off now takes 28 % longer with the same decks. `make test` holds 57 more tests than in `0c4161a`, which accounts for part of its growth. On a machine without python3-sympy the package stage installs it, which took 10 s in an earlier run of commit `0f7c826`.
+The `loop` bench and its row took the run of commit `14da007` to 3880 s, 65 minutes, with 2489 s and 2566 s in spec. Two changes in `9f4ad01` brought it back within the hour. The loop bench now solves its operating point near the on-state that the nodeset holds and then moves PG to the bottom of its sweep, which halved each run (357 s against 608 s of summed run time for the 27 extracted runs of `finger`, run three and four at a time on other cores). The `unique` bench runs at trtol 20, a quarter faster with no settled current of either extracted layout moved by more than 5 ppm (`doc/sbcs_schematic.rst`, Simulator settings). The two planned fault runs with MS9 removed took 1349 s and 1352 s of one core per variant in a scratch run, which would take the run past the hour again.
 
-`.ci/run` starts one make job per two cores and never fewer than two, so the two variants always run side by side. Each variant ends on a long fault run of one thread, and on two cores the other variant keeps the second core busy meanwhile. The reports of the run of `65f38e7` give the time of each check, with the two variants sharing the two cores.
+Earlier, the benches, the sign-off configuration and the netlists of commit `0c4161a` took 2363 s alone on two cores, with 2150 s in sign-off, and two runs of `ae6da34` and `02ba42a`, side by side on cores 2 and 3 and cores 0 and 1, took 3044 s and 2979 s. We have not found why sign-off took 28 % longer there with the same decks. On a machine without python3-sympy the package stage installs it, which took 10 s in an earlier run of commit `0f7c826`.
+
+`.ci/run` starts one make job per two cores and never fewer than two, so the two variants always run side by side. Each variant ends on a long fault run of one thread, and on two cores the other variant keeps the second core busy meanwhile. The reports of the run of `9f4ad01` give the time of each check, with the two variants sharing the two cores.
 
 | check | `finger` | `stack` |
 |---|---|---|
-| DRC | 36 s | 29 s |
-| LVS | 15 s | 27 s |
-| extraction | 15 s | 27 s |
-| spec | 1693 s | 1701 s |
-| faults | 1016 s | 1040 s |
+| DRC | 28 s | 32 s |
+| LVS | 19 s | 16 s |
+| extraction | 19 s | 16 s |
+| spec | 1766 s | 1831 s |
+| faults | 894 s | 860 s |
 
 The time goes into transients, since the operating points need no gmin stepping now that every bench reads a nodeset of every node (see the Sizing section). The whole run of commit `7d63421` took 76 minutes, with the variants one after the other. Two changes brought it within the hour.
 
