@@ -92,9 +92,14 @@ netlist:
 	bin/omeris netlist
 
 # SIGN-OFF
+# CI builds first and then signs off beside its tests, so it empties
+# SIGNOFF_NEEDS and make does not rewrite built files while the tests read
+# them.
+SIGNOFF_NEEDS = arrays layout schematics netlist
+
 signoff: $(addprefix signoff-,$(VARIANTS))
 
-$(addprefix signoff-,$(VARIANTS)): signoff-%: arrays layout schematics netlist
+$(addprefix signoff-,$(VARIANTS)): signoff-%: $(SIGNOFF_NEEDS)
 	$(SIGNOFF) run signoff/sbcs.toml -D variant=$*
 
 # TESTS

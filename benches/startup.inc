@@ -1,7 +1,10 @@
 * A gmin of 1e-15 and a vntol of 0.1 mV let Newton reach the on-state past
 * the fA nodes of the starter's divider. At the default chgtol of 1e-14 C
 * the time step collapsed on an inner node of M1 when the starter fires.
-.option reltol=1e-4 abstol=1e-15 gmin=1e-15 vntol=1e-4 chgtol=1e-16 method=gear
+* The abstol of 3e-15 A lets a ramp that leaves the block in its zero state
+* take ordinary steps, where at 1e-15 A such a ramp ran for over 7 minutes
+* at ss_cold.
+.option reltol=1e-4 abstol=3e-15 gmin=1e-15 vntol=1e-4 chgtol=1e-16 method=gear
 
 * SUPPLY, METER AND LOAD
 * The operating point takes the DC value, the transient the ramp.

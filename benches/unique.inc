@@ -6,8 +6,12 @@
 * the bench's time, which CI needs, and moved no settled current of either
 * extracted layout by more than 5 ppm at any of the 27 points. On the stack
 * schematic two starts then abort at ff_cold and ff, so a schematic run of
-* this bench needs the default trtol.
-.option reltol=1e-4 abstol=1e-15 gmin=1e-15 vntol=1e-4 chgtol=1e-16 method=gear trtol=20
+* this bench needs the default trtol. The abstol of 3e-15 A lets a start
+* that stays in the zero state take ordinary steps. At 1e-15 A each of its
+* time points took about 24 Newton iterations, and one start at ss_cold ran
+* for over 5 minutes. At 1e-14 A the stack layout's start with PG high
+* aborted at ss_cold and 2.7 V.
+.option reltol=1e-4 abstol=3e-15 gmin=1e-15 vntol=1e-4 chgtol=1e-16 method=gear trtol=20
 
 * SUPPLY, METER AND LOAD
 VSUPPLY BASE 0 {vdd}
