@@ -94,13 +94,14 @@ netlist:
 # SIGN-OFF
 # CI builds first and then signs off beside its tests, so it empties
 # SIGNOFF_NEEDS and make does not rewrite built files while the tests read
-# them.
+# them. SIGNOFF_FLAGS passes options such as -j to each run.
 SIGNOFF_NEEDS = arrays layout schematics netlist
+SIGNOFF_FLAGS =
 
 signoff: $(addprefix signoff-,$(VARIANTS))
 
 $(addprefix signoff-,$(VARIANTS)): signoff-%: $(SIGNOFF_NEEDS)
-	$(SIGNOFF) run signoff/sbcs.toml -D variant=$*
+	$(SIGNOFF) run signoff/sbcs.toml -D variant=$* $(SIGNOFF_FLAGS)
 
 # TESTS
 test:

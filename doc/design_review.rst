@@ -400,7 +400,7 @@ read ``signoff/pending`` and the fault entries. No limit was eased.
        the current that
        the block draws above the on-state falls to 9.8 pA at tt and 2.7 V,
        where the core is nearly off and the kick not yet on.
-     - loop bench and row built, the fault open
+     - built, the loop's catch open
      - A fault removes MS9 and must fail ``spec:unique_state`` and a new own
        row ``operating_points``. A loop bench holds PG with a swept source
        and counts the stable zeros of the drawn current, the zero state
@@ -408,13 +408,15 @@ read ``signoff/pending`` and the fault entries. No limit was eased.
        sweep. The bench showed less than 1 pA of pull at the cold corners,
        so the foot of the kick's stack, MS11, is now 1/17.5 of its earlier
        strength. With MS9 removed the loop still counts one state,
-       since MS7 draws PG down into KICK, while ``unique`` refuses the block
-       at every point. The two fault entries wait for CI time.
+       since MS7 draws PG down into KICK, while ``unique`` and ``startup``
+       refuse the block. The ``unique`` and ``startup`` benches run at
+       abstol 3e-15 A, so that those fault runs end within CI's hour.
      - The ``loop`` bench and row ``operating_points`` in every sign-off
-       run, tests ``states-*``, ``hand-loop-1`` and ``hand-loop-2``, and
+       run, the faults ``starter_removed`` and ``starter_removed_startup``,
+       tests ``states-*``, ``hand-loop-1`` and ``hand-loop-2``, and
        ``doc/sbcs_schematic.rst`` (Operating points from the loop, Second
-       states). The fault stays on ``signoff/pending`` as
-       ``omeris:fault:starter_removed``.
+       states). ``signoff/pending`` holds the missing catch by the loop as
+       ``omeris:fault:starter_removed_loop``.
    * - F3
      - The engine takes Isq of the 10 um by 10 um device for every unit.
        After extraction Iref at tt is 4.449 nA in ``finger`` and 4.758 nA in

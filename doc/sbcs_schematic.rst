@@ -166,8 +166,20 @@ The measures
 Simulator settings
 ------------------
 
-- Every transient uses ``method=gear``. All benches use reltol 1e-4 and
-  abstol 1e-15.
+- Every transient uses ``method=gear``. All benches use reltol 1e-4, and
+  all but ``unique`` and ``startup`` use abstol 1e-15.
+- ``unique`` and ``startup`` run at abstol 3e-15 A, so that a start that
+  stays in the zero state, as with MS9 removed, ends in minutes. At
+  1e-15 A each time point of such a start took about 24 Newton iterations
+  (the start with PG high on the patched ``finger`` schematic at ss_cold and
+  2.7 V, over its first 0.1 ms), one ``unique`` start at ss_cold ran for
+  over 5 minutes and one ``startup`` ramp for over 7. At 1e-14 A the
+  ``stack`` layout's ``unique`` start with PG high aborted at ss_cold and
+  2.7 V. We reran the extracted decks of the ``.ci/run`` of ``b78de52``
+  with only the abstol changed to 3e-15 A. No settled current of
+  ``unique`` moved by more than 3.1 ppm at the 54 points of both variants,
+  nor of the ``bistable_sizing`` runs of ``stack`` by more than 2.4 ppm,
+  and ``t90_ms`` of ``startup`` moved by at most 0.23 %.
 - The ``unique`` bench runs at trtol 20, which took a quarter off its time.
   Over the 27 points of both extracted layouts of commit ``14da007`` no
   settled current moved by more than 5 ppm against the default trtol, and
@@ -314,12 +326,13 @@ the loop bench are described with it above.
      - from the printed Iref at 2.7, 3.3 and 3.6 V, 2.03192 %/V
      - within 1e-3
    * - ``hand-tolerance-1``
-     - ``startup`` at tt, 3.3 V with the bench's tolerances, t90 0.0493 ms
+     - ``startup`` at tt, 3.3 V with the bench's abstol of 3e-15 A, t90 0.0493 ms
      - the same deck at reltol 1e-4 and abstol 1e-15, t90 0.0493 ms
-     - equal, since the bench already runs at these tolerances
+     - 0.018 % at most, in Iref at 0.15 ms
 
 These figures are those that ``make test`` printed in the ``.ci/run`` of
-commit ``46cf88a``.
+commit ``46cf88a``, but for ``hand-tolerance-1``, which comes from that of
+``77a1ef8``.
 
 We also ran the ``unique`` bench once on the committed sizing with the
 starter left out, outside CI, at tt and tt_hot for the finger variant at
@@ -358,15 +371,11 @@ What is not met
   no second state that the row could catch. The entry stays and runs, and
   ``signoff/pending`` lists it as an open item with that reason (finding F1
   in ``doc/design_review.rst``).
-- **The fault with MS9 removed** is written but not yet an entry.
-  ``tests/faults/starter_removed.patch`` drops MS9 from the start-up table.
-  At the ``unique`` bench's abstol of 1e-15 A a run without the kick took
-  over 5 minutes for its first 2 ms start at ss_cold and 3.3 V. The two
-  entries, against ``unique_state`` and ``operating_points``, would each run
-  their bench at all 27 points on one core, and by the run times of this
-  note that takes ``.ci/run`` past its 60 minutes on two cores, so
-  ``signoff/pending`` keeps the fault open. The runs on the patched block
-  are under Second states below.
+- **The loop does not catch the fault with MS9 removed.** The fault runs
+  against ``unique_state`` and ``startup`` and both catch it, but with MS9
+  removed the loop counts one state at every point (Second states below).
+  So no entry names ``operating_points``, and ``signoff/pending`` holds the
+  missing catch as ``omeris:fault:starter_removed_loop``.
 - **The starter's sizes** are a fixed table, not sized by the tool from the
   core.
 
@@ -407,27 +416,34 @@ multiple of the mirrors' current, about 3.7 times M7's at ss_cold and
 2.7 V in the unperturbed block, and halving M8 moved the on-state's zero
 by only 28 mV at tt. So no ``second_state_sizing`` entry is added.
 
-We also ran both planned entries of the fault with MS9 removed, in
-``signoff run signoff/sbcs.toml`` of each variant on a scratch copy of
-commit ``14da007`` with the two entries added and the ``unique`` bench's
-abstol raised to 1e-14 A, so that its starts at ss_cold end.
+The fault with MS9 removed, ``tests/faults/starter_removed.patch``, runs in
+every sign-off. In the ``.ci/run`` of ``77a1ef8`` both of its entries caught
+it in both variants after extraction.
 
-- ``unique_state`` refused the block at all 27 points of both variants
-  after extraction, with spreads from 99.2 to 100 %. A start with PG near
-  VDD climbs from a few pA so slowly that it is still there after 2 ms.
-- ``operating_points`` did not. The loop counts one state at all 27 points
-  of both variants. KICK still rises near the top, and MS7 draws PG down
-  into KICK and the stack below it, so the pull at VDD − 50 mV stays
-  positive, from 0.047 pA in ``finger`` and 0.060 pA in ``stack`` at
-  ss_cold and 2.7 V to 0.12 nA at ff_hot and 3.6 V. The least pull is
-  0.035 pA in ``finger`` and 0.033 pA in ``stack``, both at ss_cold and
-  2.7 V.
+- ``starter_removed`` against ``unique_state``. The spread was 99.2 to
+  100 % at the 27 points of ``finger`` and 99.25 to 100 % in ``stack``. A
+  start with PG near VDD climbs from a few pA so slowly that it is still
+  there after 2 ms.
+- ``starter_removed_startup`` against ``startup``. Every ramp ended below
+  90 % of the operating point, at 0.083 nA or less after 3 ms, so each of
+  the 27 runs of each variant gave no start-up time and the row failed.
+
+The loop does not catch the fault. On a scratch copy of commit ``14da007``
+with an entry against ``operating_points`` added, the loop counted one
+state at all 27 points of both variants after extraction. KICK still rises
+near the top, and MS7 draws PG down into KICK and the stack below it, so the
+pull at VDD − 50 mV stays positive, from 0.047 pA in ``finger`` and
+0.060 pA in ``stack`` at ss_cold and 2.7 V to 0.12 nA at ff_hot and 3.6 V.
+The least pull is 0.035 pA in ``finger`` and 0.033 pA in ``stack``, both at
+ss_cold and 2.7 V. This pull does not come from gmin. In ``signoff sim
+signoff/sbcs.toml loop --schematic --corner ss_cold --at vdd=2.7`` of
+``finger`` with the patch, on a scratch copy of ``b78de52``, the top and
+least pulls were 0.043 pA and 0.026 pA, and the same deck rerun at gmin
+1e-16 and 1e-17 S printed the same figures.
 
 So the zero state that the fault leaves is a start too slow to see, not a
-second operating point, and the loop's count cannot catch it.
-``unique_state`` can. The fault runs took 723 s and 626 s of one core in
-``finger`` and 716 s and 636 s in ``stack``, beside 1033 s and 1078 s for
-``bistable_sizing``.
+second operating point, and the loop's count cannot catch it. The entry
+against ``operating_points`` is therefore not written.
 
 Earlier starters
 ================
@@ -534,3 +550,11 @@ Faults
      - ``tests/faults/bistable_sizing.patch``, M1 and M2 at 10 um units and M8 and M9 at one unit of 1 um
      - ``spec:unique_state``
      - not caught, one state from every start, as above
+   * - ``starter_removed``
+     - ``tests/faults/starter_removed.patch``, MS9 left out of the start-up circuit
+     - ``spec:unique_state``
+     - caught, spread 99.2 to 100 %
+   * - ``starter_removed_startup``
+     - the same patch
+     - ``spec:startup``
+     - caught, no ramp reaches 90 % of the operating point

@@ -164,8 +164,10 @@ In the `.ci/run` of commit `14da007` both runs ended in `SIGNOFF OPEN`, since al
 | `bistable_sizing` | `tests/faults/bistable_sizing.patch`, M1 and M2 at 10 um units and M8 and M9 at one unit of 1 um, with the layout and netlist rebuilt | not caught, one state from every start |
 | `stack_unit_short_lvs` | `tests/faults/stack_unit_short.patch`, the tiler shorts one unit of the device with the largest predicted short, M7 in `finger` and M3 in `stack` | `lvs` |
 | `stack_unit_short_iref` | the same patch | `spec:iref_target` |
+| `starter_removed` | `tests/faults/starter_removed.patch`, MS9 left out of the start-up circuit, with the layout and netlist rebuilt | `spec:unique_state` |
+| `starter_removed_startup` | the same patch | `spec:startup` |
 
-`tests/faults/starter_removed.patch` removes MS9 from the start-up circuit. It is not an entry yet, because its two fault runs would take CI past the hour, and `signoff/pending` holds it as `omeris:fault:starter_removed`. In a scratch run `unique_state` refused it at every point and `operating_points` did not (`doc/sbcs_schematic.rst`, Second states).
+With MS9 removed the loop bench still counts one state at every point, since MS7 draws PG down into KICK at the top of the sweep, so no entry names `operating_points`. `signoff/pending` holds that as `omeris:fault:starter_removed_loop` (`doc/sbcs_schematic.rst`, Second states).
 
 ## Tests
 
@@ -184,7 +186,7 @@ A test that is known to fail and is kept as a miss goes in `tests/misses` with i
 
 ## CI
 
-`.ci/run` installs the Debian packages it uses (git, make, patch, Tcl, and tcllib where `package require cmdline` fails), checks that magic, netgen, klayout, ngspice and signoff are on the path and that the kit is under `PDK_ROOT`, builds everything from source, runs `make test`, `make char-check` and both sign-off runs, and prints `signoff/pending`. It fails when any step fails, and runs the second sign-off variant even when the first has failed.
+`.ci/run` installs the Debian packages it uses (git, make, patch, Tcl, and tcllib where `package require cmdline` fails), checks that magic, netgen, klayout, ngspice and signoff are on the path and that the kit is under `PDK_ROOT`, and builds everything from source. It then starts both sign-off runs, runs `make test` and `make char-check` beside them, prints the sign-off output once the runs end, and prints `signoff/pending`. It fails when any step fails, and runs the second sign-off variant even when the first has failed. The sign-off runs go through `make signoff SIGNOFF_NEEDS=`, so that make does not rebuild the layouts and netlists while the tests read them.
 
 The build runs `make size` as well, and the build rewrites committed files (the leaf cells, the array schematics and the sizing). After the build, and again after the tests and `make char-check`, `.ci/run` fails when `git status --porcelain` shows any change, and names every file that changed.
 
