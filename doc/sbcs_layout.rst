@@ -3,7 +3,7 @@ SBCS layout
 
 The block is laid out twice from the committed sizing, once for each M3
 variant, and both top cells are named ``sbcs``. ``sbcs::layout_plan`` in
-``lib/sbcs.tcl`` arranges the devices into arrays, ``lib/block.tcl`` places
+``lib/sbcs_layout.tcl`` arranges the devices into arrays, ``lib/block.tcl`` places
 the units and routes the block, and ``layout/sbcs.tcl`` draws the plan in
 Magic from our leaf cells and writes ``build/gds/sbcs_<variant>.gds``. The
 search's area estimate is the footprint of the same plan, so the two cannot

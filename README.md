@@ -108,7 +108,7 @@ Every port is a labelled pin on Metal1 in the top cell. The footprint includes t
 
 ### SBCS
 
-`bin/omeris layout` (`make layout`) tiles the whole SBCS from the committed sizing into the top cell `sbcs`, once per M3 variant, and writes `build/gds/sbcs_finger.gds` and `build/gds/sbcs_stack.gds`. `sbcs::layout_plan` in `lib/sbcs.tcl` arranges the devices into arrays, `lib/block.tcl` places their units and routes the block on Metal1 and Metal2, and `layout/sbcs.tcl` draws the plan in Magic. The search's area estimate is the footprint of the same plan.
+`bin/omeris layout` (`make layout`) tiles the whole SBCS from the committed sizing into the top cell `sbcs`, once per M3 variant, and writes `build/gds/sbcs_finger.gds` and `build/gds/sbcs_stack.gds`. `sbcs::layout_plan` in `lib/sbcs_layout.tcl` arranges the devices into arrays, `lib/block.tcl` places their units and routes the block on Metal1 and Metal2, and `layout/sbcs.tcl` draws the plan in Magic. The search's area estimate is the footprint of the same plan.
 
 The nMOS arrays of the core sit below a routing channel, the starter and the interdigitated pMOS mirrors above it. M1 and M2 are each folded into two columns between dummy columns, and M3/M4, M8/M9 and the starter's devices have arrays of their own. Every array is closed by a guard ring of its tap type, with a rung between its tiers. Every port drops on a Metal2 column of its own to a Metal1 trunk per net, and the pins VDD, VSS and IREF are the left ends of their trunks. `doc/sbcs_layout.rst` describes the floorplan and the routing, and shows both variants in pictures that `make pictures` draws from the built layouts with `doc/layout_picture.py`.
 
