@@ -4,7 +4,7 @@ SIGNOFF = signoff
 VARIANTS = finger stack
 LOG = build/log
 
-.PHONY: all leaf schematics arrays layout pictures char char-check pareto pareto-random front loop-plot size corners netlist signoff $(addprefix signoff-,$(VARIANTS)) test clean
+.PHONY: all leaf schematics arrays layout pictures char char-check geometry-table geometry-plot pareto pareto-random front loop-plot size corners netlist signoff $(addprefix signoff-,$(VARIANTS)) test clean
 
 all: leaf schematics arrays layout netlist signoff
 
@@ -47,10 +47,18 @@ char:
 
 char-check:
 	bin/omeris char -out build/char/tables
-	@for process in tt ss ff; do \
-	    cmp -s tests/cases/char_$$process.tcl build/char/tables/char_$$process.tcl || \
-	    { echo "tests/cases/char_$$process.tcl differs from a fresh omeris char"; exit 1; }; \
+	@for table in tt ss ff geometry; do \
+	    cmp -s tests/cases/char_$$table.tcl build/char/tables/char_$$table.tcl || \
+	    { echo "tests/cases/char_$$table.tcl differs from a fresh omeris char"; exit 1; }; \
 	done
+
+# The grid's table and plot in doc/ are committed, and these rules type and
+# draw them afresh from the committed grid.
+geometry-table:
+	$(PYTHON) doc/geometry_table.py tests/cases/char_geometry.tcl doc/char_geometry_values.rst
+
+geometry-plot:
+	$(PYTHON) doc/isq_plot.py tests/cases/char_geometry.tcl doc/isq_geometry.png
 
 # SEARCH
 # The searches take minutes and are run by hand. Their archives, the plot of

@@ -6,7 +6,8 @@ The ACM engine, the search and the audit read three numbers per device and
 corner: the slope factor n, the specific current per square Isq and the
 threshold VT0. We take them from the kit's models of ``sg13_hv_nmos`` and
 ``sg13_hv_pmos`` with ``bin/omeris char``, which writes one table per process
-to ``tests/cases/char_tt.tcl``, ``char_ss.tcl`` and ``char_ff.tcl``.
+to ``tests/cases/char_tt.tcl``, ``char_ss.tcl`` and ``char_ff.tcl``, and a
+table over a grid of unit sizes to ``tests/cases/char_geometry.tcl``.
 
 Sweep
 =====
@@ -310,15 +311,150 @@ and after extraction Iref at tt lay 7.3 % (``finger``) and 0.9 %
 The narrow units of the sizing depart from the characterised device by more
 than the two methods differ, as the next section says.
 
+Grid of unit sizes
+==================
+
+The engine sizes every device with Isq and n of the 10 um by 10 um device,
+while the layout builds each device from units of W 1.5 to 9 um and L 6.7 to
+10 um in today's sizing. ``bin/omeris char`` therefore also sweeps a grid of
+units at tt and 27 °C, which the engine will read to interpolate Isq and n at
+each unit's own W and L.
+
+- W is 0.3, 0.5, 1, 2, 5 and 10 um.
+- L runs from the kit's least, 0.45 um for the nMOS and 0.4 um for the pMOS
+  as ``lib/geometry.tcl`` holds them, through 1, 2 and 5 to 10 um.
+- Each unit is one finger with the bias, sweep and tolerances of the table
+  above, and gm/ID gives n, VT0 and IS, with Isq = IS · L / W at the unit's
+  own W and L. The UICM fit is not run on the grid.
+- Every unit is a deck of its own, so the workers share the grid. A deck
+  solves all its devices at every point, and k units in one deck would take
+  k squared device sweeps.
+
+A sweep that fails the checks of the extraction stops the command, and then
+no table is written. The table ``char_geometry.tcl`` has the columns
+``device w_um l_um n isq_na vt0_v``, one row per unit. ``char::load_geometry``
+refuses a missing or garbled file, another column list, a row of another
+length, an unknown device, a value that is not a number above zero, two rows
+for one unit, and a device with no row for some W at some L of its grid.
+``make char`` writes the table with the others and ``make char-check``
+compares it byte for byte.
+
+The values below are from the table that ``taskset -c 6 make char`` wrote on
+the tree of commit ``77a1ef8`` with the grid added. ``make geometry-table``
+types them with ``doc/geometry_table.py``.
+
+.. include:: char_geometry_values.rst
+
+.. figure:: isq_geometry.png
+
+   Isq against unit W at tt and 27 °C, one line per length.
+   ``make geometry-plot`` draws it with ``doc/isq_plot.py`` from the same
+   table.
+
+The 10 um by 10 um units give the n, Isq and VT0 of the tt rows at 27 °C to
+the last digit, which test ``char-geometry-10`` checks. Around today's units,
+an nMOS unit of W 1 to 2 um at L 5 to 10 um carries 49.6 to 55.2 nA, 0.90 to
+1.00 of the 55.279 nA of the 10 um by 10 um device, and a pMOS unit of W 2 to
+5 um at L 10 um carries 27.2 to 27.9 nA, 1.01 to 1.04 of 26.871 nA. At L 2 um
+and below the nMOS departs far more, up to 3.2 times at W 0.3 um and
+L 0.45 um. Isq of the nMOS is not monotonic in W. At L 5 and 10 um it is
+least at W 1 um, and at L 0.45 um it rises again from W 1 to 2 um. The pMOS
+stays within 35 % of its 10 um by 10 um value over the whole grid.
+
+Geometry factor at other corners
+================================
+
+We plan to take the geometry factor, Isq of a unit over Isq of the 10 um by
+10 um device at the same corner, from tt at 27 °C and apply it at every
+corner. To test that, ``bin/omeris char`` runs the smallest unit and a middle
+one of each device at ss_cold and ff_hot as well, and prints their factors
+beside those at tt. The table gives the figures that ``taskset -c 6 make
+char`` printed in the run named above. They are printed figures, and the
+command does not fail on them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - device
+     - W (um)
+     - L (um)
+     - factor
+     - factor at tt
+     - difference
+   * - ss_cold
+     - nmos
+     - 0.3
+     - 0.45
+     - 4.2054
+     - 3.2071
+     - +31.13 %
+   * - ss_cold
+     - nmos
+     - 2
+     - 2
+     - 1.2665
+     - 1.1949
+     - +6.00 %
+   * - ss_cold
+     - pmos
+     - 0.3
+     - 0.4
+     - 1.0802
+     - 1.1295
+     - −4.37 %
+   * - ss_cold
+     - pmos
+     - 2
+     - 2
+     - 1.1210
+     - 1.1205
+     - +0.05 %
+   * - ff_hot
+     - nmos
+     - 0.3
+     - 0.45
+     - 2.7002
+     - 3.2071
+     - −15.81 %
+   * - ff_hot
+     - nmos
+     - 2
+     - 2
+     - 1.1307
+     - 1.1949
+     - −5.37 %
+   * - ff_hot
+     - pmos
+     - 0.3
+     - 0.4
+     - 1.1907
+     - 1.1295
+     - +5.42 %
+   * - ff_hot
+     - pmos
+     - 2
+     - 2
+     - 1.1192
+     - 1.1205
+     - −0.12 %
+
+The factor of the tt corner holds within 0.12 % for the middle pMOS unit and
+within 5.4 % for the smallest. For the nMOS it moves by 6 % at the middle
+unit and by 31 % at ss_cold and 16 % at ff_hot at the smallest, so a factor
+taken at tt would misplace Isq of small nMOS units at the corners by that
+much. Today's units lie at L 6.7 to 10 um, longer than the middle unit, and
+we have not run them at these corners.
+
 Limits of the tables
 ====================
 
-- Every figure belongs to a 10 um by 10 um device. Isq of a shorter or
-  narrower unit differs, which the engine's sizing must allow for. The
-  1.5 um by 8.635 um unit of M2 carries 0.855 of the table's Isq at tt
-  (test ``sbcs-width-1``, a listed miss, in the run of ``tests/sbcs.test``
-  on commit ``dc60bd0`` that ``doc/acm_engine.rst`` names). A table over a
-  grid of unit W and L is listed as ``omeris:char:unit_grid`` on
-  ``signoff/pending``.
+- The corner tables belong to a 10 um by 10 um device, and the grid covers
+  tt at 27 °C only. The engine still sizes with Isq of the 10 um by 10 um
+  device, and the 1.5 um by 8.635 um unit of M2 carries 0.855 of the table's
+  Isq at tt (test ``sbcs-width-1``, a listed miss, in the run of
+  ``tests/sbcs.test`` on commit ``dc60bd0`` that ``doc/acm_engine.rst``
+  names). The engine's use of the grid is listed as
+  ``omeris:char:unit_grid`` on ``signoff/pending``.
 - The tables hold tt, ss and ff only. The kit's sf and fs sections and its
   mismatch sections are not swept.

@@ -1,6 +1,7 @@
 source [file join [file dirname [info script]] acm.tcl]
 source [file join [file dirname [info script]] ngspice.tcl]
 source [file join [file dirname [info script]] files.tcl]
+source [file join [file dirname [info script]] geometry.tcl]
 
 namespace eval char {
     variable processes {tt ss ff}
@@ -36,6 +37,19 @@ namespace eval char {
     variable agreement 0.10
 
     variable columns {device temperature n isq_na vt0_v swing_mv_dec n_fit isq_fit_na vt0_fit_v}
+
+    # UNIT GRID
+    # Each device's lengths start at the kit's least, which lib/geometry.tcl
+    # holds in nm.
+    variable grid_process tt
+    variable grid_celsius 27
+    variable grid_widths {0.3 0.5 1 2 5 10}
+    variable grid_lengths {1 2 5 10}
+    variable geometry_columns {device w_um l_um n isq_na vt0_v}
+
+    # GEOMETRY FACTOR CHECK
+    variable factor_corners {{ss -20} {ff 85}}
+    variable factor_middle {2 2}
 }
 
 proc char::fail {message} {
@@ -59,39 +73,124 @@ proc char::corners {} {
     return $list
 }
 
-# DECK
+# UNITS
+# A unit is its label, its device and its W and L in um. The label names
+# the unit's sources and nodes and, after the corner, its sweep file.
 
-proc char::deck {process celsius} {
+proc char::reference_units {} {
     variable models
-    variable signs
     variable width
     variable length
+    return [lmap device [dict keys $models] {list $device $device $width $length}]
+}
+
+proc char::unit {device w l} {
+    set label [format %s_w%d_l%d $device [expr {round($w * 1000)}] [expr {round($l * 1000)}]]
+    return [list $label $device $w $l]
+}
+
+proc char::least_length {device} {
+    return [expr {[dict get $geometry::length_min [dict get {nmos n pmos p} $device]] / 1000.0}]
+}
+
+proc char::grid_lengths {device} {
+    variable grid_lengths
+    return [concat [least_length $device] $grid_lengths]
+}
+
+# The smallest unit and a middle one of each device
+proc char::factor_units {} {
+    variable models
+    variable grid_widths
+    variable factor_middle
+    set units {}
+    foreach device [dict keys $models] {
+        lappend units [unit $device [lindex $grid_widths 0] [least_length $device]] \
+            [unit $device {*}$factor_middle]
+    }
+    return $units
+}
+
+# JOBS
+# A job is its kind, its name, the process and temperature and its units.
+# Every unit of the grid and of the factor check is a deck of its own, since
+# each sweep solves every device of its deck and a deck of k units takes k
+# squared device sweeps.
+
+proc char::table_jobs {} {
+    return [lmap entry [corners] {
+        lassign $entry name process celsius
+        list table $name $process $celsius [reference_units]
+    }]
+}
+
+proc char::unit_job {kind process celsius unit} {
+    return [list $kind [corner $process $celsius]_[lindex $unit 0] $process $celsius [list $unit]]
+}
+
+proc char::grid_jobs {} {
+    variable models
+    variable grid_process
+    variable grid_celsius
+    variable grid_widths
+    set jobs {}
+    foreach device [dict keys $models] {
+        foreach w $grid_widths {
+            foreach l [grid_lengths $device] {
+                lappend jobs [unit_job grid $grid_process $grid_celsius [unit $device $w $l]]
+            }
+        }
+    }
+    return $jobs
+}
+
+proc char::factor_jobs {} {
+    variable factor_corners
+    set jobs {}
+    foreach entry $factor_corners {
+        foreach unit [factor_units] {
+            lappend jobs [unit_job factor {*}$entry $unit]
+        }
+    }
+    return $jobs
+}
+
+# DECK
+
+proc char::deck {process celsius {units {}}} {
+    variable models
+    variable signs
     variable drain
     variable stop
     variable step
     variable options
 
     set name [corner $process $celsius]
+    if {[llength $units] == 0} {
+        set units [reference_units]
+    }
     set lines [list "hv device characterisation at $name" \
         ".lib cornerMOShv.lib mos_$process" \
         ".temp $celsius" \
         ".options $options"]
-    dict for {device model} $models {
+    foreach unit $units {
+        lassign $unit label device w l
         set sign [expr {[dict get $signs $device] > 0 ? "" : "-"}]
-        lappend lines "" "* [string toupper $device]" \
-            "Vd$device d$device 0 $sign$drain" \
-            "Vg$device g$device 0 0" \
-            "Vs$device s$device 0 0" \
-            "X$device d$device g$device s$device 0 $model w=${width}u l=${length}u ng=1"
+        lappend lines "" "* [string toupper $label]" \
+            "Vd$label d$label 0 $sign$drain" \
+            "Vg$label g$label 0 0" \
+            "Vs$label s$label 0 0" \
+            "X$label d$label g$label s$label 0 [dict get $models $device] w=${w}u l=${l}u ng=1"
     }
     lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         "option numdgt=12"
-    dict for {device model} $models {
+    foreach unit $units {
+        lassign $unit label device
         set sign [expr {[dict get $signs $device] > 0 ? "" : "-"}]
-        lappend lines "dc Vg$device 0 $sign$stop $sign$step" \
-            "let id = ${sign}i(Vs$device)" \
+        lappend lines "dc Vg$label 0 $sign$stop $sign$step" \
+            "let id = ${sign}i(Vs$label)" \
             "let gmid = ${sign}deriv(ln(id))" \
-            "wrdata ${name}_$device.txt id gmid"
+            "wrdata ${name}_$label.txt id gmid"
     }
     lappend lines "quit" ".endc" ".end"
     return [join $lines \n]\n
@@ -495,6 +594,117 @@ proc char::load_table {path} {
     return [dict create process $process devices $table]
 }
 
+# GEOMETRY TABLE
+
+proc char::geometry_row {device w l first} {
+    return [list $device $w $l [format %.4f [dict get $first n]] \
+        [format %.3f [dict get $first isq_na]] [format %.4f [dict get $first vt0_v]]]
+}
+
+proc char::geometry_text {rows} {
+    variable grid_process
+    variable grid_celsius
+    variable drain
+    variable stop
+    variable step
+    variable geometry_columns
+    set lines [list \
+        "# Generated by omeris char (lib/char.tcl) from the $::kit::name hv models, process $grid_process at $grid_celsius C." \
+        "# Rerun it rather than edit. Each unit is one finger at its own W and L, |VDS| $drain V," \
+        "# source and bulk at 0 V, |VGS| from 0 to $stop V in [expr {round($step * 1000)}] mV steps." \
+        "# n, isq_na and vt0_v come from gm/ID, with Isq = IS L / W. W and L are in um," \
+        "# Isq in nA, VT0 in V." \
+        "set columns [list $geometry_columns]" \
+        "set rows \{"]
+    foreach row $rows {
+        lappend lines "    [list $row]"
+    }
+    lappend lines "\}"
+    return [join $lines \n]\n
+}
+
+proc char::positive {value} {
+    expr {[string is double -strict $value] && $value > 0 && $value < Inf}
+}
+
+# Entries are keyed by W and L as doubles, so 2 and 2.0 are one entry
+proc char::load_geometry {path} {
+    variable geometry_columns
+    variable models
+    lassign [files::read_values $path "geometry table" {columns rows}] names rows
+    if {$names ne $geometry_columns} {
+        fail "geometry table $path has columns '$names', expected '$geometry_columns'"
+    }
+    set table [dict create]
+    foreach row $rows {
+        if {[llength $row] != [llength $geometry_columns]} {
+            fail "geometry table $path: row '$row' does not have [llength $geometry_columns] fields"
+        }
+        set device [lindex $row 0]
+        if {![dict exists $models $device]} {
+            fail "geometry table $path: row '$row' names no known device"
+        }
+        foreach name [lrange $geometry_columns 1 end] value [lrange $row 1 end] {
+            if {![positive $value]} {
+                fail "geometry table $path: $name '$value' in row '$row' is not a number above zero"
+            }
+        }
+        lassign [lrange $row 1 end] w l n isq vt0
+        set key [list [expr {double($w)}] [expr {double($l)}]]
+        if {[dict exists $table $device units $key]} {
+            fail "geometry table $path has two rows for $device at W $w um, L $l um"
+        }
+        dict set table $device units $key [dict create n $n isq_na $isq vt0_v $vt0]
+    }
+
+    # Every W at every L
+    foreach device [dict keys $models] {
+        if {![dict exists $table $device]} {
+            fail "geometry table $path has no row for $device"
+        }
+        set keys [dict keys [dict get $table $device units]]
+        set widths [lsort -real -unique [lmap key $keys {lindex $key 0}]]
+        set lengths [lsort -real -unique [lmap key $keys {lindex $key 1}]]
+        foreach l $lengths {
+            foreach w $widths {
+                if {![dict exists $table $device units [list $w $l]]} {
+                    fail [format "geometry table %s has no row for %s at W %g um, L %g um" $path $device $w $l]
+                }
+            }
+        }
+        dict set table $device widths $widths
+        dict set table $device lengths $lengths
+    }
+    return $table
+}
+
+# GEOMETRY FACTOR
+# The factor is Isq of a unit over Isq of the 10 um by 10 um device at the
+# same corner. Each is printed beside its value at tt and 27 C.
+
+proc char::factors {extracted} {
+    variable grid_process
+    variable grid_celsius
+    variable factor_corners
+    variable width
+    variable length
+    set grid [corner $grid_process $grid_celsius]
+    set lines [list "geometry factor, Isq of a unit over Isq of the 10 um by 10 um device at the same corner" \
+        [format "%-8s %-5s %6s %6s %8s %8s %7s" corner device w_um l_um factor at_$grid diff]]
+    foreach entry $factor_corners {
+        set name [corner {*}$entry]
+        foreach unit [factor_units] {
+            lassign $unit label device w l
+            set reference [lindex [unit $device $width $length] 0]
+            set here [expr {[dict get $extracted $name $label isq_na] / [dict get $extracted $name $device isq_na]}]
+            set there [expr {[dict get $extracted $grid $label isq_na] / [dict get $extracted $grid $reference isq_na]}]
+            lappend lines [format "%-8s %-5s %6s %6s %8.4f %8.4f %+6.2f%%" \
+                $name $device $w $l $here $there [expr {100.0 * ($here / $there - 1.0)}]]
+        }
+    }
+    return $lines
+}
+
 # COMPARISON
 
 proc char::difference {first second} {
@@ -532,10 +742,10 @@ proc char::compare {rows} {
 proc char::run {root args} {
     variable models
     variable signs
-    variable width
-    variable length
     variable processes
-    variable temperatures
+    variable grid_process
+    variable grid_celsius
+    variable grid_widths
 
     dict with args {}
 
@@ -549,15 +759,17 @@ proc char::run {root args} {
         }
     }
     set simulator [ngspice::simulator ${-ngspice}]
-    set jobs [corners]
+
+    set jobs [concat [table_jobs] [grid_jobs] [factor_jobs]]
     set workers [expr {min([ngspice::workers ${-workers}], [llength $jobs])}]
     set folders [ngspice::folders ${-rundir} $workers $spiceinit]
 
     set decks {}
     foreach job $jobs {
-        lassign $job name process celsius
-        lappend decks [list $name [deck $process $celsius] \
-            [lmap device [dict keys $models] {string cat ${name}_$device.txt}]]
+        lassign $job kind name process celsius units
+        set corner [corner $process $celsius]
+        lappend decks [list $name [deck $process $celsius $units] \
+            [lmap unit $units {string cat ${corner}_[lindex $unit 0].txt}]]
     }
     set progress {{name status done total} {
         puts [format "char: %d of %d runs done, %s%s" $done $total $name [expr {$status eq "" ? "" : " failed"}]]
@@ -567,25 +779,31 @@ proc char::run {root args} {
     set outcome [ngspice::schedule $decks $folders $simulator ${-kit} [list apply $progress]]
     set simulated [clock milliseconds]
 
-    # Extraction per corner and device
+    # Extraction per corner and unit
     set problems {}
     set table {}
+    set extracted {}
     foreach job $jobs {
-        lassign $job name process celsius
+        lassign $job kind name process celsius units
+        set corner [corner $process $celsius]
         lassign [dict get $outcome $name] folder status
         if {$status ne ""} {
             lappend problems "$name: $status (log in [file join $folder $name.log])"
             continue
         }
-        foreach device [dict keys $models] {
-            set path [file join $folder ${name}_$device.txt]
+        foreach unit $units {
+            lassign $unit label device w l
+            set path [file join $folder ${corner}_$label.txt]
             if {[catch {
                 set sweep [read_sweep $path [dict get $signs $device]]
-                set first [extract $sweep $celsius $width $length]
-                set second [fit $sweep $celsius $width $length $first]
-                dict lappend table $process [list $name [row $device $celsius $first $second]]
+                set first [extract $sweep $celsius $w $l]
+                dict set extracted $corner $label $first
+                if {$kind eq "table"} {
+                    set second [fit $sweep $celsius $w $l $first]
+                    dict lappend table $process [list $corner [row $device $celsius $first $second]]
+                }
             } message]} {
-                lappend problems "$name $device: $message"
+                lappend problems "$corner $label: $message"
             }
         }
     }
@@ -599,8 +817,21 @@ proc char::run {root args} {
         set rows [lsort -index 0 [lsort -index 1 -integer [lmap entry [dict get $table $process] {lindex $entry 1}]]]
         lappend files [file join ${-out} char_$process.tcl] [table_text $process $rows]
     }
+    set grid [corner $grid_process $grid_celsius]
+    set rows {}
+    foreach device [dict keys $models] {
+        foreach l [grid_lengths $device] {
+            foreach w $grid_widths {
+                set label [lindex [unit $device $w $l] 0]
+                lappend rows [geometry_row $device $w $l [dict get $extracted $grid $label]]
+            }
+        }
+    }
+    lappend files [file join ${-out} char_geometry.tcl] [geometry_text $rows]
     files::write_file {*}$files
+
     set report [compare [concat {*}[lmap process $processes {dict get $table $process}]]]
+    lappend report {*}[factors $extracted]
     set seconds [list [expr {($simulated - $started) / 1000.0}] [expr {([clock milliseconds] - $simulated) / 1000.0}]]
     lappend report [format "%d runs on %d %s, %.1f s of simulation and %.1f s of extraction" \
         [llength $jobs] $workers [expr {$workers == 1 ? "worker" : "workers"}] {*}$seconds]

@@ -319,6 +319,106 @@ test char-agreement-2 {the two methods agree on n and Isq within 10 % at every c
     set far
 } -result {}
 
+# UNIT GRID
+
+test char-geometry-1 {the grid holds every W at every L of each device, each a deck of its own} -body {
+    set jobs [char::grid_jobs]
+    set names [lmap job $jobs {lindex $job 1}]
+    list [llength $jobs] [llength [lsort -unique $names]] [lrange $names 0 1] [lindex $names end] \
+        [char::grid_lengths nmos] [char::grid_lengths pmos] \
+        [lsort -unique [lmap job $jobs {llength [lindex $job 4]}]] [lsort -unique [lmap job $jobs {lrange $job 2 3}]]
+} -result {60 60 {tt_nmos_w300_l450 tt_nmos_w300_l1000} tt_pmos_w10000_l10000 {0.45 1 2 5 10} {0.4 1 2 5 10} 1 {{tt 27}}}
+
+test char-geometry-2 {a unit's deck sweeps that unit alone into a file named by corner, W and L} -body {
+    set text [char::deck ss -20 [list [char::unit pmos 0.3 0.4]]]
+    list [regexp -all {\nX} $text] [regexp -all {\ndc } $text] \
+        [lmap line {{Xpmos_w300_l400 dpmos_w300_l400 gpmos_w300_l400 spmos_w300_l400 0 sg13_hv_pmos w=0.3u l=0.4u ng=1}
+            {Vdpmos_w300_l400 dpmos_w300_l400 0 -1.65} {dc Vgpmos_w300_l400 0 -3.3 -0.001}
+            {let id = -i(Vspmos_w300_l400)} {wrdata ss_cold_pmos_w300_l400.txt id gmid}} {
+            expr {$line in [split $text \n]}
+        }]
+} -result {1 1 {1 1 1 1 1}}
+
+test char-geometry-3 {the factor check runs the smallest and a middle unit of each device at ss_cold and ff_hot} -body {
+    lmap job [char::factor_jobs] {lindex $job 1}
+} -result {ss_cold_nmos_w300_l450 ss_cold_nmos_w2000_l2000 ss_cold_pmos_w300_l400 ss_cold_pmos_w2000_l2000 ff_hot_nmos_w300_l450 ff_hot_nmos_w2000_l2000 ff_hot_pmos_w300_l400 ff_hot_pmos_w2000_l2000}
+
+# Factors of 2.0 against 1.6 at tt are 25 % apart, and of 1.2 against 1.6
+# 25 % apart the other way. Isq of the 10 um by 10 um device at tt is 50 nA,
+# at ss_cold 40 nA and at ff_hot 60 nA.
+test char-geometry-4 {the factor of a unit and its difference from tt, in both senses} -body {
+    set extracted {}
+    foreach device {nmos pmos} {
+        dict set extracted tt [lindex [char::unit $device 10 10] 0] isq_na 50.0
+        dict set extracted ss_cold $device isq_na 40.0
+        dict set extracted ff_hot $device isq_na 60.0
+        foreach unit [char::factor_units] {
+            dict set extracted tt [lindex $unit 0] isq_na 80.0
+            dict set extracted ss_cold [lindex $unit 0] isq_na 80.0
+            dict set extracted ff_hot [lindex $unit 0] isq_na 72.0
+        }
+    }
+    set lines [char::factors $extracted]
+    list [llength $lines] [regexp -all -inline {\S+} [lindex $lines 2]] [regexp -all -inline {\S+} [lindex $lines end]]
+} -result {10 {ss_cold nmos 0.3 0.45 2.0000 1.6000 +25.00%} {ff_hot pmos 2 2 1.2000 1.6000 -25.00%}}
+
+test char-geometry-5 {a small grid reads back with its widths and lengths in order} -body {
+    set table [char::load_geometry [file join $cases geometry_good.tcl]]
+    list [dict get $table nmos widths] [dict get $table nmos lengths] [dict get $table pmos lengths] \
+        [dict get $table pmos units {2.0 10.0}]
+} -result {{0.3 2.0} {0.45 10.0} {0.4 10.0} {n 1.5444 isq_na 27.949 vt0_v 0.6863}}
+
+test char-geometry-6 {a table that omeris char writes reads back} -body {
+    set rows {}
+    foreach device {nmos pmos} {
+        foreach w {0.3 10} {
+            foreach l {0.4 10} {
+                lappend rows [char::geometry_row $device $w $l {n 1.4 isq_na 50.0 vt0_v 0.6}]
+            }
+        }
+    }
+    set path [file join $scratch char_geometry.tcl]
+    files::write_file $path [char::geometry_text $rows]
+    set table [char::load_geometry $path]
+    list [dict get $table pmos widths] [dict get $table nmos units {0.3 0.4}]
+} -result {{0.3 10.0} {n 1.4000 isq_na 50.000 vt0_v 0.6000}}
+
+test char-geometry-7 {a missing geometry table fails} -body {
+    lindex [refusal {char::load_geometry [file join $scratch none.tcl]}] 1
+} -result "geometry table [file join $scratch none.tcl] is missing"
+
+test char-geometry-8 {a garbled table, wrong columns, a short row, a value not above zero, a repeat or a hole fails} -body {
+    lmap name {garbled columns short zero negative word nan device twice hole no_pmos} {
+        set path [file join $cases geometry_$name.tcl]
+        string map [list $path FILE] [lindex [refusal [list char::load_geometry $path]] 1]
+    }
+} -result {{geometry table FILE does not read: missing close-brace} {geometry table FILE has columns 'device w_um l_um n isq_na', expected 'device w_um l_um n isq_na vt0_v'} {geometry table FILE: row 'pmos 2 0.4 1.4849 29.850' does not have 6 fields} {geometry table FILE: isq_na '0' in row 'nmos 0.3 10 1.3349 0 0.6031' is not a number above zero} {geometry table FILE: vt0_v '-0.6863' in row 'pmos 2 10 1.5444 27.949 -0.6863' is not a number above zero} {geometry table FILE: n '1.37x0' in row 'nmos 2 0.45 1.37x0 145.399 0.6295' is not a number above zero} {geometry table FILE: isq_na 'NaN' in row 'pmos 0.3 0.4 1.5016 NaN 0.5656' is not a number above zero} {geometry table FILE: row 'nfet 2 10 1.3700 51.625 0.5764' names no known device} {geometry table FILE has two rows for nmos at W 2.0 um, L 10 um} {geometry table FILE has no row for pmos at W 2 um, L 0.4 um} {geometry table FILE has no row for pmos}}
+
+test char-geometry-9 {a value of 1e-6 reads, zero fails} -body {
+    set channel [open [file join $cases geometry_good.tcl] r]
+    set text [read $channel]
+    close $channel
+    lmap value {1e-6 0} {
+        set path [file join $scratch geometry_$value.tcl]
+        files::write_file $path [string map [list {2 10 1.5444 27.949} "2 10 1.5444 $value"] $text]
+        set outcome [refusal {char::load_geometry $path}]
+        expr {[lindex $outcome 0] eq "accepted" ? [dict get [char::load_geometry $path] pmos units {2.0 10.0} isq_na] : [string map [list $path FILE] [lindex $outcome 1]]}
+    }
+} -result {1e-6 {geometry table FILE: isq_na '0' in row 'pmos 2 10 1.5444 0 0.6863' is not a number above zero}}
+
+# The grid's 10 um by 10 um units run the same sweep and extraction as the
+# corner table's devices, each in a deck of its own.
+test char-geometry-10 {the committed grid is whole and its 10 um by 10 um units equal the tt rows at 27 C} -body {
+    set grid [char::load_geometry [file join $cases char_geometry.tcl]]
+    set corner [char::load_table [file join $cases char_tt.tcl]]
+    lmap device {nmos pmos} {
+        set unit [dict get $grid $device units {10.0 10.0}]
+        set row [dict get $corner devices $device 27]
+        list [dict get $grid $device widths] [dict get $grid $device lengths] \
+            {*}[lmap name {n isq_na vt0_v} {expr {[dict get $unit $name] eq [dict get $row $name]}}]
+    }
+} -result {{{0.3 0.5 1.0 2.0 5.0 10.0} {0.45 1.0 2.0 5.0 10.0} 1 1 1} {{0.3 0.5 1.0 2.0 5.0 10.0} {0.4 1.0 2.0 5.0 10.0} 1 1 1}}
+
 # COMMAND LINE
 
 test char-command-1 {the kit name nokit fails} -body {
@@ -342,15 +442,15 @@ test char-command-3 {PDK_ROOT unset, or a kit without hv models, fails} -body {
 
 test char-command-4 {a sweep that fails writes no table} -body {
     set result [command char -ngspice false -workers 2 -out $scratch/out_4 -rundir $scratch/run_4]
-    list [lindex $result 0] [string match {ff_hot: ngspice exited with status 1 (log in *ff_hot.log)} [lindex $result 1]] \
+    list [lindex $result 0] [string match {ff_hot_pmos_w2000_l2000: ngspice exited with status 1 (log in *ff_hot_pmos_w2000_l2000.log)} [lindex $result 1]] \
         [file exists $scratch/out_4]
 } -result {1 1 0}
 
 test char-command-5 {ngspice that exits cleanly without a sweep, or writes a garbled one, fails} -body {
     set quiet [command char -ngspice true -out $scratch/out_5 -rundir $scratch/run_5]
     set garbled [command char -ngspice [file join $cases ngspice_garbled] -out $scratch/out_5 -rundir $scratch/run_5]
-    list [lindex $quiet 0] [string match {ff_hot pmos: sweep file * is missing} [lindex $quiet 1]] \
-        [lindex $garbled 0] [string match {ff_hot pmos: sweep file *, point 0: 'nan' is not a number} [lindex $garbled 1]] \
+    list [lindex $quiet 0] [string match {ff_hot pmos_w2000_l2000: sweep file * is missing} [lindex $quiet 1]] \
+        [lindex $garbled 0] [string match {ff_hot pmos_w2000_l2000: sweep file *, point 0: 'nan' is not a number} [lindex $garbled 1]] \
         [file exists $scratch/out_5]
 } -result {1 1 1 1 0}
 

@@ -174,25 +174,32 @@ test command-12 {omeris pareto without -out leaves the committed archives alone 
 # PROGRESS
 
 test command-13 {char prints a line per finished run, failed or not, and writes its tables under build/ by default} -body {
-    set committed [lmap process {tt ss ff} {file join $cases char_$process.tcl}]
+    set tables {tt ss ff geometry}
+    set committed [lmap table $tables {file join $cases char_$table.tcl}]
     set before [lmap path $committed {files::read_text $path table}]
-    set written [lmap process {tt ss ff} {file join $root build char tables char_$process.tcl}]
+    set written [lmap table $tables {file join $root build char tables char_$table.tcl}]
     file delete {*}$written
     lassign [command_run char -workers 2 -rundir [file join $command_scratch run]] status out
     lassign [command_run char -workers 2 -rundir [file join $command_scratch false] \
         -out [file join $command_scratch tables] -ngspice false] failed failures
+    set jobs [lmap job [concat [char::table_jobs] [char::grid_jobs] [char::factor_jobs]] {lindex $job 1}]
+    set total [llength $jobs]
+    set sequence {}
+    for {set count 1} {$count <= $total} {incr count} {
+        lappend sequence $count
+    }
     set counts {}
     set names {}
-    foreach {-> count name} [regexp -all -inline -line {^char: ([0-9]+) of 9 runs done, (\S+)$} $out] {
+    foreach {-> count name} [regexp -all -inline -line "^char: (\[0-9\]+) of $total runs done, (\\S+)\$" $out] {
         lappend counts $count
         lappend names $name
     }
-    list $status $counts [string equal [lsort $names] [lsort [lmap entry [char::corners] {lindex $entry 0}]]] \
+    list $total [expr {$counts eq $sequence}] $status [string equal [lsort $names] [lsort $jobs]] \
         [string equal $before [lmap path $committed {files::read_text $path table}]] \
         [llength [lmap path $written {expr {[file exists $path] ? 1 : [continue]}}]] \
-        [regexp -all -line {^wrote build/char/tables/char_(tt|ss|ff)\.tcl$} $out] \
-        $failed [regexp -all -line {^char: [1-9] of 9 runs done, \S+ failed$} $failures]
-} -result {0 {1 2 3 4 5 6 7 8 9} 1 1 3 3 1 9}
+        [regexp -all -line {^wrote build/char/tables/char_(tt|ss|ff|geometry)\.tcl$} $out] \
+        $failed [regexp -all -line "^char: \[0-9\]+ of $total runs done, \\S+ failed\$" $failures]
+} -result {77 1 0 1 1 4 4 1 77}
 
 test command-14 {pareto prints each simulated candidate and the evaluations done of the budget after each generation} -body {
     set rundir [file join $command_scratch progress]

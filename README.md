@@ -6,7 +6,7 @@ So far the project holds the characterisation of both hv devices at the nine cor
 
 ## Characterisation
 
-`bin/omeris char` sweeps `sg13_hv_nmos` and `sg13_hv_pmos` with ngspice at tt, ss and ff and at −20, 27 and 85 °C, and writes the slope factor n, the specific current per square Isq and the threshold VT0 of each device and temperature to `char_tt.tcl`, `char_ss.tcl` and `char_ff.tcl` in its `-out` folder. A least-squares fit of the ID–VGS curve to the UICM runs on the same sweeps as a second method. The command prints a line as each of the nine runs finishes, then both methods side by side, and lists as a miss every row where they differ by more than 10 %. `doc/characterisation.rst` describes the method and gives the values at tt and 27 °C and the comparison at every corner.
+`bin/omeris char` sweeps `sg13_hv_nmos` and `sg13_hv_pmos` with ngspice at tt, ss and ff and at −20, 27 and 85 °C, and writes the slope factor n, the specific current per square Isq and the threshold VT0 of each device and temperature to `char_tt.tcl`, `char_ss.tcl` and `char_ff.tcl` in its `-out` folder. A least-squares fit of the ID–VGS curve to the UICM runs on the same sweeps as a second method. It also sweeps one-finger units over a grid of W from 0.3 to 10 um and L from the model's least to 10 um at tt and 27 °C, writes their n, Isq and VT0 to `char_geometry.tcl`, and runs the smallest and a middle unit of each device at ss_cold and ff_hot as well. The command prints a line as each of its 77 runs finishes, then both methods side by side, and lists as a miss every row where they differ by more than 10 %, and then the geometry factor of those units at ss_cold and ff_hot beside their factor at tt. `doc/characterisation.rst` describes the method and gives the values at tt and 27 °C, the grid, and the comparison at every corner. The engine does not read the grid yet.
 
 | option | default | what it sets |
 |---|---|---|
@@ -125,7 +125,7 @@ The footprints come from the plan, and `signoff run` measured the same areas, 44
 |---|---|
 | Tcl 8.6 with tcltest | `bin/omeris`, the floorplan arithmetic, generators and tests |
 | Python 3 with sympy | `tests/acm_sympy.py`, the symbolic check of gm/ID and the self-cascode solution of the thesis cases |
-| Python 3 with matplotlib | `doc/pareto_front.py` and `doc/loop_plot.py`, the plots of the search's fronts and of the loop bench, run by hand with `make front` and `make loop-plot` |
+| Python 3 with matplotlib | `doc/pareto_front.py`, `doc/loop_plot.py` and `doc/isq_plot.py`, the plots of the search's fronts, of the loop bench and of Isq over unit sizes, run by hand with `make front`, `make loop-plot` and `make geometry-plot` |
 | Python 3 | `doc/corner_table.py`, `doc/loop_table.py` and `doc/m3_table.py`, the generated tables of the documents |
 | Magic 8.3 | drawing the leaf cells and tiling the arrays and the SBCS |
 | KLayout's Python module | `doc/layout_picture.py`, the pictures of the layout, and its test |
@@ -147,7 +147,7 @@ On a machine with the tools above and `PDK_ROOT` set, two commands from the proj
 
 `make leaf`, `make schematics`, `make arrays`, `make layout` and `make netlist` run the build steps one at a time, and `make pictures` redraws the committed layout pictures. Magic's output goes to `build/log/`.
 
-The plots need matplotlib, and this machine has none. Neither its `python3` (3.11.7) nor `/usr/bin/python3` can import it, so `make front` and `make loop-plot` fail here until it is installed, for instance with `python3 -m pip install matplotlib` or in a virtual environment outside the project named by `PYTHON`. We drew `doc/sbcs_loop.png` with matplotlib 3.11.2 from PyPI in such an environment. Neither `make` nor `make test` uses it, and `.ci/run` does not install it.
+The plots need matplotlib, and this machine has none. Neither its `python3` (3.11.7) nor `/usr/bin/python3` can import it, so `make front`, `make loop-plot` and `make geometry-plot` fail here until it is installed, for instance with `python3 -m pip install matplotlib` or in a virtual environment outside the project named by `PYTHON`. We drew `doc/sbcs_loop.png` and `doc/isq_geometry.png` with matplotlib 3.11.2 from PyPI in such an environment. Neither `make` nor `make test` uses it, and `.ci/run` does not install it.
 
 The sympy check runs with the `python3` on the path, or with the interpreter named in `PYTHON`. Where that interpreter has no sympy, `.ci/run` installs the Debian package `python3-sympy` and sets `PYTHON=/usr/bin/python3`. The Debian package is sympy 1.13, while the interpreter on this machine has sympy 1.14, and we have run the check with 1.14 only.
 
