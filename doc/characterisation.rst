@@ -339,9 +339,9 @@ for one unit, and a device with no row for some W at some L of its grid.
 ``make char`` writes the table with the others and ``make char-check``
 compares it byte for byte.
 
-The values below are from the table that ``taskset -c 6 make char`` wrote on
-the tree of commit ``77a1ef8`` with the grid added. ``make geometry-table``
-types them with ``doc/geometry_table.py``.
+The values below are from the committed table, which ``make char-check``
+wrote afresh to the same bytes in the ``.ci/run`` of commit ``f7c2602``.
+``make geometry-table`` types them with ``doc/geometry_table.py``.
 
 .. include:: char_geometry_values.rst
 
@@ -368,9 +368,9 @@ We plan to take the geometry factor, Isq of a unit over Isq of the 10 um by
 10 um device at the same corner, from tt at 27 °C and apply it at every
 corner. To test that, ``bin/omeris char`` runs the smallest unit and a middle
 one of each device at ss_cold and ff_hot as well, and prints their factors
-beside those at tt. The table gives the figures that ``taskset -c 6 make
-char`` printed in the run named above. They are printed figures, and the
-command does not fail on them.
+beside those at tt. The table gives the figures that ``make char-check``
+printed in the run named above. They are printed figures, and the command
+does not fail on them.
 
 .. list-table::
    :header-rows: 1

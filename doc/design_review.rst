@@ -423,10 +423,14 @@ read ``signoff/pending`` and the fault entries. No limit was eased.
        ``stack`` against 4.8 nA, and the variants differ by 6.1 to 7.8 % at
        every corner in the ``.ci/run`` of ``7d63421``, although their M3s
        share the aspect ratio within 0.04 %.
-     - not built yet
+     - grid built, the engine not yet
      - Isq and n over a grid of unit W and L, interpolated by the engine at
        each device's own unit size with a fixed-point iteration, and the
-       committed point sized again.
-     - ``omeris:char:unit_grid``. Once built, Iref against the target in
-       both variants from one sign-off run each, and the listed misses
-       ``sbcs-width-1`` and ``sbcs-vs9-1``.
+       committed point sized again. ``omeris char`` now writes the grid,
+       and the netlist writers and the layout plan have files of their own
+       ahead of the engine's change.
+     - ``tests/cases/char_geometry.tcl`` with tests ``char-geometry-*`` and
+       ``doc/characterisation.rst`` (Grid of unit sizes).
+       ``omeris:char:unit_grid`` stays open until the engine reads it. Then
+       Iref against the target in both variants from one sign-off run each,
+       and the listed misses ``sbcs-width-1`` and ``sbcs-vs9-1``.

@@ -155,7 +155,7 @@ The sympy check runs with the `python3` on the path, or with the interpreter nam
 
 `signoff/sbcs.toml` includes the locked specification `signoff/sbcs.limits.toml` and names its runs `sbcs-finger` and `sbcs-stack`. It lists the six arrays as cells, the top cell `sbcs` with the layout from `omeris layout` and the schematic from `omeris netlist` of its variant, the eight benches and five own rows (`iref_target`, `starter_share`, `sweep_difference`, `dip_recovery` and `operating_points`). Extraction uses the default parasitics, capacitance only, since resistances would take CI past the hour (`doc/m3_study.rst`), and every row is judged on the extracted netlist at all nine corners.
 
-In the `.ci/run` of commit `14da007` both runs ended in `SIGNOFF OPEN`, since all that failed is on the pending list. DRC, LVS and extraction passed on `sbcs` and the six arrays, and every binding and own row was met after extraction in both variants, `operating_points` among them at all 27 points. `doc/sbcs_layout.rst` gives the worst corner and margin of every row, beside the schematic's, and `doc/m3_study.rst` compares the two variants. The `bistable_sizing` fault is not caught, because the patched sizing settles on one state from every start. It stays in and runs, and the pending list holds it as an open item with that reason.
+In the `.ci/run` of commit `f7c2602` both runs ended in `SIGNOFF OPEN`, since all that failed is on the pending list. DRC, LVS and extraction passed on `sbcs` and the six arrays, every binding and own row was met after extraction in both variants, `operating_points` among them at all 27 points, and six of the seven faults were caught in each variant. `doc/sbcs_layout.rst` gives the worst corner and margin of every row, beside the schematic's, and `doc/m3_study.rst` compares the two variants. The `bistable_sizing` fault is not caught, because the patched sizing settles on one state from every start. It stays in and runs, and the pending list holds it as an open item with that reason.
 
 | fault | planted by | caught by |
 |---|---|---|
@@ -186,40 +186,49 @@ A test that is known to fail and is kept as a miss goes in `tests/misses` with i
 
 ## CI
 
-`.ci/run` installs the Debian packages it uses (git, make, patch, Tcl, and tcllib where `package require cmdline` fails), checks that magic, netgen, klayout, ngspice and signoff are on the path and that the kit is under `PDK_ROOT`, and builds everything from source. It then starts both sign-off runs, runs `make test` and `make char-check` beside them, prints the sign-off output once the runs end, and prints `signoff/pending`. It fails when any step fails, and runs the second sign-off variant even when the first has failed. The sign-off runs go through `make signoff SIGNOFF_NEEDS=`, so that make does not rebuild the layouts and netlists while the tests read them.
+`.ci/run` installs the Debian packages it uses (git, make, patch, Tcl, and tcllib where `package require cmdline` fails), checks that magic, netgen, klayout, ngspice and signoff are on the path and that the kit is under `PDK_ROOT`, and builds everything from source. It then starts both sign-off runs, runs `make test` and `make char-check` beside them, prints the sign-off output once the runs end, and prints `signoff/pending`. It fails when any step fails, and runs the second sign-off variant even when the first has failed. The sign-off runs go through `make signoff SIGNOFF_NEEDS= SIGNOFF_FLAGS="-j N"`, with N half the cores and at least one, so that make does not rebuild the layouts and netlists while the tests read them and each run keeps to its share of the cores.
 
 The build runs `make size` as well, and the build rewrites committed files (the leaf cells, the array schematics and the sizing). After the build, and again after the tests and `make char-check`, `.ci/run` fails when `git status --porcelain` shows any change, and names every file that changed.
 
-We timed `.ci/run` on two cores with `taskset -c 0,1`, on a clean clone of commit `9f4ad01` with an empty HOME. It exited with status 0 after 50 minutes, and both sign-off runs ended in `SIGNOFF OPEN` with every open item on `signoff/pending`. During its test stage an orphaned `make test`, left from a start of the same clone that we had stopped, ran on the same two cores, so the 311 s of that stage are an upper bound.
+We timed `.ci/run` on two cores with `taskset -c 0,1`, on a clean clone of commit `f7c2602` with an empty HOME. It exited with status 0 after 57 minutes, and both sign-off runs ended in `SIGNOFF OPEN` with every open item on `signoff/pending`. The tests and `make char-check` ran beside the sign-off runs, so their times overlap the sign-off's.
 
 | stage | wall time |
 |---|---|
-| packages and tool checks | 0 s |
-| build of leaf cells, schematics, arrays, both SBCS layouts, netlists and the sizing | 2 s |
-| `make test` | 311 s |
-| `make char-check` | 4 s |
-| `signoff run`, `finger` and `stack` side by side | 2693 s |
-| whole run | 3010 s |
+| packages and tool checks | 1 s |
+| build of leaf cells, schematics, arrays, both SBCS layouts, netlists and the sizing | 3 s |
+| `make test`, beside the sign-off runs | 397 s |
+| `make char-check`, beside the sign-off runs | 18 s |
+| `signoff run`, `finger` and `stack` side by side, from their start | 3438 s |
+| whole run | 3442 s |
 
-The `loop` bench and its row took the run of commit `14da007` to 3880 s, 65 minutes, with 2489 s and 2566 s in spec. Two changes in `9f4ad01` brought it back within the hour. The loop bench now solves its operating point near the on-state that the nodeset holds and then moves PG to the bottom of its sweep, which halved each run (357 s against 608 s of summed run time for the 27 extracted runs of `finger`, run three and four at a time on other cores). The `unique` bench runs at trtol 20, a quarter faster with no settled current of either extracted layout moved by more than 5 ppm (`doc/sbcs_schematic.rst`, Simulator settings). The two planned fault runs with MS9 removed took 1349 s and 1352 s of one core per variant in a scratch run, which would take the run past the hour again.
-
-Earlier, the benches, the sign-off configuration and the netlists of commit `0c4161a` took 2363 s alone on two cores, with 2150 s in sign-off, and two runs of `ae6da34` and `02ba42a`, side by side on cores 2 and 3 and cores 0 and 1, took 3044 s and 2979 s. We have not found why sign-off took 28 % longer there with the same decks. On a machine without python3-sympy the package stage installs it, which took 10 s in an earlier run of commit `0f7c826`.
-
-`.ci/run` starts one make job per two cores and never fewer than two, so the two variants always run side by side. Each variant ends on a long fault run of one thread, and on two cores the other variant keeps the second core busy meanwhile. The reports of the run of `9f4ad01` give the time of each check, with the two variants sharing the two cores.
+Each variant ran on one core, with `signoff run -j 1`. Its report gives the time of each check.
 
 | check | `finger` | `stack` |
 |---|---|---|
-| DRC | 28 s | 32 s |
-| LVS | 19 s | 16 s |
-| extraction | 19 s | 16 s |
-| spec | 1766 s | 1831 s |
-| faults | 894 s | 860 s |
+| DRC | 43 s | 56 s |
+| LVS | 16 s | 27 s |
+| extraction | 16 s | 27 s |
+| spec | 1808 s | 1897 s |
+| faults | 1481 s | 1540 s |
+
+The margin to the hour is small. Three changes made room for the two faults that remove MS9.
+
+- The `unique` and `startup` benches run at abstol 3e-15 A, where a start that stays in the zero state took minutes at 1e-15 A (`doc/sbcs_schematic.rst`, Simulator settings). In a scratch sign-off of `77a1ef8` the fault run against `unique_state` took 587 s for 27 points in `finger`, on one core.
+- The sign-off runs start before the tests and run beside them, since the tests keep one core busy for most of their time.
+- Each variant's run gets half the cores through `signoff run -j`. Eight `unique` runs of the `.ci/run` of `77a1ef8` took 110 s four at a time on two cores and 94 s two at a time. That run, with both faults in and each variant using both cores, took 3622 s, just over the hour.
+
+We tried other settings on the extracted decks of that run and kept none of them. The `unique` bench at trtol 30 was 7 % faster but its start with PG high aborted at ss_cold and 2.7 V in `finger`. At reltol 2e-4, on the decks of `b78de52` with the abstol of `77a1ef8`, the same start aborted in `stack`. The `startup` bench at trtol 20 took a quarter less time on the clean layouts but moved `t90_ms` by up to 2.6 %. The `loop` bench with points every 4 mV took as long as with points every 2 mV, since its trtol of 1 sets the step.
+
+Earlier runs, on two cores with `taskset -c 0,1` unless said otherwise:
+
+- The `loop` bench and its row took the run of commit `14da007` to 3880 s. In `9f4ad01` the loop bench solves its operating point near the on-state and the `unique` bench runs at trtol 20, which brought the run to 3010 s.
+- The benches, the sign-off configuration and the netlists of commit `0c4161a` took 2363 s alone on two cores, with 2150 s in sign-off, and two runs of `ae6da34` and `02ba42a`, side by side on cores 2 and 3 and cores 0 and 1, took 3044 s and 2979 s. We have not found why sign-off took 28 % longer there with the same decks. On a machine without python3-sympy the package stage installs it, which took 10 s in an earlier run of commit `0f7c826`.
 
 The time goes into transients, since the operating points need no gmin stepping now that every bench reads a nodeset of every node (see the Sizing section). The whole run of commit `7d63421` took 76 minutes, with the variants one after the other. Two changes brought it within the hour.
 
 - The two variants run side by side, where two cores used to give one make job.
 - The `dip` bench holds its step to 1 us only while the supply falls and rises, by breakpoints of an idle source, where it used to hold it over the whole run. On the decks of the run of `0f7c826`, run two at a time on two cores, its nine corners took 76 s of CPU time in `finger` and 79 s in `stack` against 207 s and 206 s with the step held throughout. The worst recovery moved by 0.4 % in either variant.
 
-The print step of the `unique` bench grew from 10 to 40 us in `0f7c826`, a change that we have not timed alone. The `bistable_sizing` fault is not caught, so it reruns the `unique` bench at all 27 points, and that is most of the fault time.
+The print step of the `unique` bench grew from 10 to 40 us in `0f7c826`, a change that we have not timed alone. The `bistable_sizing` fault is not caught, so it reruns the `unique` bench at all 27 points, which took 734 s of the 1481 s of faults in `finger` in the run of `f7c2602`.
 
 We keep reltol at 1e-4 in every bench. In `signoff sim signoff/sbcs.toml unique --corner ss_cold --at vdd=2.7` on a scratch copy of commit `2577a84` with reltol 1e-3 in the `unique` bench, the extracted layout's start with PG high aborted with "Timestep too small" in both variants, at 0.48 ms in `finger` and 0.51 ms in `stack`, and the start with PG low in `stack` aborted at 49 us. Each aborted start gave 0 nA.
