@@ -577,9 +577,11 @@ proc char::load_table {path} {
         if {[dict exists $table $device $celsius]} {
             fail "characterisation table $path has two rows for $device at $celsius C"
         }
+        # Tcl reads NaN and Inf as doubles, and NaN is not below or equal
+        # to zero, so only a finite number above zero passes.
         foreach name [lrange $columns 2 end] value [lrange $row 2 end] {
-            if {![string is double -strict $value] || $value <= 0} {
-                fail "characterisation table $path: $name '$value' of $device at $celsius C is not above zero"
+            if {![string is double -strict $value] || !($value > 0 && $value < Inf)} {
+                fail "characterisation table $path: $name '$value' of $device at $celsius C is not a finite number above zero"
             }
             dict set table $device $celsius $name $value
         }

@@ -260,7 +260,7 @@ test char-table-2 {a missing, garbled or incomplete table fails} -body {
     {characterisation table FILE does not read: missing close-brace} \
     {characterisation table FILE has columns 'device temperature n isq_na vt0_v', expected 'device temperature n isq_na vt0_v swing_mv_dec n_fit isq_fit_na vt0_fit_v'} \
     {characterisation table FILE has no row for pmos at 85 C} \
-    {characterisation table FILE: isq_na '0' of nmos at 27 C is not above zero} \
+    {characterisation table FILE: isq_na '0' of nmos at 27 C is not a finite number above zero} \
     {characterisation table FILE has two rows for nmos at 27 C} \
     {characterisation table FILE is for process 'sf', expected one of tt, ss, ff}]
 
@@ -293,6 +293,13 @@ test char-table-5 {every committed row's swing lies within 1 % of n phit ln 10} 
     }
     set far
 } -result {}
+
+test char-table-6 {an Isq of NaN or Inf fails} -body {
+    lmap name {table_nan table_inf} {
+        set path [file join $cases $name.tcl]
+        string map [list $path FILE] [lindex [refusal [list char::load_table $path]] 1]
+    }
+} -result {{characterisation table FILE: isq_na 'NaN' of nmos at 27 C is not a finite number above zero} {characterisation table FILE: isq_na 'Inf' of nmos at 27 C is not a finite number above zero}}
 
 test char-agreement-1 {the two methods agree on n and Isq within 10 % at tt and 27 C} -body {
     set table [char::load_table [file join $cases char_tt.tcl]]
