@@ -18,6 +18,8 @@ XLOAD LOAD LOAD 0 0 sg13_hv_nmos w=10u l=10u ng=1
 * falls and rises. With a longer step on the extracted layout at ss, the
 * step collapsed on G34 as the supply fell. Holding it over the whole run
 * took over twice the CPU time and moved the worst recovery by under 1 %.
+* Elsewhere the step may grow to 50 us, which took a third off the time
+* points against 10 us.
 VPACE PACE 0 pwl(0 0 100u 0 101u 0 102u 0 103u 0 104u 0 105u 0 106u 0 107u 0 108u 0 109u 0 110u 0
 + 210u 0 211u 0 212u 0 213u 0 214u 0 215u 0 216u 0 217u 0 218u 0 219u 0 220u 0)
 
@@ -39,7 +41,7 @@ print iref_na
 * DIP TO 1.0 V
 * Each analysis opens a plot of its own, so the operating point is carried
 * as a variable, and each dip prints its figures in its own plot.
-tran 10u 2.22m
+tran 10u 2.22m 0 50u
 let iref_na = $iref_op
 let recovery_from = 220u
 let recovery_to = 2.22m
@@ -58,7 +60,7 @@ print dip_t90_ms dip_1v0_lowest_na
 alterparam dip_level=0.5
 reset
 optran 1 1 0 0 1u 0
-tran 10u 2.22m
+tran 10u 2.22m 0 50u
 let iref_na = $iref_op
 let recovery_from = 220u
 let recovery_to = 2.22m

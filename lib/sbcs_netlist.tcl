@@ -114,8 +114,11 @@ proc sbcs::nodeset_lines {loaded variant table source} {
     lappend lines .endif
 
     # A new value of a parameter reaches the circuit only through a reset,
-    # which also restores the fallback that the benches turn off after it
-    lappend lines ".control" "alterparam sbcs_celsius=\$temp" "reset" ".endc"
+    # which also restores the fallback that the benches turn off after it.
+    # The reset reads the whole netlist again, about a second of every
+    # extracted run, so it is left out at the temperature parsed first.
+    lappend lines ".control" "if \$temp <> [lindex $char::temperatures 1]" \
+        "alterparam sbcs_celsius=\$temp" "reset" "end" ".endc"
     return $lines
 }
 

@@ -289,3 +289,64 @@ test hand-loop-2 {the ramp's drawn current agrees within 1 % with a DC sweep of 
     puts [format "hand-loop-2: 1 uA passed at PG = %.4f V in the ramp and %.4f V in the DC sweep" $ramp_turn $dc_turn]
     list [expr {$compared > 400}] [expr {$worst <= 0.01}] [expr {abs($ramp_turn - $dc_turn) <= 1e-3}]
 } -result {1 1 1}
+
+# LEAST PULL
+# The row fails when the pull is too small, so a bench that read above the
+# true pull would pass it wrongly. Both checks are one-sided: the bench's
+# least pull may lie at most 5 % above its second simulation.
+
+# The loop bench of the finger schematic at a process, temperature and
+# supply, with its ramp slowed by a whole factor and a point every 2 mV
+proc hand_loop_deck {process celsius supply slower} {
+    set bench [hand_inline loop_finger.sp loop.inc]
+    set end [expr {20 + 1600 * $slower}]
+    set step [expr {2 * $slower}]
+    set changed [string map [list "pwl(0 0.6 5 1.6 20 1.6 1620 0)" "pwl(0 0.6 5 1.6 20 1.6 $end 0)" \
+        "tran 2 1620 20 2\n" "tran $step $end 20 $step\n"] $bench]
+    if {$slower != 1 && $changed eq $bench} {
+        error "the loop bench holds no ramp of 1600 s from 20 s to slow down"
+    }
+    string map [list ".lib cornerMOShv.lib mos_tt\n" ".lib cornerMOShv.lib mos_$process\n" \
+        ".temp $sbcs::temperature\n" ".temp $celsius\n" ".param vdd=$sbcs::supply\n" ".param vdd=$supply\n"] \
+        [hand_deck $changed]
+}
+
+proc hand_loop_run {label process celsius supply slower} {
+    hand_run $label [hand_loop_deck $process $celsius $supply $slower] {}
+    hand_states [file join $::hand_scratch $label]
+}
+
+# At tt the ramp is close to steady and a DC sweep of the held PG runs
+# through at 2.7 V, so the sweep's drawn current at the PG of the ramp's
+# least pull is the reference, as in hand-loop-2.
+test hand-pull-1 {at tt and 2.7 V the least pull is at most 5 % above a DC sweep's current at its PG} -body {
+    set figures [hand_loop_run pull_tt tt 27 2.7 1]
+    set least [dict get $figures least_pull_na]
+    set pg [dict get $figures least_pull_pg_v]
+
+    set deck [hand_loop_deck tt 27 2.7 1]
+    set dc [regsub -line {^VSUPPLY VDD 0 .*$} $deck "VSUPPLY VDD 0 dc 2.7"]
+    set dc [string map [list "tran 2 1620 20 2\nlinearize\n" "dc vhold 1.6 0 -0.002\n"] $dc]
+    if {![string match "*dc vhold*" $dc] || ![string match "*VSUPPLY VDD 0 dc 2.7\n*" $dc]} {
+        error "the loop bench's supply or sweep lines were not found"
+    }
+    hand_run pull_tt_dc $dc {}
+    lassign [states::read_points [files::read_text [file join $hand_scratch pull_tt_dc loop_points.txt] points]] dc_pg dc_drawn
+    set drawn [expr {1e9 * [states::at $dc_pg $dc_drawn $pg]}]
+
+    puts [format "hand-pull-1: least pull %.4f pA at PG = %.3f V, DC sweep there %.4f pA (%+.2f %%)" \
+        [expr {1e3 * $least}] $pg [expr {1e3 * $drawn}] [expr {100 * ($least / $drawn - 1)}]]
+    list [expr {$drawn > 0}] [expr {$least <= 1.05 * $drawn}]
+} -result {1 1}
+
+# At ss_cold no DC operating point converges near the least pull, so the
+# reference is the same deck ramped four times slower.
+test hand-pull-2 {at ss_cold and 2.7 V the least pull is at most 5 % above that of a ramp four times slower} -body {
+    set bench [hand_loop_run pull_ss_cold ss -20 2.7 1]
+    set slow [hand_loop_run pull_ss_cold_slow ss -20 2.7 4]
+    set least [dict get $bench least_pull_na]
+    set reference [dict get $slow least_pull_na]
+    puts [format "hand-pull-2: least pull %.4f pA at the bench's rate, %.4f pA at a quarter of it (%+.2f %%)" \
+        [expr {1e3 * $least}] [expr {1e3 * $reference}] [expr {100 * ($least / $reference - 1)}]]
+    list [expr {$reference > 0}] [expr {$least <= 1.05 * $reference}]
+} -result {1 1}

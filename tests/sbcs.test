@@ -567,7 +567,7 @@ test sbcs-nodeset-3 {the divider's inner nodes lie within 0.5 mV of the weak-inv
     set misses
 } -result {}
 
-test sbcs-nodeset-4 {from the guesses Newton reaches the on-state without gmin stepping at tt, ss_cold and ff_hot} -body {
+test sbcs-nodeset-4 {from the guesses Newton reaches the on-state without gmin stepping at tt, ss_cold and ff_hot, with a reset only away from 27 C} -body {
     set out [file join $::sizing_scratch guesses]
     exec tclsh $::omeris netlist -out $out
     set results {}
@@ -577,11 +577,11 @@ test sbcs-nodeset-4 {from the guesses Newton reaches the on-state without gmin s
                 [file join $out sbcs_$variant.nodeset] $process $celsius]]
             regexp -line {^iref_na = (\S+)$} $output -> iref
             puts "sbcs-nodeset-4: $variant at $process and $celsius C, Iref [format %.3f $iref] nA"
-            lappend results [regexp {gmin stepping|source stepping} $output]
+            lappend results [regexp {gmin stepping|source stepping} $output] [regexp -all {Reset re-loads circuit} $output]
         }
     }
     set results
-} -result {0 0 0 0 0 0}
+} -result {0 0 0 1 0 1 0 0 0 1 0 1}
 
 # NGSPICE CHECKS
 
