@@ -38,7 +38,7 @@ set iref_op = $&iref_na
 * nodeset file sets the on-state there. The starts file included by the
 * wrapper gives every node of the block an .ic of 0 V, so the ramp starts
 * from nothing, as a supply switched on does.
-* Steps of up to 50 us in the settled tail took a fifth off the time
+* Steps of up to 50 us in the settled tail took 20 to 30 % off the time
 * points and moved no t90 of either extracted layout by more than 0.3 %.
 tran 10u 3m 0 50u uic
 let iref_na = $iref_op

@@ -22,6 +22,7 @@ ROWS = [
     ("sweep_difference", "sweep (%)", "max", 1, 4),
     ("dip_recovery", "dip (ms)", "max", 2, 3),
     ("operating_points", "states", "range", (1, 1), 0),
+    ("pull_margin", "least pull (nA)", "min", 0.001, 5),
 ]
 UPPER = {"iref": 10}
 NAMES = {row[0] for row in ROWS}

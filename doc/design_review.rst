@@ -434,3 +434,80 @@ read ``signoff/pending`` and the fault entries. No limit was eased.
        ``omeris:char:unit_grid`` stays open until the engine reads it. Then
        Iref against the target in both variants from one sign-off run each,
        and the listed misses ``sbcs-width-1`` and ``sbcs-vs9-1``.
+
+Fifth review
+============
+
+A fifth review read main at ``ceae3e5``. It ran ``.ci/run`` on a clean
+clone with an empty HOME on six cores, read the time of each bench from one
+variant's run folders, timed one ``op`` deck alone, read the loop bench's
+figures against the fault with MS9 removed, and read the geometry grid
+against direct runs of single units. No limit was eased. The rows below are
+the four that the pull-margin repair takes. G2, G3 and G7 belong to the
+repair of the engine and come with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - ID
+     - Case
+     - Status
+     - Rule
+     - Covered by
+   * - G1
+     - With MS9 removed, ``unique`` and ``startup`` hold the block at zero,
+       yet the loop bench counts one state at all 27 points of both
+       variants, as MS7 still draws PG down into KICK with 0.035 pA and
+       0.033 pA at ss_cold and 2.7 V. A start through that pull takes
+       seconds, and a count of sign changes cannot tell it from a margin
+       of picoamperes.
+     - row built, the entry waits
+     - Own row ``pull_margin``, ``loop.least_pull_na`` at least 1 pA at
+       every corner and supply, and a fault entry with MS9 removed against
+       it. The row reads the least pull at the bench's rate, the lowest of
+       the three rates tried at ss_cold and 2.7 V. The entry caught the
+       fault in scratch sign-offs of both variants, least pull 0.0324 pA,
+       but stays out of CI for its time (G5).
+     - The row in every sign-off run, met at all 27 points in the
+       ``.ci/run`` of ``87900e4`` with 4.76 pA in ``finger`` and 2.32 pA in
+       ``stack`` at worst. ``doc/sbcs_schematic.rst`` (The ramp's rate,
+       Second states). ``signoff/pending`` holds the entry as
+       ``omeris:fault:starter_removed_loop``.
+   * - G4
+     - ``.ci/run`` of ``f7c2602`` took 3442 s on two cores against the hour,
+       with the pump, the loop's fault entry and the studies still to come.
+       One variant's spec run spent 885 CPU s in ``unique``, 414 in
+       ``loop`` and 289 in ``startup``.
+     - partly met
+     - Each bench made cheaper, with every corner, supply, forced start,
+       point and fault entry kept, and a change kept only where no settled
+       current moves by more than 10 ppm, no ``t90_ms`` by more than 0.5 %
+       and no ``least_pull_na`` by more than 1 %. The aim is 40 minutes
+       with the new entry. Three changes were kept and twelve dropped, and
+       the run of ``87900e4`` took 3292 s against 3536 s for ``ceae3e5``,
+       far from 40 minutes.
+     - README (CI) and ``doc/sbcs_schematic.rst`` (Run time), with the time
+       of every bench before and after, and ``doc/run_compare.py`` with
+       tests ``runs-compare-*``.
+   * - G5
+     - The new entry alone reruns the loop bench at 27 points per variant
+       and would take CI past its hour if it landed before the speed work.
+     - met, the entry out
+     - The entry lands only with enough speed to keep the two-core
+       ``.ci/run`` within 60 minutes, timed first on today's main. The
+       baseline took 3536 s and the run of ``87900e4`` 3292 s. The entry
+       would add about 520 s, so it waits, and no commit has taken CI past
+       the hour.
+     - The two-core times in README (CI).
+   * - G6
+     - A two-sided check of the least pull at tt proves nothing where the
+       row is thin, at ss_cold, where the bench read 2.32 pA against
+       2.94 pA at a quarter of its rate and DC gave no answer.
+     - met
+     - Both checks are one-sided, the bench at most 5 % above its
+       reference: at tt and 2.7 V against a DC sweep of the held PG, and at
+       ss_cold and 2.7 V against the same deck at a quarter of its rate.
+     - Tests ``hand-pull-1`` and ``hand-pull-2`` on the ``finger``
+       schematic. In the ``.ci/run`` of ``87900e4`` the bench read 0.08 %
+       above the sweep at tt and 9.1 % below the slower ramp at ss_cold.

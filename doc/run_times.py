@@ -66,9 +66,16 @@ def bench_times(spec):
     return table
 
 
-# Seconds of one fault entry, from its patch to the end of its run
+# Seconds of one fault entry, its build and its run. Signoff copies and
+# patches the next entries while one runs, so their spans overlap, and only
+# the build and the run of each are counted.
 def fault_seconds(folder):
-    return mtime(os.path.join(folder, "run.log")) - mtime(os.path.join(folder, "patch.log.cmd"))
+    total = 0.0
+    for log in ("build.log", "run.log"):
+        path = os.path.join(folder, log)
+        if log == "run.log" or os.path.exists(path):
+            total += mtime(path) - birth(path)
+    return total
 
 
 def lines(root):
@@ -84,7 +91,7 @@ def lines(root):
             if os.path.isdir(spec):
                 for bench, (count, seconds, (slowest, point)) in bench_times(spec).items():
                     out.append(f"{'fault ' + fault:32} {bench:8} {count:5d} {seconds:8.0f}  {slowest:.1f} s at {point}")
-            out.append(f"{'fault ' + fault:32} {'whole':8} {'':5} {total:8.0f}")
+            out.append(f"{'fault ' + fault:32} {'all':8} {'':5} {total:8.0f}")
     return out
 
 

@@ -129,7 +129,7 @@ pump will see it.
      - ``dip_recovery``
    * - ``loop``
      - PG held and ramped from VDD − 1.6 V to VDD, the current drawn from the source
-     - ``operating_points``
+     - ``operating_points``, ``pull_margin``
 
 Besides the figures that the rows judge, the benches print the points that a
 datasheet plots: Iref at 2.7, 3.0, 3.3 and 3.6 V, at each temperature, at 20
@@ -189,7 +189,20 @@ Simulator settings
   default trtol. Sign-off runs it on the extracted layout only.
 - The ``loop`` bench runs at trtol 1, without which the time step collapsed
   on an inner node of M1 where KICK turns on, at ss, ff_hot and tt in some
-  runs of both variants.
+  runs of both variants. Wherever the block only follows the ramp, its step
+  then stays at 1 s. ngspice bounds the step of a charge that hardly moves
+  by about the square root of trtol, in seconds. A test deck of one
+  resistor and capacitor fed from a steady source took steps of 1 s at
+  trtol 1, 2 s at trtol 4 and 2.65 s at the default of 7, whatever the
+  print step.
+- The nodeset file picks its block of guesses for the run's temperature by
+  ``alterparam`` and a reset, which reads the whole extracted netlist again,
+  about a second. The file is parsed with its 27 °C block, so at 27 °C it
+  leaves the reset out. Test ``sbcs-nodeset-4`` counts one reset at −20 and
+  85 °C and none at 27 °C.
+- ``startup`` and ``dip`` let the step grow to 50 us where the block only
+  settles, against their print step of 10 us. ``dip`` still holds it to
+  1 us while the supply moves (below).
 - Newton did not reach the on-state at every corner with the default gmin and
   vntol, because the divider's nodes carry fA. The benches set gmin to 1e-15
   and vntol to 0.1 mV. Every bench reads the variant's nodeset file, which
@@ -257,6 +270,13 @@ let up. The start-up circuit stays in place.
   does not span the 1.6 V fails the script, so the run is void and never a
   count.
 
+The own row ``pull_margin`` holds ``least_pull_na`` at 1 pA or more at
+every corner and supply. A count of sign changes cannot tell a pull of
+femtoamperes from one of picoamperes, and a start through a pull of 0.03 pA
+takes seconds, so the margin has a row of its own. With MS9 removed the
+count stays at one while the least pull falls to 0.03 pA (Second states
+below).
+
 A DC sweep of the held PG stopped at ss_cold where KICK turns on, even in
 steps of 0.2 mV. Neither more Newton iterations, gmin or source stepping,
 other pivot settings nor the KLU solver carried it past that point. KICK
@@ -268,7 +288,44 @@ In the first 10 s the supply moves to the run's value and PG to 1.6 V below
 VDD, and the ramp starts at 20 s. A trtol of 1 keeps the time step from
 collapsing on an inner node of M1 when KICK turns on.
 
-The ramp is slow enough for the core to follow it as a DC sweep would.
+The ramp's rate
+---------------
+
+At tt the ramp is slow enough for the core to follow it as a DC sweep
+would, as the checks below show. Near the least pull at the cold corners it
+is not. There the large gates on NG and G34 follow PG through currents of a
+few pA, and the drawn current still depends on how fast PG moves. We ran the
+extracted loop deck of each variant at ss_cold and 2.7 V with the ramp at
+the bench's rate, at half of it and at a quarter, each with a point every
+2 mV, from the run folders of a scratch ``signoff run`` of commit
+``ceae3e5``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - ramp of 1600 s, the bench's
+     - ramp of 3200 s
+     - ramp of 6400 s
+   * - ``finger``
+     - 4.759 pA at PG = 2.286 V
+     - 5.464 pA at 2.280 V
+     - 6.038 pA at 2.276 V
+   * - ``stack``
+     - 2.317 pA at 2.312 V
+     - 2.710 pA at 2.308 V
+     - 2.938 pA at 2.304 V
+
+Each halving of the rate still raised the least pull by 10 to 17 %, so
+none of the three rates is settled within 5 %. The bench's rate gave the
+lowest figure of the three in both variants, so the row reads the lower of
+any two of these rates, and its comment in ``signoff/sbcs.toml`` says so.
+The slower ramps took 3294 and 6524 time points in ``finger`` against the
+bench's 1663, one for each second of ramp.
+
+The checks of the loop
+----------------------
+
 Test ``hand-loop-2`` runs the bench and a DC sweep of the same deck at tt
 and 3.3 V, where the DC sweep runs through, and compares them at 789
 points above 5 pA, leaving out the turn of KICK, where the current doubles
@@ -277,6 +334,20 @@ pass 1 µA on KICK's turn at 2.9397 V. Test ``hand-loop-1`` finds the stable
 zero at tt within 0.02 mV of PG in the ``op`` bench's operating point.
 Both figures are those that ``make test`` printed in the ``.ci/run`` of
 commit ``9f4ad01``.
+
+Two further checks bound the least pull from above only. The row fails
+when the pull is small, so a bench that read high would pass it wrongly,
+while one that reads low errs on the safe side.
+
+- ``hand-pull-1`` runs the bench on the ``finger`` schematic at tt and
+  2.7 V, and a DC sweep of the held PG in the same deck, which runs through
+  there. The bench's least pull may lie at most 5 % above the sweep's
+  current at the same PG.
+- ``hand-pull-2`` runs the bench at ss_cold and 2.7 V, where no DC sweep
+  passes the turn of KICK, and the same deck at a quarter of its rate. The
+  bench's least pull may lie at most 5 % above the slower ramp's.
+
+Their figures are in the table of Checks of the benches below.
 
 .. figure:: sbcs_loop.png
 
@@ -328,11 +399,19 @@ the loop bench are described with it above.
    * - ``hand-tolerance-1``
      - ``startup`` at tt, 3.3 V with the bench's abstol of 3e-15 A, t90 0.0493 ms
      - the same deck at reltol 1e-4 and abstol 1e-15, t90 0.0493 ms
-     - 0.018 % at most, in Iref at 0.15 ms
+     - 0.087 % at most, in Iref at 0.30 ms
+   * - ``hand-pull-1``
+     - ``least_pull_na`` of ``loop`` at tt, 2.7 V, 35.652 pA at PG = 2.376 V
+     - a DC sweep of the held PG, 35.625 pA at that PG
+     - the bench 0.08 % above, against at most 5 %
+   * - ``hand-pull-2``
+     - ``least_pull_na`` of ``loop`` at ss_cold, 2.7 V, 6.041 pA
+     - the same deck ramped over 6400 s, 6.643 pA
+     - the bench 9.1 % below, against at most 5 % above
 
 These figures are those that ``make test`` printed in the ``.ci/run`` of
-commit ``46cf88a``, but for ``hand-tolerance-1``, which comes from that of
-``77a1ef8``.
+commit ``46cf88a``, but for ``hand-tolerance-1`` and the two ``hand-pull``
+checks, which come from that of ``87900e4``.
 
 We also ran the ``unique`` bench once on the committed sizing with the
 starter left out, outside CI, at tt and tt_hot for the finger variant at
@@ -354,7 +433,9 @@ the 3.3 V lines.
 In that run every row is met after extraction at every corner and supply in
 both variants. Apart from ``operating_points``, which has no margin by its
 nature, the closest is ``starter_share`` at ff_hot and 3.6 V, where the
-divider carries most of the starter's current.
+divider carries most of the starter's current. ``pull_margin`` holds 2.3
+times its limit in ``stack`` and 4.8 times in ``finger``, both at ss_cold
+and 2.7 V.
 
 What is not met
 ===============
@@ -371,11 +452,12 @@ What is not met
   no second state that the row could catch. The entry stays and runs, and
   ``signoff/pending`` lists it as an open item with that reason (finding F1
   in ``doc/design_review.rst``).
-- **The loop does not catch the fault with MS9 removed.** The fault runs
-  against ``unique_state`` and ``startup`` and both catch it, but with MS9
-  removed the loop counts one state at every point (Second states below).
-  So no entry names ``operating_points``, and ``signoff/pending`` holds the
-  missing catch as ``omeris:fault:starter_removed_loop``.
+- **The loop's entry of the fault with MS9 removed is not in CI.** The
+  row ``pull_margin`` catches the fault, as the scratch sign-offs in Second
+  states below show, but the entry reruns the loop bench at all 27 points
+  of each variant, and with it the two-core ``.ci/run`` would pass its
+  hour (Run time below). ``signoff/pending`` holds it as
+  ``omeris:fault:starter_removed_loop`` until the benches are faster.
 - **The starter's sizes** are a fixed table, not sized by the tool from the
   core.
 
@@ -442,8 +524,192 @@ least pulls were 0.043 pA and 0.026 pA, and the same deck rerun at gmin
 1e-16 and 1e-17 S printed the same figures.
 
 So the zero state that the fault leaves is a start too slow to see, not a
-second operating point, and the loop's count cannot catch it. The entry
-against ``operating_points`` is therefore not written.
+second operating point, and the loop's count cannot catch it. No entry
+names ``operating_points``. The least pull does see it, and the row
+``pull_margin`` is there for that. We added the entry
+``starter_removed_loop``, the same patch against ``spec:pull_margin``, to
+the working tree before commit ``87900e4`` and ran ``signoff run`` of each
+variant on scratch copies. It caught the fault in both. The least pull fell
+to 0.0325 pA in ``finger`` and 0.0324 pA in ``stack`` at ss_cold and 2.7 V,
+and 10 of the 27 points of each variant lay below 1 pA. The entry is left
+out of ``signoff/sbcs.toml`` for CI's time alone (What is not met above).
+
+Run time
+========
+
+In the two-core ``.ci/run`` each variant's ``signoff run`` has one core and
+runs one ngspice deck at a time, so CI takes about as long as the slower
+variant. ``doc/run_times.py`` reads the time of every run from its folder,
+from the birth of its log to the last log written. The command line is no
+start mark, since signoff writes the next run's command line while the last
+one still runs. A fault entry counts its build and its run, since signoff
+copies and patches the next entries while one runs. The table gives the
+seconds of each bench in the ``.ci/run`` of ``ceae3e5``, before the changes
+below, and of ``87900e4``, after them, both under ``taskset -c 0,1`` on
+clean clones with an empty HOME.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - runs
+     - ``finger`` before
+     - ``finger`` after
+     - ``stack`` before
+     - ``stack`` after
+   * - ``unique``
+     - 27
+     - 646 s
+     - 575 s
+     - 658 s
+     - 572 s
+   * - ``loop``
+     - 27
+     - 499 s
+     - 514 s
+     - 577 s
+     - 524 s
+   * - ``startup``
+     - 27
+     - 240 s
+     - 266 s
+     - 243 s
+     - 283 s
+   * - ``op``
+     - 49
+     - 154 s
+     - 123 s
+     - 156 s
+     - 125 s
+   * - ``temp``
+     - 9
+     - 136 s
+     - 159 s
+     - 166 s
+     - 145 s
+   * - ``dip``
+     - 9
+     - 101 s
+     - 74 s
+     - 97 s
+     - 78 s
+   * - ``share``
+     - 27
+     - 65 s
+     - 71 s
+     - 67 s
+     - 72 s
+   * - ``line``
+     - 9
+     - 46 s
+     - 45 s
+     - 47 s
+     - 36 s
+   * - fault ``bistable_sizing``
+     - 27
+     - 816 s
+     - 748 s
+     - 817 s
+     - 774 s
+   * - fault ``starter_removed``
+     - 27
+     - 594 s
+     - 572 s
+     - 617 s
+     - 629 s
+   * - fault ``starter_removed_startup``
+     - 27
+     - 194 s
+     - 134 s
+     - 182 s
+     - 129 s
+   * - the four other faults
+     - 
+     - 77 s
+     - 69 s
+     - 77 s
+     - 73 s
+
+The tests run on the same two cores during the first minutes of sign-off,
+503 s after the change against 373 s before, so single benches moved by
+more than our changes in both directions. ``startup`` and ``temp`` ran
+while the tests did. The whole ``.ci/run`` took 3536 s before and 3292 s
+after (README, CI).
+
+The time goes into three things. We read them from a profile of one ``op``
+and one ``unique`` run with ``perf`` and from time stamps between the
+analyses of one ``unique`` run at ss_cold and 2.7 V.
+
+- Reading the netlist. Each start of ngspice and each reset takes about a
+  second, most of it in expanding the kit's device subcircuits of the
+  extracted netlist. A ``unique`` run reads it five or six times, once at
+  the start, once for the nodeset's block away from 27 °C and once for
+  each forced start, about a fifth of its time.
+- Newton iterations of the transients, about 1.8 ms each on the extracted
+  layout, most of it in evaluating the PSP model of 375 devices. The four
+  starts of ``unique`` take about three quarters of its time. The starts
+  from every node at 0 V and with KICK at VDD spent two thirds of their time
+  points in their first microsecond, in ``finger`` at ss_cold and 2.7 V.
+- The first iterations of each operating point. The profile of ``op``
+  spent 41 % of its samples in one loop of ngspice that walks a list of the
+  matrix, and a nodeset of fewer nodes made ``op`` faster (below), so we
+  take that time to go into holding the nodes that the nodeset names.
+
+We kept three changes. ``doc/run_compare.py`` compared every run of both
+variants in the two ``.ci/run`` above. No settled current moved by more
+than 5.9 ppm (``iref_end_na`` of ``startup`` at ss_cold and 3.3 V in
+``finger``), no ``t90_ms`` by more than 0.30 % (``startup`` at tt_cold and
+2.7 V in ``stack``), and no ``least_pull_na`` at all. The script fails a
+change of more than 10 ppm, 0.5 % and 1 % in these.
+
+- The nodeset file resets only away from 27 °C, which spares one reading
+  of the netlist in a third of the runs and in every sample of ``op``.
+- ``startup`` lets the step grow to 50 us, which took 20 to 30 % off the
+  time points of three of its runs.
+- ``dip`` does the same, which took 32 % off its time points over the nine
+  corners of each variant.
+
+We tried these and dropped them, each on the run folders of a scratch
+``signoff run`` of ``ceae3e5`` unless said otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - result
+   * - KLU in place of Sparse 1.3
+     - one ``unique`` run at ss_cold and 2.7 V took 325 s against 24 s, and its settled currents moved by up to 0.3 %
+   * - ``unique`` at chgtol 1e-15
+     - 29 % less time, but 7 of the 54 runs of both variants lost a start to "Timestep too small", which reads as 0 nA
+   * - ``unique`` at chgtol 1e-14, or at trtol 50
+     - starts lost at tt_cold and at ss_cold, of four runs tried with each
+   * - ``unique`` with itl4 30, or with maxord 3, 4 or 5
+     - the same figures, and with maxord the same time points
+   * - ``startup`` at trtol 20
+     - ``t90_ms`` moved by up to 2.5 %
+   * - ``loop`` at trtol 3
+     - ``least_pull_na`` moved by 2.3 % at tt and 3.3 V, and at trtol 7 the run at ff_cold and 2.7 V stopped on "Timestep too small"
+   * - ``loop`` with a print step of 4 or 8 s
+     - the same figures to the last digit, since trtol sets the step
+   * - ``loop`` at reltol 2e-4 or 5e-4, abstol 3e-15 or 1e-14, or chgtol 1e-15 or 1e-14
+     - time points within 0.5 % of the bench's over six runs
+   * - ``temp`` as two DC sweeps of the temperature in steps of 1 °C from the corner's own, with no reset
+     - settled currents moved by up to 58 ppm, as each point starts from the last one and not from the guesses
+   * - the nodeset of the named nets alone, or without the divider's inner nodes
+     - gmin stepping in the ``op`` runs of both variants
+   * - the nodeset without the inner nodes of M4 to M11
+     - no gmin stepping, Iref of ``op`` within 4.1 ppm at the nine corners, and 13 % less time for ``op``, not yet compared across the other benches
+   * - the 27 °C block of the nodeset at every temperature, with no reset
+     - gmin stepping at ss_cold in both variants, which took 13 s against 2.2 s
+
+With the entry ``starter_removed_loop`` each variant would rerun the loop
+bench at all 27 points, which took 514 s and 524 s in the ``.ci/run`` of
+``87900e4``, so that run would have taken about 3800 s against CI's 3600 s.
+The entry waits. The aim of 40 minutes with it needs about 1400 s less in
+each variant, and one recorded attempt, this one, is far from it. Three
+quarters of each variant's time goes into ``unique``, in its spec run and
+two fault runs, and into ``loop``, and neither takes a larger step without
+losing starts or moving the least pull.
 
 Earlier starters
 ================
@@ -558,3 +824,7 @@ Faults
      - the same patch
      - ``spec:startup``
      - caught, no ramp reaches 90 % of the operating point
+   * - ``starter_removed_loop``
+     - the same patch, not yet in ``signoff/sbcs.toml``
+     - ``spec:pull_margin``
+     - caught in scratch sign-offs, least pull 0.0324 pA

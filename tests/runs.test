@@ -135,3 +135,18 @@ test runs-times-2 {a run without a log, a log that ends before it starts and a m
         list [lindex $result 0] [lindex [lindex $result 1] end]
     }
 } -match glob -result {{1 {run_times: */spec/op/tt: no log of a run}} {1 {run_times: */spec/op/tt: the log ends before it starts}} {1 {run_times: */nowhere/spec: no spec runs}}}
+
+test runs-times-3 {a fault entry counts its build and its run} -body {
+    set folder [file join $runs_scratch times_fault]
+    file delete -force $folder
+    timed_run [file join $folder spec op tt] 10
+    set fault [file join $folder faults cut]
+    file mkdir $fault
+    foreach {log seconds} {build.log 20 run.log 30} {
+        files::write_file [file join $fault $log] "done\n"
+        file mtime [file join $fault $log] [expr {[clock seconds] + $seconds}]
+    }
+    set line [lindex [lindex [times $folder] 1] end]
+    list [lrange $line 0 2] [expr {abs([lindex $line 3] - 50) <= 2}]
+} -result {{fault cut all} 1}
+

@@ -126,7 +126,7 @@ The footprints come from the plan, and `signoff run` measured the same areas, 44
 | Tcl 8.6 with tcltest | `bin/omeris`, the floorplan arithmetic, generators and tests |
 | Python 3 with sympy | `tests/acm_sympy.py`, the symbolic check of gm/ID and the self-cascode solution of the thesis cases |
 | Python 3 with matplotlib | `doc/pareto_front.py`, `doc/loop_plot.py` and `doc/isq_plot.py`, the plots of the search's fronts, of the loop bench and of Isq over unit sizes, run by hand with `make front`, `make loop-plot` and `make geometry-plot` |
-| Python 3 | `doc/corner_table.py`, `doc/loop_table.py` and `doc/m3_table.py`, the generated tables of the documents |
+| Python 3 | `doc/corner_table.py`, `doc/loop_table.py` and `doc/m3_table.py`, the generated tables of the documents, and `doc/run_compare.py` and `doc/run_times.py`, which compare the figures of two sign-off runs and time their benches |
 | Magic 8.3 | drawing the leaf cells and tiling the arrays and the SBCS |
 | KLayout's Python module | `doc/layout_picture.py`, the pictures of the layout, and its test |
 | ngspice 45 | the characterisation sweeps, and the benches that `signoff` simulates |
@@ -153,9 +153,9 @@ The sympy check runs with the `python3` on the path, or with the interpreter nam
 
 ## Sign-off
 
-`signoff/sbcs.toml` includes the locked specification `signoff/sbcs.limits.toml` and names its runs `sbcs-finger` and `sbcs-stack`. It lists the six arrays as cells, the top cell `sbcs` with the layout from `omeris layout` and the schematic from `omeris netlist` of its variant, the eight benches and five own rows (`iref_target`, `starter_share`, `sweep_difference`, `dip_recovery` and `operating_points`). Extraction uses the default parasitics, capacitance only, since resistances would take CI past the hour (`doc/m3_study.rst`), and every row is judged on the extracted netlist at all nine corners.
+`signoff/sbcs.toml` includes the locked specification `signoff/sbcs.limits.toml` and names its runs `sbcs-finger` and `sbcs-stack`. It lists the six arrays as cells, the top cell `sbcs` with the layout from `omeris layout` and the schematic from `omeris netlist` of its variant, the eight benches and six own rows (`iref_target`, `starter_share`, `sweep_difference`, `dip_recovery`, `operating_points` and `pull_margin`). Extraction uses the default parasitics, capacitance only, since resistances would take CI past the hour (`doc/m3_study.rst`), and every row is judged on the extracted netlist at all nine corners.
 
-In the `.ci/run` of commit `f7c2602` both runs ended in `SIGNOFF OPEN`, since all that failed is on the pending list. DRC, LVS and extraction passed on `sbcs` and the six arrays, every binding and own row was met after extraction in both variants, `operating_points` among them at all 27 points, and six of the seven faults were caught in each variant. `doc/sbcs_layout.rst` gives the worst corner and margin of every row, beside the schematic's, and `doc/m3_study.rst` compares the two variants. The `bistable_sizing` fault is not caught, because the patched sizing settles on one state from every start. It stays in and runs, and the pending list holds it as an open item with that reason.
+In the `.ci/run` of commit `87900e4` both runs ended in `SIGNOFF OPEN`, since all that failed is on the pending list. DRC, LVS and extraction passed on `sbcs` and the six arrays, every binding and own row was met after extraction in both variants, `operating_points` and `pull_margin` among them at all 27 points, and six of the seven faults were caught in each variant. The least pull was 4.76 pA in `finger` and 2.32 pA in `stack`, both at ss_cold and 2.7 V, against the row's 1 pA. `doc/sbcs_layout.rst` gives the worst corner and margin of every row, beside the schematic's, and `doc/m3_study.rst` compares the two variants. The `bistable_sizing` fault is not caught, because the patched sizing settles on one state from every start. It stays in and runs, and the pending list holds it as an open item with that reason.
 
 | fault | planted by | caught by |
 |---|---|---|
@@ -167,7 +167,7 @@ In the `.ci/run` of commit `f7c2602` both runs ended in `SIGNOFF OPEN`, since al
 | `starter_removed` | `tests/faults/starter_removed.patch`, MS9 left out of the start-up circuit, with the layout and netlist rebuilt | `spec:unique_state` |
 | `starter_removed_startup` | the same patch | `spec:startup` |
 
-With MS9 removed the loop bench still counts one state at every point, since MS7 draws PG down into KICK at the top of the sweep, so no entry names `operating_points`. `signoff/pending` holds that as `omeris:fault:starter_removed_loop` (`doc/sbcs_schematic.rst`, Second states).
+With MS9 removed the loop bench still counts one state at every point, since MS7 draws PG down into KICK at the top of the sweep, so no entry names `operating_points`. The least pull falls to 0.03 pA there, and an entry `starter_removed_loop` against `pull_margin` caught the fault in scratch sign-offs of both variants. It reruns the loop bench at all 27 points of each variant, which would take the two-core `.ci/run` past its hour, so `signoff/pending` holds it as `omeris:fault:starter_removed_loop` until the benches are faster (`doc/sbcs_schematic.rst`, Second states and Run time).
 
 ## Tests
 
@@ -176,10 +176,11 @@ The tests in `tests/` cover the parts below.
 - The floorplan arithmetic and the tiler: unit counts from W, L and the stacking scheme, unit and array footprints against hand calculations, the footprint of one element of the block against a hand calculation and the height that a second tier adds, the limits of the hv model's range (W from 0.3 um to 10 um, L from 0.45 um for nMOS or 0.40 um for pMOS to 10 um), refusal of garbled arguments, of an M1 or M2 that does not split into two equal columns, of a finger M3 of one finger and of a stack M3 of one unit, the Metal2 columns kept a track apart in both orders and refused where two ports have room for one, the search's area estimate equal to the plan's footprint, `omeris layout`'s refusals, the layout picture and its refusals, and the M3 study's table against a hand ratio and its refusals.
 - The characterisation: the UICM expressions, the extraction and the fit on sweeps made from the ACM expressions with known n and Isq, a case just past and just inside each n sanity bound, hand calculations of Isq from IS, W and L and of the swing from n, missing, garbled and truncated sweep files and tables, and the command's refusals (the kit `nokit`, a missing ngspice, a failing run).
 - The ACM engine: a case just past each range limit, inputs at or below zero, a garbled table or mismatch library, a hand calculation of S1 and S2 for the 75 mV thesis case, the forward solution against the sizing and against equation 5.4, garbled and inconsistent sizing files, an M3 of one finger or one unit, the netlist's units, the nodeset file (every inner node named, the divider at its weak-inversion spacing, and Newton without gmin stepping at tt, ss_cold and ff_hot), the sympy derivation of gm/ID, if1 and if3 of the thesis cases against sympy's solution of the self-cascode relation, the fault's choice of the device with the larger predicted short from two given in both orders, a sizing without or with a garbled `shorts_pct`, and six ngspice checks: VS9 of M3 and M4 at if4 = 0.005 and 0.1, equation 5.17 at if4 = 0.1, the whole SBCS from its on-state, the current per square of the M2 unit, the Iref change of a shorted unit against the engine's prediction, and the same for the unit that the layout fault shorts in each variant.
-- The loop bench's count: one stable zero, a stable and an unstable zero, three zeros, a curve that touches zero, a top pull of exactly zero and just above and below it, the same points rising and falling, two dips of unequal depth in both orders, the top pull between two points, and the script's refusal of a missing file, a garbled, `nan`, `inf` or short line, a missing point, a sweep that ends early, a moving supply and too few points. At tt the stable zero against PG in the `op` bench's operating point, and the ramp against a DC sweep of the same deck.
+- The loop bench's count: one stable zero, a stable and an unstable zero, three zeros, a curve that touches zero, a top pull of exactly zero and just above and below it, the same points rising and falling, two dips of unequal depth in both orders, the top pull between two points, and the script's refusal of a missing file, a garbled, `nan`, `inf` or short line, a missing point, a sweep that ends early, a moving supply and too few points. At tt the stable zero against PG in the `op` bench's operating point, and the ramp against a DC sweep of the same deck. The least pull bounded from above only, at most 5 % over a DC sweep at tt and 2.7 V and over the same deck ramped four times slower at ss_cold and 2.7 V.
 - The benches: the probe script on a renumbered netlist with split nets, and its refusal of a unit with no counterpart or two, the last crossing below 90 % on PWL currents (a monotone rise, a drop that recovers at 1.2 ms, a drop that never recovers and an end just below and just above the level), the spread of unequal starts in both orders, the starter's share just past its row's limit, missing inputs, `power_nw` against the drain currents of every pMOS at VDD, `line_pct_per_v` from the printed currents, and the start-up at the bench's tolerances against reltol 1e-4 and abstol 1e-15.
 - The search: the random stream and the decoding of the genome, dominance with unequal pairs in both orders, equal points and points equal in one objective, the archive's limit of 100 with no dominated member, grid selection and truncation with two points in one box and one alone fed in both orders, hypervolume against hand calculations, the budget rule just above and below its 1 % gain and at its cap, a candidate just past and just inside each feasibility bound and the area and mismatch screens, the worst variant and corner picked in both orders, garbled, missing and repeated ngspice figures, the area estimate equal to the plan's footprint, the choice rule with a point just inside and just outside its Iref window and with an area held as a whole number, the margins of the corner table on both sides of each bound, a DC sweep that the deck checks for every point it asked for, the deck's tt and ss_cold Iref against plain decks of each corner, a search that stops with exit status 1 and leaves its archive as it was when ngspice prints nothing, is killed or prints garbage, a failed analysis that only makes its candidate infeasible, a Tcl error that is not taken for an infeasible candidate, and the same archive from 1 and 4 workers over 24 evaluations.
 - The command line: help in its three forms, the usage with exit status 2 for a bare or unknown command, an unknown option, a missing value or a value that is not a number, an `-out` that cannot be written refused before ngspice runs, the committed sizing and archives left alone without `-out`, and the progress lines of `char` and `pareto`, each simulated candidate among them.
+- The scripts that compare two sign-off runs and time their benches (`doc/run_compare.py`, `doc/run_times.py`): a settled current, a `t90_ms` and a least pull each just past and just inside its limit, a `t90_ms` that leaves zero, the larger of two unequal changes named in both orders, the slower of two runs named in both orders, and a missing figure, a garbled value, a missing folder or point, a run without a log and a log that ends before it starts, each of which fails.
 - The harness itself, on small test files of its own: a listed miss that fails its assertion, raises an error or passes, a misses row that names no test, an unlisted failure, a skipped test and a test name used in two files.
 
 A test that is known to fail and is kept as a miss goes in `tests/misses` with its reason. When its result differs from the expected one, it is printed as a listed miss and does not fail the run. When it raises an error or passes, it fails the run, and a passing test has its row dropped from the file. Four are listed now. In `char-agreement-2` the two characterisation methods differ on Isq by more than 10 % in five of the eighteen rows. In `sbcs-width-1` and `sbcs-vs9-1` narrow units carry less current per square than the 10 um device that the engine's Isq comes from. In `pareto-choose-4` the choice rule divides an area that the archive holds as a whole number in integers, so that area counts as zero. The committed point 1130 was chosen that way, and the rule in floating point would pick point 1201. The archive's areas come from an area estimate that the layout plan has since replaced, so we mend the rule when the search repair rewrites the archive and the sizing, and `signoff/pending` holds it as `omeris:pareto:choice_rule`.
@@ -190,28 +191,30 @@ A test that is known to fail and is kept as a miss goes in `tests/misses` with i
 
 The build runs `make size` as well, and the build rewrites committed files (the leaf cells, the array schematics and the sizing). After the build, and again after the tests and `make char-check`, `.ci/run` fails when `git status --porcelain` shows any change, and names every file that changed.
 
-We timed `.ci/run` on two cores with `taskset -c 0,1`, on a clean clone of commit `f7c2602` with an empty HOME. It exited with status 0 after 57 minutes, and both sign-off runs ended in `SIGNOFF OPEN` with every open item on `signoff/pending`. The tests and `make char-check` ran beside the sign-off runs, so their times overlap the sign-off's.
+We timed `.ci/run` on two cores with `taskset -c 0,1`, on clean clones with an empty HOME, of commit `ceae3e5` and of `87900e4`. The later commit added the own row `pull_margin` and its two checks, and the bench changes of `doc/sbcs_schematic.rst` (Run time). Both runs exited with status 0, and in both every sign-off run ended in `SIGNOFF OPEN` with every open item on `signoff/pending`. The tests and `make char-check` ran beside the sign-off runs, so their times overlap the sign-off's. Other runs of ours used the machine's other cores during both.
 
-| stage | wall time |
-|---|---|
-| packages and tool checks | 1 s |
-| build of leaf cells, schematics, arrays, both SBCS layouts, netlists and the sizing | 3 s |
-| `make test`, beside the sign-off runs | 397 s |
-| `make char-check`, beside the sign-off runs | 18 s |
-| `signoff run`, `finger` and `stack` side by side, from their start | 3438 s |
-| whole run | 3442 s |
-
-Each variant ran on one core, with `signoff run -j 1`. Its report gives the time of each check.
-
-| check | `finger` | `stack` |
+| stage | `ceae3e5` | `87900e4` |
 |---|---|---|
-| DRC | 43 s | 56 s |
-| LVS | 16 s | 27 s |
-| extraction | 16 s | 27 s |
-| spec | 1808 s | 1897 s |
-| faults | 1481 s | 1540 s |
+| packages and tool checks | 1 s | 0 s |
+| build of leaf cells, schematics, arrays, both SBCS layouts, netlists and the sizing | 3 s | 3 s |
+| `make test`, beside the sign-off runs | 373 s | 503 s |
+| `make char-check`, beside the sign-off runs | 15 s | 18 s |
+| `signoff run`, `finger` and `stack` side by side, from their start | 3532 s | 3289 s |
+| whole run | 3536 s | 3292 s |
 
-The margin to the hour is small. Three changes made room for the two faults that remove MS9.
+Each variant ran on one core, with `signoff run -j 1`, one ngspice run at a time. Its report gives the time of each check.
+
+| check | `finger`, `ceae3e5` | `finger`, `87900e4` | `stack`, `ceae3e5` | `stack`, `87900e4` |
+|---|---|---|---|---|
+| DRC | 46 s | 36 s | 36 s | 31 s |
+| LVS | 32 s | 26 s | 37 s | 32 s |
+| extraction | 32 s | 26 s | 37 s | 32 s |
+| spec | 1754 s | 1685 s | 1836 s | 1680 s |
+| faults | 1682 s | 1525 s | 1695 s | 1607 s |
+
+The tests took 130 s longer, nearly all of it in the two new checks of the least pull, and the bench changes took more than that off the sign-off. The fault entry `starter_removed_loop` would add a run of the loop bench at every point of each variant, 514 s and 524 s in the run of `87900e4`, which would take CI to about 3800 s. It therefore waits on `signoff/pending`, and `doc/sbcs_schematic.rst` (Run time) gives the time of every bench before and after, what we kept and what we tried.
+
+Earlier, three changes made room for the two faults that remove MS9.
 
 - The `unique` and `startup` benches run at abstol 3e-15 A, where a start that stays in the zero state took minutes at 1e-15 A (`doc/sbcs_schematic.rst`, Simulator settings). In a scratch sign-off of `77a1ef8` the fault run against `unique_state` took 587 s for 27 points in `finger`, on one core.
 - The sign-off runs start before the tests and run beside them, since the tests keep one core busy for most of their time.
